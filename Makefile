@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 W ?= 4
+STEP ?= phase
 SIGNOFF ?= signoff
 CONFIG := signoff/zamfly.toml
 PYTHON ?= python3
@@ -12,14 +13,19 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 CORNERS := tt ss ff
 WORDS := 4 4.25 4.5 4.75 5 5.25 5.5 5.75 6
 
-.PHONY: loop word droop lock selector comparator vco pump unit test model layout datasheet clean
+.PHONY: loop word droop lock selector comparator vco pump logic unit test model model-test layout datasheet clean
 
 GOALS := $(or $(MAKECMDGOALS),loop)
 
 # Refuse a corner or word outside the specification before anything runs
-ifneq ($(filter loop word droop lock selector comparator vco pump,$(GOALS)),)
+ifneq ($(filter loop word droop lock selector comparator vco pump model,$(GOALS)),)
   ifneq ($(words $(CORNER)) $(filter $(CORNER),$(CORNERS)),1 $(CORNER))
     $(error CORNER must be one of $(CORNERS), not '$(CORNER)')
+  endif
+endif
+ifneq ($(filter model,$(GOALS)),)
+  ifneq ($(words $(STEP)) $(filter $(STEP),phase frequency),1 $(STEP))
+    $(error STEP must be phase or frequency, not '$(STEP)')
   endif
 endif
 ifneq ($(filter loop word,$(GOALS)),)
@@ -44,6 +50,10 @@ droop:
 lock selector comparator vco pump:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/$@/$(CORNER)
 
+# Run the logic bench around the model and the reset test
+logic:
+	$(PYTHON) benches/logic.py
+
 # Test the measurement code
 unit:
 	$(PYTHON) -m pytest -v tests
@@ -58,7 +68,16 @@ test: unit
 	  $(SIGNOFF) run $$config -j $(JOBS); \
 	done
 
-model layout datasheet:
+# Measure the blocks at the corner, then step the model's loop
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	build/model/zamfly_model step $(STEP) build/model/$(CORNER)/spec/model/$(CORNER)/blocks.txt
+
+# Build the model and run its own tests
+model-test:
+	$(MAKE) -C model test
+
+layout datasheet:
 	@echo "make: the $@ target is not built yet (see signoff/pending)"; exit 2
 
 clean:

@@ -10,11 +10,15 @@ Vss vss 0 0
 Vtile tile_src 0 pwl(0 {vdd} 15n {vdd} 17n {vdd-0.03} 117n {vdd-0.08})
 Rtile tile_src vtile 50
 
-* Core clocks on two phases half a period apart
+* Core clocks on phases 2, 6, 0 and 4 of a 400 MHz ring
 Vclka clka_src 0 pulse(0 {vdd} 0 100p 100p 1.15n 2.5n)
 Rclka clka_src clk_a 200
 Vclkb clkb_src 0 pulse(0 {vdd} 1.25n 100p 100p 1.15n 2.5n)
 Rclkb clkb_src clk_b 200
+Vclkc clkc_src 0 pulse(0 {vdd} 1.875n 100p 100p 1.15n 2.5n)
+Rclkc clkc_src clk_c 200
+Vclkd clkd_src 0 pulse(0 {vdd} 0.625n 100p 100p 1.15n 2.5n)
+Rclkd clkd_src clk_d 200
 
 * Threshold code 8, 50 mV
 Vth3 th3_src 0 {vdd}
@@ -47,6 +51,26 @@ Vtb1 tb1_src 0 0
 Rtb1 tb1_src trim_b1 1k
 Vtb0 tb0_src 0 0
 Rtb0 tb0_src trim_b0 1k
+Vtc4 tc4_src 0 0
+Rtc4 tc4_src trim_c4 1k
+Vtc3 tc3_src 0 0
+Rtc3 tc3_src trim_c3 1k
+Vtc2 tc2_src 0 0
+Rtc2 tc2_src trim_c2 1k
+Vtc1 tc1_src 0 0
+Rtc1 tc1_src trim_c1 1k
+Vtc0 tc0_src 0 0
+Rtc0 tc0_src trim_c0 1k
+Vtd4 td4_src 0 0
+Rtd4 td4_src trim_d4 1k
+Vtd3 td3_src 0 0
+Rtd3 td3_src trim_d3 1k
+Vtd2 td2_src 0 0
+Rtd2 td2_src trim_d2 1k
+Vtd1 td1_src 0 0
+Rtd1 td1_src trim_d1 1k
+Vtd0 td0_src 0 0
+Rtd0 td0_src trim_d0 1k
 
 * Mode and latch controls
 Vmode mode_src 0 {vdd}
@@ -58,14 +82,17 @@ Rrelease release_src release 1k
 
 * Device under test
 Xavg vtile vavg vss droop_average
-Xdut vtile vavg clk_a clk_b threshold3 threshold2 threshold1 threshold0
+Xdut vtile vavg clk_a clk_b clk_c clk_d threshold3 threshold2 threshold1 threshold0
 + trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
-+ trim_mode clear release trip trip_a trip_b trip_seen stretching vdda vss comparator
++ trim_c4 trim_c3 trim_c2 trim_c1 trim_c0 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
++ trim_mode clear release trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vss comparator
 
 * Logic and selector inputs
 Ctrip trip 0 5f
 Ctrip_a trip_a 0 5f
 Ctrip_b trip_b 0 5f
+Ctrip_c trip_c 0 5f
+Ctrip_d trip_d 0 5f
 Cseen trip_seen 0 5f
 Cstretch stretching 0 10f
 
@@ -83,14 +110,20 @@ let code = 0
 set stretch_flag = "0"
 set code_a = "0"
 set code_b = "0"
+set code_c = "0"
+set code_d = "0"
 set weight = "16"
 foreach bit 4 3 2 1 0
   alter vta$bit dc = $vsup
   alter vtb$bit dc = $vsup
-  tran 50p 12n
-  meas tran dec_a find v(trip_a) at=11.9n
-  meas tran dec_b find v(trip_b) at=11.9n
-  meas tran stretch_peak max v(stretching) from=1n to=12n
+  alter vtc$bit dc = $vsup
+  alter vtd$bit dc = $vsup
+  tran 50p 13n
+  meas tran dec_a find v(trip_a) at=11.0n
+  meas tran dec_d find v(trip_d) at=11.625n
+  meas tran dec_b find v(trip_b) at=12.25n
+  meas tran dec_c find v(trip_c) at=12.875n
+  meas tran stretch_peak max v(stretching) from=1n to=13n
   if stretch_peak > $vhalf
     set stretch_flag = "1"
   end
@@ -108,7 +141,19 @@ foreach bit 4 3 2 1 0
     let code = $code_b + $weight
     set code_b = "$&code"
   end
-  echo comparator: bit $bit done, codes $code_a and $code_b
+  if dec_c < $vhalf
+    alter vtc$bit dc = 0
+  else
+    let code = $code_c + $weight
+    set code_c = "$&code"
+  end
+  if dec_d < $vhalf
+    alter vtd$bit dc = 0
+  else
+    let code = $code_d + $weight
+    set code_d = "$&code"
+  end
+  echo comparator: bit $bit done, codes $code_a $code_b $code_c $code_d
   let next = $weight/2
   set weight = "$&next"
   destroy all
@@ -126,8 +171,12 @@ meas tran vtile0 find v(vtile) at=14n
 meas tran vavg0 find v(vavg) at=14n
 let t_a = -1
 let t_b = -1
+let t_c = -1
+let t_d = -1
 meas tran t_a when v(trip_a)=$vhalf rise=1 td=15n
 meas tran t_b when v(trip_b)=$vhalf rise=1 td=15n
+meas tran t_c when v(trip_c)=$vhalf rise=1 td=15n
+meas tran t_d when v(trip_d)=$vhalf rise=1 td=15n
 if t_a < 0
   echo "comparator: core a never tripped"
   quit 1
@@ -136,26 +185,57 @@ if t_b < 0
   echo "comparator: core b never tripped"
   quit 1
 end
+if t_c < 0
+  echo "comparator: core c never tripped"
+  quit 1
+end
+if t_d < 0
+  echo "comparator: core d never tripped"
+  quit 1
+end
 
 * Dip below the average at each core's sampling edge
 let s_a = floor((t_a - 0.05n)/2.5n)*2.5n + 0.05n
 let s_b = floor((t_b - 1.3n)/2.5n)*2.5n + 1.3n
+let s_c = floor((t_c - 1.925n)/2.5n)*2.5n + 1.925n
+let s_d = floor((t_d - 0.675n)/2.5n)*2.5n + 0.675n
 meas tran vt_a find v(vtile) at=$&s_a
 meas tran va_a find v(vavg) at=$&s_a
 meas tran vt_b find v(vtile) at=$&s_b
 meas tran va_b find v(vavg) at=$&s_b
+meas tran vt_c find v(vtile) at=$&s_c
+meas tran va_c find v(vavg) at=$&s_c
+meas tran vt_d find v(vtile) at=$&s_d
+meas tran va_d find v(vavg) at=$&s_d
 let trip_a_mv = (vtile0*va_a/vavg0 - vt_a)*1000
 let trip_b_mv = (vtile0*va_b/vavg0 - vt_b)*1000
+let trip_c_mv = (vtile0*va_c/vavg0 - vt_c)*1000
+let trip_d_mv = (vtile0*va_d/vavg0 - vt_d)*1000
+
+* Worst core, farthest from 50 mV
 let trip_mv = trip_a_mv
-if abs(trip_b_mv - 50) > abs(trip_a_mv - 50)
+if abs(trip_b_mv - 50) > abs(trip_mv - 50)
   let trip_mv = trip_b_mv
 end
+if abs(trip_c_mv - 50) > abs(trip_mv - 50)
+  let trip_mv = trip_c_mv
+end
+if abs(trip_d_mv - 50) > abs(trip_mv - 50)
+  let trip_mv = trip_d_mv
+end
+
 let trim_a_code = $code_a
 let trim_b_code = $code_b
+let trim_c_code = $code_c
+let trim_d_code = $code_d
 print trim_a_code
 print trim_b_code
+print trim_c_code
+print trim_d_code
 print trip_a_mv
 print trip_b_mv
+print trip_c_mv
+print trip_d_mv
 print trip_mv
 .endc
 .end

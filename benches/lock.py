@@ -3,14 +3,15 @@
 
 import argparse
 import concurrent.futures
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import model as model_bench  # noqa: E402
 import waveform  # noqa: E402
+from simulation import Corner, bench_body, deck, fail, figures, say, simulate_all  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 20e-9
@@ -22,88 +23,12 @@ RING_PERIOD = 2.5e-9
 RING_FREQUENCY = 400e6
 START_ATTEMPTS = 4
 START_TOLERANCE = 5e-3
-LOOP_GAIN_TARGET = 4500.0  # Icp * Kvco in uA * MHz/V
-PUMP_CODES = range(4)
 THRESHOLD_50MV = 8
 TRIM_MID = 16
 WORD_CYCLES = 10
-
-
-def say(text):
-    print(f"lock: {text}", flush=True)
-
-
-def fail(text):
-    raise SystemExit(f"lock: {text}")
-
-
-class Corner:
-    """What signoff tells the command about the corner it runs."""
-
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            fail(f"{missing} is not set; run this bench through signoff")
-        self.word = float(os.environ.get("SIGNOFF_WORD", "4"))
-
-
-# Simulation
-
-def deck(corner, title, body):
-    """A deck of the project's cells and the corner's models around one body."""
-    return "\n".join([
-        title,
-        f'.include "{corner.netlist}"',
-        *(f'.include "{ROOT / "spice" / name}"' for name in ("pll.spice", "selector.spice", "zamfly.spice")),
-        body,
-        # Load the header last, so that its vdd overrides a default in the body.
-        f'.include "{corner.header}"',
-        ".end",
-        "",
-    ])
-
-
-def simulate(corner, name, text):
-    """Run one deck in the corner's folder and return its log, failing on any ngspice error."""
-    return simulate_all(corner, {name: text})[name]
-
-
-def simulate_all(corner, decks):
-    """Run decks side by side, one ngspice thread each, and return their logs."""
-    running = {}
-    for name, text in decks.items():
-        path = corner.folder / f"{name}.sp"
-        path.write_text(text)
-        say(f"running {name}")
-        log = open(corner.folder / f"{name}.log", "w")
-        running[name] = (subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT), log)
-    logs = {}
-    for name, (process, log) in running.items():
-        process.wait()
-        log.close()
-        logs[name] = (corner.folder / f"{name}.log").read_text(errors="replace")
-        bad = [line.strip() for line in logs[name].splitlines()
-               if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed!?\s*$", line)]
-        if process.returncode != 0 or bad:
-            fail(f"{name} did not run ({bad[0] if bad else 'exit ' + str(process.returncode)}); see {corner.folder / name}.log")
-        say(f"{name} done")
-    return logs
-
-
-def figures(log):
-    """name -> value of the lines 'name = number' in a log."""
-    return {name.lower(): float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)", log)}
-
-
-def bench_body(name):
-    """A block bench deck without its title and end, to run here on the corner's netlist."""
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]
-    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+MODEL_CYCLES = 40
+WHOLE_GIGABYTES = 3.5
+PLL_GIGABYTES = 1.0
 
 
 def control(name, vectors):
@@ -118,42 +43,65 @@ def control(name, vectors):
     ])
 
 
-def run_waveforms(corner, runs):
-    """Run loop decks one after another, each saving only the vectors named, and read them back.
+def run_waveforms(corner, runs, gigabytes):
+    """Run loop decks side by side, each saving only the vectors named, and read them back.
 
-    A whole-IP run holds about 2.7 GB, because every kit device carries its own model copy, so
-    these runs are never started side by side.
+    A whole-IP run holds about 3.4 GB, because every kit device carries its own model copy, so
+    each run first reserves its memory in the ledger that every bench on the machine shares.
     """
-    for name, (body, vectors) in runs.items():
-        simulate(corner, name, deck(corner, f"lock {name}", body + "\n" + control(name, vectors)))
+    decks = {name: deck(corner, f"lock {name}", body + "\n" + control(name, vectors)) for name, (body, vectors) in runs.items()}
+    simulate_all(corner, decks, gigabytes={name: gigabytes for name in runs})
     return {name: waveform.read_wrdata(corner.folder / f"{name}.txt", vectors) for name, (body, vectors) in runs.items()}
 
 
 # Calibration
 
+def read_blocks(path):
+    """name -> value of a blocks file."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split("=")
+            values[name.strip()] = float(value)
+    return values
+
+
+def tuning_gain(values, band, vctrl):
+    """Slope of the band's measured tuning curve at vctrl, in MHz/V."""
+    points = sorted((int(name.split("_v")[1]) * 1e-3, value) for name, value in values.items()
+                    if name.startswith(f"f_b{band}_v"))
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if v0 <= vctrl <= v1 and f1 > f0 > 0:
+            return (f1 - f0) / (v1 - v0)
+    fail(f"band {band} has no rising tuning segment at {vctrl:.3f} V")
+
+
 def calibrate(corner):
-    """Pick the band, pump code and vctrl preset from the ring and pump benches, as the logic will, and time the receiver."""
-    logs = simulate_all(corner, {"vco": deck(corner, "vco bench", bench_body("vco")),
-                                 "pump": deck(corner, "pump bench", bench_body("pump")),
-                                 "refbuf": deck(corner, "refbuf bench", bench_body("refbuf")),
+    """Measure the blocks, let the logic pick its codes around the model of them, and time the receiver."""
+    model_bench.build()
+    path = blocks.measure(corner)
+    logs = simulate_all(corner, {"refbuf": deck(corner, "refbuf bench", bench_body("refbuf")),
                                  "mux_load": mux_load_deck(corner)})
-    ring, pump, receiver = figures(logs["vco"]), figures(logs["pump"]), figures(logs["refbuf"])
+    receiver = figures(logs["refbuf"])
     if "refbuf_delay_ps" not in receiver:
         fail("the refbuf bench printed no refbuf_delay_ps")
-    for needed in ("best_band", "vctrl_400", "kvco_400"):
-        if needed not in ring:
-            fail(f"the vco bench printed no {needed}")
-    band, kvco = int(ring["best_band"]), ring["kvco_400"]
-    if kvco <= 0:
-        fail(f"the vco bench printed a Kvco of {kvco}")
-    currents = {code: pump.get(f"icp_c{code}") for code in PUMP_CODES}
-    if any(value is None or value <= 0 for value in currents.values()):
-        fail("the pump bench printed no positive icp for every code")
-    code = min(PUMP_CODES, key=lambda code: abs(currents[code] * kvco - LOOP_GAIN_TARGET))
-    say(f"band {band}, Kvco {kvco:.0f} MHz/V, pump code {code} at {currents[code]:.2f} uA, "
-        f"400 MHz at vctrl {ring['vctrl_400']:.3f} V")
-    calibration = {"band": band, "code": code, "icp": currents[code] * 1e-6, "kvco": kvco, "preset": ring["vctrl_400"],
-                   "receiver_delay": receiver["refbuf_delay_ps"] * 1e-12}
+
+    # Take the band, pump code and preset code from the logic's cold start in the model
+    codes = model_bench.run_model("cold-start", path)
+    for needed in ("band", "pump_code", "preset_code", "locked", "cal_fail"):
+        if needed not in codes:
+            fail(f"the model's cold start printed no {needed}")
+    if codes["cal_fail"] != 0 or codes["locked"] != 1:
+        fail(f"the logic did not lock in the model (locked {codes['locked']:g}, cal_fail {codes['cal_fail']:g})")
+    band, code, preset_code = (int(codes[name]) for name in ("band", "pump_code", "preset_code"))
+    values = read_blocks(path)
+    preset = values[f"ladder_c{preset_code}"]
+    kvco = tuning_gain(values, band, preset)
+    icp = (values[f"icp_up_c{code}"] + values[f"icp_dn_c{code}"]) / 2
+    say(f"logic's codes: band {band}, pump code {code} at {icp:.2f} uA, preset code {preset_code} at {preset:.3f} V, "
+        f"Kvco there {kvco:.0f} MHz/V")
+    calibration = {"band": band, "code": code, "preset_code": preset_code, "icp": icp * 1e-6, "kvco": kvco,
+                   "preset": preset, "blocks": path, "receiver_delay": receiver["refbuf_delay_ps"] * 1e-12}
     return calibration, mux_loads(corner, figures(logs["mux_load"]))
 
 
@@ -162,27 +110,33 @@ def calibrate(corner):
 class Loop:
     """One transient of the loop: the PLL loaded by the phase mux, or the whole IP."""
 
-    def __init__(self, corner, band, code, whole, mux_loads=None):
-        self.corner, self.band, self.code, self.whole = corner, band, code, whole
+    def __init__(self, corner, calibration, whole, mux_loads=None):
+        self.corner, self.whole = corner, whole
+        band, code, preset_code = (calibration[name] for name in ("band", "code", "preset_code"))
         self.mux_loads = mux_loads
         self.prefix = "xtop.xpll" if whole else "xpll"
         self.top = "xtop." if whole else ""
         self.levels = {f"band{bit}": band >> bit & 1 for bit in range(3)}
         self.levels |= {f"code{bit}": code >> bit & 1 for bit in range(2)}
+        self.levels |= {f"preset_code{bit}": preset_code >> bit & 1 for bit in range(5)}
         self.levels |= {"en": 1, "preset": 0}
         if whole:
             self.levels |= {"depth1": 0, "depth0": 0, "word_load": 0, "rstb": 0, "trim_mode": 0, "clear": 0, "release": 0}
             self.levels |= {f"threshold{bit}": THRESHOLD_50MV >> bit & 1 for bit in range(4)}
-            self.levels |= {f"trim_{core}{bit}": TRIM_MID >> bit & 1 for core in "ab" for bit in range(5)}
+            self.levels |= {f"trim_{core}{bit}": TRIM_MID >> bit & 1 for core in "abcd" for bit in range(5)}
         self.sources = {}
 
     def net(self, name):
         """A net inside the PLL, by its name there."""
         if name in ("ref", "fb", "vctrl"):
             return f"v({name})"
-        if re.fullmatch(r"ph[0-7]|clk_[ab]", name):
+        if re.fullmatch(r"ph[0-7]|clk_[a-d]", name):
             return f"v({self.top}{name})"
         return f"v({self.prefix}.{name})"
+
+    def gigabytes(self):
+        """Memory that one ngspice run of this loop holds."""
+        return WHOLE_GIGABYTES if self.whole else PLL_GIGABYTES
 
     def set_word(self, word):
         quarters = round(word * 4)
@@ -195,7 +149,7 @@ class Loop:
     def filter_caps(self):
         return [f"@c.{self.prefix}.xfilter.{name}.c1[i]" for name in ("xc1a", "xc1b", "xc1c", "xc1d", "xc2")]
 
-    def body(self, reference, stop, vctrl, vz):
+    def body(self, reference, stop, vctrl):
         vdd = self.corner.vdd
         lines = [
             "vvdda vdda 0 {vdd}",
@@ -217,21 +171,24 @@ class Loop:
             lines += [
                 "vvtile vtile 0 {vdd}",
                 "xtop ref_in clk_out vtile band2 band1 band0 code1 code0 en preset "
+                "preset_code4 preset_code3 preset_code2 preset_code1 preset_code0 "
                 "word4 word3 word2 word1 word0 depth1 depth0 word_load rstb "
                 "threshold3 threshold2 threshold1 threshold0 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 "
-                "trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 trim_mode clear release "
-                "ref fb vctrl trip trip_a trip_b trip_seen stretching vdda vddd 0 zamfly",
+                "trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 trim_c4 trim_c3 trim_c2 trim_c1 trim_c0 "
+                "trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_mode clear release "
+                "ref fb vctrl trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vddd 0 zamfly",
                 "cload clk_out 0 1p",
             ]
         else:
             lines += [
-                "xpll ref_in band2 band1 band0 code1 code0 en preset ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
-                "clk_a clk_b ref fb vctrl vdda 0 pll",
+                "xpll ref_in band2 band1 band0 code1 code0 en preset "
+                "preset_code4 preset_code3 preset_code2 preset_code1 preset_code0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
+                "clk_a clk_b clk_c clk_d ref fb vctrl vdda 0 pll",
                 *(f"cmux{phase} ph{phase} 0 {load:.4g}" for phase, load in enumerate(self.mux_loads)),
             ]
 
         # Start from the preset filter voltages with both PFD flip-flops clear and the ring kicked
-        lines.append(f".ic v(vctrl)={vctrl:.6f} {self.net('xfilter.vz')}={vz:.6f} "
+        lines.append(f".ic v(vctrl)={vctrl:.6f} {self.net('xfilter.vz')}={vctrl:.6f} "
                      f"{self.net('xpfd.qu')}=0 {self.net('xpfd.qd')}=0 {self.net('p0')}=0 {self.net('n0')}={vdd:g}")
         # Keep device bypass off: it lets the slow bias nodes drift by a millivolt a cycle and the loop wander.
         lines += [".options method=trap klu bypass=0", f".tran 10p {stop:.6g} 0 50p"]
@@ -247,7 +204,7 @@ def mux_ports():
             nodes.append(port)
         elif port == "vss":
             nodes.append("0")
-        elif re.fullmatch(r"armed[0-7]|pulse", port):
+        elif re.fullmatch(r"armedb?[0-7]|pulse", port):
             nodes.append(f"mux_{port}")
         elif port.endswith("b") and port != "rstb":
             nodes.append("vddd")
@@ -304,18 +261,18 @@ def rising(corner, data, name):
     return waveform.crossings(*data[name], corner.vdd / 2, "rise")
 
 
-def first_edges(corner, loop, name, vctrl, vz, release=None):
+def first_edges(corner, loop, name, vctrl, release=None):
     """Run the start with the reference held low and the pump off, so the real run can place its reference.
 
     Returns the divider's first edge, the first rising edge of phase 4 after 8 ns, and the ring
     frequency after 8 ns, or 5 ns after the selector's release when there is one. Up to the first
     reference edge the real run follows this one.
     """
-    probes = [loop.net("fb"), loop.net("ph4"), loop.net("clk_div")]
+    probes = [loop.net("fb"), loop.net("ph4"), loop.net("clk_c")]
     loop.levels["en"] = 0
     if release is not None:
         release_selector(loop, release)
-    data = run_waveforms(corner, {f"{name}_start": (loop.body("0", START_RUN, vctrl, vz), probes)})[f"{name}_start"]
+    data = run_waveforms(corner, {f"{name}_start": (loop.body("0", START_RUN, vctrl), probes)}, loop.gigabytes())[f"{name}_start"]
     loop.levels["en"] = 1
     feedback = rising(corner, data, probes[0])
     feedback = feedback[feedback > 0.2e-9]
@@ -337,35 +294,59 @@ def release_selector(loop, release):
 
 # Runs
 
-def settle(corner, band, code, preset, mux_loads=None, whole=False, word=4.0, stop=SETTLE_TIME):
-    """Close the loop from the preset vctrl with the reference 2 ns behind the divider, and measure the last 20 cycles."""
-    loop = Loop(corner, band, code, whole, mux_loads)
+def settle(corner, calibration, mux_loads=None, whole=False, word=4.0, stop=SETTLE_TIME):
+    """Close the loop from the preset tap with the reference 2 ns behind the divider, and measure the last 20 cycles."""
+    preset = calibration["preset"]
+    loop = Loop(corner, calibration, whole, mux_loads)
     if whole:
         loop.set_word(word)
-    first, release, _ = first_edges(corner, loop, "settle", preset, preset)
+    first, release, _ = first_edges(corner, loop, "settle", preset)
     if whole:
         release_selector(loop, release)
 
     # Let the reference follow the divider's first edge, so that the detector's first comparison is the whole error.
     edges = [first + START_ERROR + cycle * REFERENCE_PERIOD for cycle in range(int(stop / REFERENCE_PERIOD) + 1)]
     say(f"settling for {stop * 1e6:g} us from vctrl {preset:.3f} V with the reference {START_ERROR * 1e9:g} ns behind")
-    probes = [loop.net("ref"), loop.net("fb"), "v(vctrl)", loop.net("xfilter.vz")]
+    probes = [loop.net("ref"), loop.net("fb"), "v(vctrl)"]
     if whole:
         probes += ["v(clk_out)", "i(vvdda)", "i(vvddd)"]
-    data = run_waveforms(corner, {"settle": (loop.body(reference(corner, edges), stop, preset, preset), probes)})["settle"]
+    data = run_waveforms(corner, {"settle": (loop.body(reference(corner, edges), stop, preset), probes)}, loop.gigabytes())["settle"]
 
     ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
     worst = waveform.worst_phase_error(ref_edges, fb_edges, last=20)
     offset = float(waveform.phase_errors(ref_edges, fb_edges)[-20:].mean())
-    vctrl, vz = float(data["v(vctrl)"][1][-1]), float(data[probes[3]][1][-1])
+    vctrl = float(data["v(vctrl)"][1][-1])
     say(f"settled at vctrl {vctrl:.4f} V, phase error {offset * 1e12:.1f} ps mean and {worst * 1e12:.1f} ps worst over the last 20 cycles")
     result = {"phase_error_ps": worst * 1e12}
+    if not whole:
+        result["model_error_pct"] = model_error(calibration, ref_edges, fb_edges[fb_edges >= first - REFERENCE_PERIOD / 4])
     if whole:
         window = (ref_edges[-21], ref_edges[-1])
         result |= output_figures(corner, data, window, word)
         result["min_pulse_ns"] = narrowest(corner, data, window)
         result["power_mw"] = supply_power(corner, data, window)
-    return result, offset, vctrl, vz
+    return result
+
+
+def model_error(calibration, ref_edges, fb_edges, cycles=MODEL_CYCLES):
+    """Largest gap between the model's and the transistors' phase error over the first cycles, as a share of the start error."""
+    # Turn the sign, since the model reports the reference edge minus the divider's.
+    measured = -waveform.phase_errors(ref_edges, fb_edges)[:cycles]
+    if measured.size < cycles:
+        fail(f"the settling run gave {measured.size} divider edges, not {cycles}")
+    found = model_bench.run_model("settle", calibration["blocks"], "--band", calibration["band"],
+                                  "--pump-code", calibration["code"], "--preset-code", calibration["preset_code"],
+                                  "--error", f"{START_ERROR:g}", "--cycles", cycles)
+    names = [f"phase_error_ps_{cycle}" for cycle in range(cycles)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        fail(f"the model's settling run printed no {missing[0]}")
+    modelled = [found[name] * 1e-12 for name in names]
+    gaps = [abs(model - transistor) for model, transistor in zip(modelled, measured)]
+    worst = max(range(cycles), key=gaps.__getitem__)
+    say(f"model against transistors over {cycles} cycles: worst gap {gaps[worst] * 1e12:.1f} ps in cycle {worst} "
+        f"(model {modelled[worst] * 1e12:.1f} ps, transistors {measured[worst] * 1e12:.1f} ps)")
+    return 100 * gaps[worst] / START_ERROR
 
 
 def output_figures(corner, data, window, word, suffix=""):
@@ -393,8 +374,8 @@ def supply_power(corner, data, window):
 
 def in_lock(corner, calibration):
     """Run the whole IP in lock at W = 4 with a reference phase step, then at W = 5.25."""
-    band, code, icp, kvco, preset = (calibration[key] for key in ("band", "code", "icp", "kvco", "preset"))
-    loops = {"in_lock_w4": Loop(corner, band, code, whole=True), "in_lock_w5p25": Loop(corner, band, code, whole=True)}
+    icp, kvco, preset = (calibration[key] for key in ("icp", "kvco", "preset"))
+    loops = {"in_lock_w4": Loop(corner, calibration, whole=True), "in_lock_w5p25": Loop(corner, calibration, whole=True)}
     loops["in_lock_w4"].set_word(4)
     loops["in_lock_w5p25"].set_word(5.25)
 
@@ -403,7 +384,7 @@ def in_lock(corner, calibration):
     # that releases it. Both runs share the start, because the word barely moves the ring's load.
     vctrl, release = preset, None
     for attempt in range(START_ATTEMPTS):
-        first, phase4, frequency = first_edges(corner, loops["in_lock_w4"], f"in_lock{attempt}", vctrl, vctrl, release)
+        first, phase4, frequency = first_edges(corner, loops["in_lock_w4"], f"in_lock{attempt}", vctrl, release)
         error = frequency / RING_FREQUENCY - 1
         say(f"the whole IP's ring runs at {frequency * 1e-6:.3f} MHz ({error * 100:+.4f}%) at vctrl {vctrl:.4f} V"
             + (" with the selector running" if release is not None else " with the selector in reset"))
@@ -425,16 +406,16 @@ def in_lock(corner, calibration):
     charge_window = (stepped[step_cycle] - 2e-9, stepped[step_cycle + 1] - 2e-9)
     loop = loops["in_lock_w4"]
     probes = {
-        "in_lock_w4": [loop.net("fb"), loop.net("clk_div"), "v(clk_out)", "i(vvdda)", "i(vvddd)", *loop.filter_caps()],
-        "in_lock_w5p25": [loop.net("fb"), loop.net("clk_div"), "v(clk_out)"],
+        "in_lock_w4": [loop.net("fb"), loop.net("clk_c"), "v(clk_out)", "i(vvdda)", "i(vvddd)", *loop.filter_caps()],
+        "in_lock_w5p25": [loop.net("fb"), loop.net("clk_c"), "v(clk_out)"],
     }
     runs = {
-        "in_lock_w4": (loops["in_lock_w4"].body(reference(corner, stepped), stepped[-1] + 2e-9, vctrl, vctrl), probes["in_lock_w4"]),
-        "in_lock_w5p25": (loops["in_lock_w5p25"].body(reference(corner, edges[:WORD_CYCLES + 3]), edges[WORD_CYCLES + 2] + 2e-9, vctrl, vctrl),
+        "in_lock_w4": (loops["in_lock_w4"].body(reference(corner, stepped), stepped[-1] + 2e-9, vctrl), probes["in_lock_w4"]),
+        "in_lock_w5p25": (loops["in_lock_w5p25"].body(reference(corner, edges[:WORD_CYCLES + 3]), edges[WORD_CYCLES + 2] + 2e-9, vctrl),
                           probes["in_lock_w5p25"]),
     }
     say(f"in-lock runs from vctrl {vctrl:.4f} V, selector released at {release * 1e9:.2f} ns")
-    data = run_waveforms(corner, runs)
+    data = run_waveforms(corner, runs, loop.gigabytes())
 
     result = {"count_error": 0, "min_pulse_ns": float("inf")}
     for name, word, suffix in (("in_lock_w4", 4, "_w4"), ("in_lock_w5p25", 5.25, "_w5p25")):
@@ -466,15 +447,14 @@ def main():
     say(f"corner {corner.name}, {corner.vdd:g} V")
 
     calibration, loads = calibrate(corner)
-    band, code, preset = calibration["band"], calibration["code"], calibration["preset"]
     if options.whole:
-        result, *_ = settle(corner, band, code, preset, whole=True, word=corner.word)
+        result = settle(corner, calibration, whole=True, word=corner.word)
     else:
         # Run the settling run and the in-lock runs side by side, since neither needs the other.
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(settle, corner, band, code, preset, loads)
+            settling = pool.submit(settle, corner, calibration, loads)
             locked = pool.submit(in_lock, corner, calibration)
-            result = settling.result()[0] | locked.result()
+            result = settling.result() | locked.result()
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

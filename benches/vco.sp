@@ -3,14 +3,21 @@ VCO tuning curves, power and start-up
 .csparam vddv={vdd}
 .options method=trap
 
-* Supplies
-Vdda vdda 0 {vdd}
-Vaux vaux 0 {vdd}
+* Ring node levels at the start, in units of the supply
+.param lp0=1 ln0=0 lp1=0 ln1=1 lp2=1 ln2=0 lp3=0 ln3=1
 
-* Tail sink, 20 uA through a kit mirror
-Iref vaux nref 20u
-XMR nref nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS itail nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Supplies
+* The bias block has its own source, so the ring's power is read from Vdda alone.
+Vdda vdda 0 {vdd}
+Vbias vbias 0 {vdd}
+
+* Bias block, as in the loop
+Xbias ipump itail vmid vmid_high vbias 0 bias
+* pump reference diode
+XLP ipump ipump vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+* filter preset switch and calibration inputs
+Cmid vmid 0 1p
+Cmidh vmid_high 0 1p
 
 * Control and band inputs
 Vc vcs 0 0.9
@@ -62,109 +69,49 @@ C5 ph5 0 40f
 C6 ph6 0 40f
 C7 ph7 0 40f
 
-* Initial state, held for 1 ns and then released
-.model hold sw vt=0.5 vh=0.1 ron=100 roff=1e12
-Vhold hold 0 PWL(0 1 1n 1 1.05n 0)
-Vsp0 sp0 0 {vdd}
-Vsn0 sn0 0 0
-Vsp1 sp1 0 0
-Vsn1 sn1 0 {vdd}
-Vsp2 sp2 0 {vdd}
-Vsn2 sn2 0 0
-Vsp3 sp3 0 0
-Vsn3 sn3 0 {vdd}
-Sp0 p0 sp0 hold 0 hold
-Sn0 n0 sn0 hold 0 hold
-Sp1 p1 sp1 hold 0 hold
-Sn1 n1 sn1 hold 0 hold
-Sp2 p2 sp2 hold 0 hold
-Sn2 n2 sn2 hold 0 hold
-Sp3 p3 sp3 hold 0 hold
-Sn3 n3 sn3 hold 0 hold
+* Ring nodes held during the operating point and released at time 0
+.ic v(p0)={lp0*vdd} v(n0)={ln0*vdd} v(p1)={lp1*vdd} v(n1)={ln1*vdd}
+.ic v(p2)={lp2*vdd} v(n2)={ln2*vdd} v(p3)={lp3*vdd} v(n3)={ln3*vdd}
+
+* Go straight to source stepping when Newton fails. Gmin stepping fails on the held ring at ff
+* before it recovers, and its warning reads as a failed run to the scripts that call this deck.
+.options gminsteps=0
+
+* Guess the bias block's operating point, which plain Newton iterations otherwise miss
+.nodeset v(xbias.vbp)={vdd-1.13} v(xbias.vbn)=0.69 v(xbias.ad)=0.69 v(xbias.atail)={vdd-0.4}
+.nodeset v(xbias.na)=0.8 v(xbias.nb)=0.8 v(xbias.ta)=0.4 v(xbias.tb)=0.4 v(xbias.qb)=0.73
+
+* Bias block held at its own operating point through every transient's operating point
+* The values come from one free operating point at the start of the run. Without them the
+* held ring's operating point sometimes fails to converge after many runs at ss and -40 C.
+.param hvbp=0 hvbn=0 had=0 hatail=0 hna=0 hnb=0 hta=0 htb=0 hqb=0
+.ic v(xbias.vbp)={hvbp} v(xbias.vbn)={hvbn} v(xbias.ad)={had} v(xbias.atail)={hatail}
+.ic v(xbias.na)={hna} v(xbias.nb)={hnb} v(xbias.ta)={hta} v(xbias.tb)={htb} v(xbias.qb)={hqb}
 
 .control
 set num_threads=1
 set noaskquit
-save ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda#branch
+save ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda#branch xbias.vbp xbias.vbn xbias.ad xbias.atail xbias.na xbias.nb xbias.ta xbias.tb xbias.qb
 let vhalf = vddv/2
 compose vlist values 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
 let npts = length(vlist)
 let ftab = vector(8*npts)
-let tstop = 30n
-let tskip = 8n
+let tstop = 24n
+let tskip = 7n
 
-* Start-up from rest and from the common-mode state
-* Mode 1 steps the supply onto a circuit at rest, with every ring node at 0 V.
-* Mode 2 holds p_i = n_i, the state that latches a plain pseudo-differential ring.
-let okstart = 1
-set sep = _b
-foreach mode 1 2
-  if $mode = 1
-    set mname = zero
-    alter vsp0 dc = 0
-    alter vsn1 dc = 0
-    alter vsp2 dc = 0
-    alter vsn3 dc = 0
-  else
-    set mname = common
-    alter vsp0 dc = $&vddv
-    alter vsn0 dc = $&vddv
-    alter vsp2 dc = $&vddv
-    alter vsn2 dc = $&vddv
-  end
-  foreach band 0 7
-    if $band = 0
-      alter vc dc = 0.5
-    else
-      alter vc dc = 1.3
-      alter vb2 dc = $&vddv
-      alter vb1 dc = $&vddv
-      alter vb0 dc = $&vddv
-    end
-    echo "start-up from $mname state, band $band"
-    if $mode = 1
-      tran 10p 60n 0 50p uic
-    else
-      tran 10p 60n 0 50p
-    end
-    let ta = -1
-    let tb = -1
-    let tq = -1
-    meas tran ta when v(ph0)=$&vhalf rise=1 td=45n
-    meas tran tb when v(ph0)=$&vhalf rise=3 td=45n
-    let fst = 0
-    let qst = -1
-    if ta > 0 and tb > ta
-      let fst = 2/(tb - ta)/1e6
-      meas tran tq when v(ph4)=$&vhalf rise=1 td=$&ta
-      if tq > ta
-        let qst = 8*(tq - ta)*fst*1e6
-      end
-    end
-    echo start_$mname$sep$band = $&fst
-    echo phase4_$mname$sep$band = $&qst
-    if fst < 100 or abs(qst - 4) > 0.2
-      let okstart = 0
-    end
-    destroy all
-  end
-  alter vb2 dc = 0
-  alter vb1 dc = 0
-  alter vb0 dc = 0
+* Find the bias block's operating point once
+op
+foreach node vbp vbn ad atail na nb ta tb qb
+  let level = v(xbias.$node)
+  alterparam h$node = $&level
 end
-echo start_ok = $&okstart
+destroy all
+reset
 
-* Differential start for the sweeps
-alter vsp0 dc = $&vddv
-alter vsn0 dc = 0
-alter vsp1 dc = 0
-alter vsn1 dc = $&vddv
-alter vsp2 dc = $&vddv
-alter vsn2 dc = 0
-alter vsp3 dc = 0
-alter vsn3 dc = $&vddv
+* Edges are found from the waveform vectors rather than by meas, so that a ring
+* that does not run leaves a count of zero and never an ngspice error.
 
-* Tuning curves
+* Tuning curves from a differential start
 set sep = _v
 let b = 0
 while b < 8
@@ -183,24 +130,20 @@ while b < 8
     let vc = vlist[k]
     alter vc dc = $&vc
     tran 10p $&tstop 0 50p
-    let ta = -1
-    let tb = -1
-    let tp = -1
-    meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tskip
-    meas tran tp when v(ph0)=$&vhalf rise=2 td=$&tskip
+    let npt = length(time)
+    let above = v(ph0) gt vhalf
+    let told = time[0,npt-2]
+    let tnew = time[1,npt-2+1]
+    let vold = v(ph0)[0,npt-2]
+    let vnew = v(ph0)[1,npt-2+1]
+    let pick = ((above[1,npt-2+1] - above[0,npt-2]) gt 0.5)*(tnew gt tskip)
+    let tcross = told + (vhalf - vold)*(tnew - told)/(vnew - vold + 1 - pick)
+    let count = mean(pick)*length(pick)
     let fmhz = 0
-    if ta > 0 and tp > ta
-      let ncyc = floor((tstop - ta)/(tp - ta)) - 1
-      if ncyc > 20
-        let ncyc = 20
-      end
-      if ncyc >= 2
-        let nr = ncyc + 1
-        meas tran tb when v(ph0)=$&vhalf rise=$&nr td=$&tskip
-        if tb > ta
-          let fmhz = ncyc/(tb - ta)/1e6
-        end
-      end
+    if count >= 3
+      let first = vecmin(tcross*pick + 1 - pick)
+      let last = vecmax(tcross*pick)
+      let fmhz = (count - 1)/(last - first)/1e6
     end
     let idx = b*npts + k
     let ftab[idx] = fmhz
@@ -243,64 +186,172 @@ while b < 8
   end
   let b = b + 1
 end
+
+* Power and phase order at 400 MHz
+* The figures are left out when no band reaches 400 MHz, which fails every row on them.
 if bestb < 0
   echo "no band reaches 400 MHz inside the vctrl range"
-  quit 1
-end
-echo best_band = $&bestb
-echo vctrl_400 = $&bestv
-echo kvco_400 = $&bestk
-
-* Power at 400 MHz
-let bit2 = floor(bestb/4)
-let bit1 = floor(bestb/2) - 2*bit2
-let bit0 = bestb - 2*floor(bestb/2)
-let vb2v = bit2*vddv
-let vb1v = bit1*vddv
-let vb0v = bit0*vddv
-alter vb2 dc = $&vb2v
-alter vb1 dc = $&vb1v
-alter vb0 dc = $&vb0v
-alter vc dc = $&bestv
-echo "power run at vctrl $&bestv"
-tran 10p 40n 0 50p
-let ta = -1
-let tb = -1
-let iavg = 1
-meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tskip
-meas tran tb when v(ph0)=$&vhalf rise=11 td=$&tskip
-if ta < 0 or tb < ta
-  echo "power run did not oscillate"
-  quit 1
-end
-meas tran iavg avg i(vdda) from=$&ta to=$&tb
-if iavg >= 0
-  echo "power measure failed"
-  quit 1
-end
-let fpow = 10/(tb - ta)/1e6
-let pring = -iavg*vddv*1000
-echo f_power_run = $&fpow
-echo ring_power_mw = $&pring
-
-* Phase order at 400 MHz
-let tcyc = (tb - ta)/10
-let perr = 0
-let q = 1
-while q < 8
-  let tq = -1
-  meas tran tq when v(ph$&q)=$&vhalf rise=1 td=$&ta
-  if tq < ta
-    echo "phase $&q has no edge"
-    quit 1
+else
+  echo best_band = $&bestb
+  echo vctrl_400 = $&bestv
+  echo kvco_400 = $&bestk
+  let bit2 = floor(bestb/4)
+  let bit1 = floor(bestb/2) - 2*bit2
+  let bit0 = bestb - 2*floor(bestb/2)
+  let vb2v = bit2*vddv
+  let vb1v = bit1*vddv
+  let vb0v = bit0*vddv
+  alter vb2 dc = $&vb2v
+  alter vb1 dc = $&vb1v
+  alter vb0 dc = $&vb0v
+  alter vc dc = $&bestv
+  echo "power run at vctrl $&bestv"
+  tran 10p 40n 0 50p
+  let npt = length(time)
+  let told = time[0,npt-2]
+  let tnew = time[1,npt-2+1]
+  let tfirst = vector(8)
+  let q = 0
+  let count = 0
+  let ta = 0
+  while q < 8
+    let sig = v(ph$&q)
+    let above = sig gt vhalf
+    let vold = sig[0,npt-2]
+    let vnew = sig[1,npt-2+1]
+    let pick = ((above[1,npt-2+1] - above[0,npt-2]) gt 0.5)*(tnew gt tskip)
+    let tcross = told + (vhalf - vold)*(tnew - told)/(vnew - vold + 1 - pick)
+    if q = 0
+      let count = mean(pick)*length(pick)
+      let tzero = tcross
+      let pzero = pick
+      let ta = vecmin(tcross*pick + 1 - pick)
+    end
+    let late = pick*(tnew gt ta)
+    let tfirst[q] = vecmin(tcross*late + 1 - late)
+    let q = q + 1
   end
-  let dq = (tq - ta) - q*tcyc/8
-  if abs(dq) > perr
-    let perr = abs(dq)
+  if count < 12
+    echo "power run has only $&count edges on phase 0"
+  else
+    * Take ten whole cycles from the first edge
+    let tguess = (vecmax(tzero*pzero) - ta)/(count - 1)
+    let tlimit = ta + 9.5*tguess
+    let late = pzero*(tnew gt tlimit)
+    let tb = vecmin(tzero*late + 1 - late)
+    meas tran iavg avg i(vdda) from=$&ta to=$&tb
+    let fpow = 10/(tb - ta)/1e6
+    let pring = -iavg*vddv*1000
+    echo f_power_run = $&fpow
+    echo ring_power_mw = $&pring
+    let tcyc = (tb - ta)/10
+    let perr = 0
+    let q = 1
+    while q < 8
+      let dq = (tfirst[q] - ta) - q*tcyc/8
+      if abs(dq) > perr
+        let perr = abs(dq)
+      end
+      let q = q + 1
+    end
+    let perrps = perr*1e12
+    echo phase_error_ps = $&perrps
   end
-  let q = q + 1
+  destroy all
 end
-let perrps = perr*1e12
-echo phase_error_ps = $&perrps
+
+* Start-up from rest and from the common-mode state
+* The zero state holds every ring node at 0 V with the bias running. The common-mode state
+* holds p_i = n_i, the state that latches a plain pseudo-differential ring. Each start runs in every band at both
+* ends of the vctrl range, and counts as failed unless phase 0 runs within 3% of its tuning
+* curve with phase 4 half a period behind it.
+let failures = 0
+set bsep = _b
+let tstart = 50n
+let twindow = 32n
+foreach mode 1 2
+  if $mode = 1
+    set state = zero
+    alterparam lp0=0
+    alterparam ln0=0
+    alterparam lp1=0
+    alterparam ln1=0
+    alterparam lp2=0
+    alterparam ln2=0
+    alterparam lp3=0
+    alterparam ln3=0
+  else
+    set state = common
+    alterparam lp0=1
+    alterparam ln0=1
+    alterparam lp1=0
+    alterparam ln1=0
+    alterparam lp2=1
+    alterparam ln2=1
+    alterparam lp3=0
+    alterparam ln3=0
+  end
+  reset
+  let b = 0
+  while b < 8
+    let bit2 = floor(b/4)
+    let bit1 = floor(b/2) - 2*bit2
+    let bit0 = b - 2*floor(b/2)
+    let vb2v = bit2*vddv
+    let vb1v = bit1*vddv
+    let vb0v = bit0*vddv
+    alter vb2 dc = $&vb2v
+    alter vb1 dc = $&vb1v
+    alter vb0 dc = $&vb0v
+    foreach point 0 8
+      let k = $point
+      let vc = vlist[k]
+      let mv = floor(vc*1000 + 0.5)
+      alter vc dc = $&vc
+      echo "start-up from the $state state, band $&b, vctrl $&vc"
+      tran 10p $&tstart 0 50p
+      let npt = length(time)
+      let told = time[0,npt-2]
+      let tnew = time[1,npt-2+1]
+      let above = v(ph0) gt vhalf
+      let vold = v(ph0)[0,npt-2]
+      let vnew = v(ph0)[1,npt-2+1]
+      let pick = ((above[1,npt-2+1] - above[0,npt-2]) gt 0.5)*(tnew gt twindow)
+      let tcross = told + (vhalf - vold)*(tnew - told)/(vnew - vold + 1 - pick)
+      let count = mean(pick)*length(pick)
+      let fst = 0
+      let qst = -1
+      if count >= 3
+        let first = vecmin(tcross*pick + 1 - pick)
+        let last = vecmax(tcross*pick)
+        let fst = (count - 1)/(last - first)/1e6
+        let above = v(ph4) gt vhalf
+        let vold = v(ph4)[0,npt-2]
+        let vnew = v(ph4)[1,npt-2+1]
+        let pick = ((above[1,npt-2+1] - above[0,npt-2]) gt 0.5)*(tnew gt first)
+        let tcross = told + (vhalf - vold)*(tnew - told)/(vnew - vold + 1 - pick)
+        if mean(pick) > 0
+          let tq = vecmin(tcross*pick + 1 - pick)
+          let qst = 8*(tq - first)*fst*1e6
+        end
+      end
+      let ftune = ftab[b*npts + k]
+      let ok = 0
+      if ftune > 0 and fst > 0
+        if abs(fst/ftune - 1) < 0.03 and abs(qst - 4) < 0.25
+          let ok = 1
+        end
+      end
+      if ok = 0
+        let failures = failures + 1
+        echo "failed start: $state state, band $&b, vctrl $&vc, $&fst MHz, phase 4 at $&qst eighths"
+      end
+      echo start_$state$bsep$&b$sep$&mv = $&fst
+      destroy all
+    end
+    let b = b + 1
+  end
+end
+echo start_failures = $&failures
 .endc
 .end

@@ -277,3 +277,89 @@ def correction_ratio(charge, current, step):
     if current == 0 or step == 0:
         raise ValueError("pump current and step must be non-zero")
     return charge / (current * step)
+
+
+# Edge placement and duty cycle
+
+def mean_step(edges, group, step):
+    """Mean spacing of edges in units of step, over the longest run of whole groups."""
+    edges = _edges(edges)
+    group = int(group)
+    step = _number(step, "step")
+    if group < 1 or step <= 0:
+        raise ValueError("group and step must be positive")
+    count = (edges.size - 1) // group * group
+    if count < group:
+        raise ValueError(f"{edges.size} edges do not span one group of {group} intervals")
+    return float((edges[count] - edges[0]) / count / step)
+
+
+def placement_errors(rising, falling, step):
+    """Distance of each edge from a whole number of steps, with each edge kind's own mean offset removed."""
+    step = _number(step, "step")
+    if step <= 0:
+        raise ValueError("step must be positive")
+    errors = []
+    for edges in (rising, falling):
+        edges = _edges(edges, minimum=2)
+
+        # Take the mean offset on the circle, so offsets near half a step do not split
+        angle = 2 * np.pi * edges / step
+        offset = np.angle(np.mean(np.exp(1j * angle))) * step / (2 * np.pi)
+        errors.append((edges - offset + step / 2) % step - step / 2)
+    return np.concatenate(errors)
+
+
+def duty_cycle(t, v, level, start=None, stop=None):
+    """High time over whole periods, from the first to the last rising edge in the window."""
+    times, rising = _crossings(t, v, level)
+    start, stop = _window(np.asarray(t, dtype=float), start, stop)
+    inside = (times >= start) & (times <= stop)
+    times, rising = times[inside], rising[inside]
+    first = np.flatnonzero(rising)
+    if first.size < 2:
+        raise ValueError("fewer than two rising edges in the window")
+    times, rising = times[first[0]:first[-1] + 1], rising[first[0]:first[-1] + 1]
+    widths = np.diff(times)
+    return float(np.sum(widths[rising[:-1]]) / (times[-1] - times[0]))
+
+
+# Spectrum
+
+def strongest_spur(t, v, level, carrier_hz, start, stop, resolution=1e-12):
+    """Offset from the carrier of the strongest line other than the carrier, its harmonics and DC.
+
+    The waveform is squared up at the level and resampled, and the window is cut to whole
+    periods of the lowest spur that a first-order pattern of four half-periods can make.
+    """
+    t, v = _series(t, v)
+    carrier_hz = _number(carrier_hz, "carrier")
+    if carrier_hz <= 0:
+        raise ValueError("carrier must be positive")
+    start, stop = _window(t, start, stop)
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError("fewer than three rising edges in the window")
+
+    # Whole repeats of two output periods
+    count = (edges.size - 1) // 2 * 2
+    first, last = edges[0], edges[count]
+    grid = np.arange(first, last, resolution)
+    square = (np.interp(grid, t, v) > level).astype(float)
+    square -= square.mean()
+    spectrum = np.abs(np.fft.rfft(square))
+    frequency = np.fft.rfftfreq(grid.size, resolution)
+
+    # Blank DC and the bin of every carrier harmonic; the window holds whole repeats, so the
+    # fractional lines fall on bins of their own even with a single repeat
+    bin_hz = frequency[1]
+    blank = frequency < 0.5 * bin_hz
+    for harmonic in np.arange(1, int(frequency[-1] / carrier_hz) + 1) * carrier_hz:
+        blank |= np.abs(frequency - harmonic) <= 0.5 * bin_hz
+    measured_carrier = frequency[np.argmax(np.where(np.abs(frequency - carrier_hz) <= 0.5 * bin_hz, spectrum, 0))]
+    band = (frequency < 2 * carrier_hz) & ~blank
+    if not np.any(band) or np.max(spectrum[band]) <= 0:
+        raise ValueError("no spur found below twice the carrier")
+    spur = frequency[band][np.argmax(spectrum[band])]
+    return float(abs(spur - measured_carrier))

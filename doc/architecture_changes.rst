@@ -2,8 +2,10 @@ Changes to the plan
 ===================
 
 The plan of the blocks, ports and budgets stands as reviewed, with the changes below. The first
-three were reviewed against the specification before they were built. The last three came up while
-the blocks were built and were reviewed afterwards, on their text alone. Both reviews are in the
+three were reviewed against the specification before they were built. The next three came up while
+the blocks were built and were reviewed afterwards, on their text alone. The last four came with
+the logic, the ladder and the four comparator cores, and were reviewed on their text against the
+specification and the plan, then mended as the sections below describe. Every review is in the
 review table in ``design_review.rst``.
 
 Slip amounts in place of slip bits
@@ -92,6 +94,63 @@ to path B. The latches open about 0.2 ns after the pulse rises and close when it
 actually fired, encoded from the latch outputs, and keeps the two fraction bits and their carry in
 its own register, so its sums can never disagree with the mux.
 
+Third count for the preset tap
+------------------------------
+
+The sequencer counts 1,024 fb edges at the vmid tap (code 14, vdda/2) and at code 18, 4/76 of the
+supply above it, and interpolates the code of 400 MHz in code space, saturated to codes 0 to 30.
+When that code lies outside 14 to 18, it counts there as well and interpolates again between that
+tap and the nearer of the first two points. A result beyond the tap just counted is counted once
+more, with at most three extra counts. A straight line over the curved tuning curve of a band near
+the edge of its range missed by 20 mV. The pump code comes from the slope of the last segment,
+because the gain at a low lock point can lie 17 to 30% under the chord of the first two points.
+When the code still saturates, the sequencer calibrates the neighbouring band once and keeps it if
+vmid lies inside its window. Every count starts 20 µs after the last tap change, because the
+ladder's own resistance and R1 charge C1 slowly, and the final tap is held 20 µs before the preset
+opens and the pump starts together. A calibration count is used only when two consecutive windows
+agree within 2 counts. A cold start takes 200 to 550 µs on the logic bench's parameter sets.
+
+The band search accepts a band on 227 to 293 reference cycles per 256 fb edges, one count wider on
+each side than the counts of 400 MHz ± 12.5%, because the window itself reads one count either way.
+Between the last two bands of the search, a band inside that window wins over one outside it, and
+otherwise the one nearer 256 counts is taken.
+
+Reference watchdog in the fb domain
+-----------------------------------
+
+When the reference stops, the logic on the reference has no clock. A watchdog beside the fb
+counter, also clocked by fb and released from reset by its own synchroniser, takes a heartbeat that
+the reference domain toggles every 4 cycles through two flip-flops. After 16 fb edges with no
+toggle, about 0.4 µs after the last reference edge, it raises a flag that forces ``locked`` and the
+pump enable low and closes the preset at the stored tap, so vctrl holds over while the clock keeps
+running. The flag also toggles a request, which crosses into the reference domain through two
+flip-flops. Once the reference runs again, the reference domain answers the request, drops
+``locked``, discards the count in progress, holds the tap with the pump off for 20 µs and closes the
+loop again, which needs four right windows before ``locked`` rises. The answer crosses back through
+two flip-flops and clears the flag. A gap too short for the watchdog spoils only one window, which
+the pairing of calibration counts rejects. fb therefore clocks the counter and the watchdog, and
+four slow signals cross between the domains: the counter's top bit and the request into the
+reference domain, and the heartbeat and the answer into the fb domain.
+
+Preset ladder
+-------------
+
+The filter's preset comes from a ladder of res_high_po units and a transmission-gate tree. Tap
+``k`` lies at vdda·(24 + k)/76 for codes 0 to 30, so code 14 is vdda/2 (0.9 V at 1.8 V) and the
+taps span 0.54 to 1.22 V at 1.71 V and 0.60 to 1.34 V at 1.89 V, in steps of vdda/76 (23.7 mV at
+1.8 V). The plan's 0.6 to 1.2 V is therefore covered at both ends of the supply range, and every
+tap scales with the supply, as the ring measurement and the preset use the same supply. Code 31
+gives the code 30 tap. The ladder bench measures every tap and the ladder's output resistance at
+each corner, and the model uses the measured values.
+
+Clocks of the four comparator cores
+-----------------------------------
+
+The comparator has four cores, a on φ2, b on φ6, c on φ0 and d on φ4. Cores a and b keep their own
+buffers on the ring. Core c shares the divider's buffer on φ0, and core d takes the buffer on φ4
+that was a dummy, so every ring node still carries exactly two buffers. The logic trims the four
+cores one after another, each on its own output.
+
 Still open
 ----------
 
@@ -100,10 +159,10 @@ resolution time for the slip sample does not hold at W = 4, where about 0.3 ns i
 corner. A resampling of the stretch on fixed ring phases is being weighed against the 8 ns
 latency row and is not part of this change.
 
-A trip that comes and goes while ``clear`` is high, or between the logic's read and its clear,
-is still lost, because ``clear`` lasts a whole reference cycle. A count of trips that the logic
-compares from read to read, and never clears, would close this. It is left for the logic, which is
-not built yet.
+The logic counts every trip that it reads from ``trip_seen`` in a register that is never cleared. A
+trip that arrives during ``clear`` stays set, because the trip wins, and is read and counted again. A
+trip that arrives between the read and the clear, about three reference cycles, is merged with the
+one read and is not counted, although the release still waits 1 µs after it.
 
 Note that a dip held for longer than about 1 µs is no longer seen once the RC average has followed
 it, so the stretch ends while the supply is still low. The specification sets no stretch length.

@@ -1,5 +1,4 @@
 * Accumulator paths
-* Written by spice/selector_netlist.py; change the writer and run it again.
 
 .subckt accumulator_inv a y vddd vss
 * minimum size, logic
@@ -84,17 +83,18 @@ X2 yb y vddd vss accumulator_inv
 .ends accumulator_mux2
 
 .subckt accumulator_adder a b ci co s vddd vss
-* mirror carry, stacks of two
+* mirror carry, stacks of two, with the carry-in branch and the carry output twice the
+* minimum because the carry chain sets the adder's delay at fractional words
 XM1 cob a n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM3 cob ci n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM4 n2 a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5 n2 b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3 cob ci n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 n2 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 n2 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 cob a p1 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7 p1 b vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM8 cob ci p2 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM9 p2 a vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10 p2 b vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 cob ci p2 vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9 p2 a vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10 p2 b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror sum, stacks of three
 XM11 sb cob n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM12 n3 a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -111,8 +111,8 @@ XM22 sb a p4 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XM23 p4 b p5 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM24 p5 ci vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output inverters
-XM25 co cob vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM26 co cob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM25 co cob vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM26 co cob vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM27 s sb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM28 s sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends accumulator_adder
@@ -211,12 +211,6 @@ XM1 y a vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps
 XM2 y a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends accumulator_inv_x8
 
-.subckt accumulator_inv_x3 a y vddd vss
-* drives a rotate select gate
-XM1 y a vddd vddd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XM2 y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-.ends accumulator_inv_x3
-
 .subckt accumulator_nand4 a b c d y vddd vss
 * stack of four, off the timed path
 XM1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -247,49 +241,80 @@ XM11 p2 c1 vddd vddd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8
 XM12 p2 c2 vddd vddd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 .ends accumulator_aoi222_x2
 
-.subckt accumulator_dffr_fast d clk rst rstb q vddd vss
-* local clock inverter, sized for the wide slave gate
-XM1 clkb clk vddd vddd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XM2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.subckt accumulator_nand2_x3 a b y vddd vss
+* drives three large rotate drivers
+XM1 y a mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 mid b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 y a vddd vddd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XM4 y b vddd vddd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+.ends accumulator_nand2_x3
 
-* master, open while clk is low, wide pass for a short setup
-XM3 d clkb m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM4 d clk m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* master store, forced to d = 0 by reset, wide to drive the slave quickly
-XM5 m2 m1 mn vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-XM6 mn rstb vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-XM7 m2 m1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XM8 m2 rstb vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.subckt accumulator_copy_flop d clk q qb vddd vss
+* local clock inverter
+XM1 clkb clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master, open while clk is low
+XM3 d clkb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 d clk m1 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master store
+XM5 m2 m1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM6 m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clocked master keeper
-XM9 tmp m2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM10 m1 clkb tmp vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM11 m1 clk tmn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM12 tmn m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7 tmp m2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM8 m1 clkb tmp vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM9 m1 clk tmn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM10 tmn m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* slave, open while clk is high, wide for a short clock to q
-XM13 m2 clk s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XM14 m2 clkb s1 vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* slave store, q forced low by reset
-XM15 q s1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XM16 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM17 q s1 sp vddd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
-XM18 sp rst vddd vddd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
-* clocked slave keeper
-XM19 tsp q vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM20 s1 clk tsp vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM21 s1 clkb tsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM22 tsn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends accumulator_dffr_fast
+* slave, open while clk is high, its store node is the inverted output
+XM11 m2 clk qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM12 m2 clkb qb vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave store and keeper twice the minimum, for a short regeneration time when the
+* stretch changes inside the aperture
+XM13 q qb vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM14 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM15 tsp q vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM16 qb clk tsp vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM17 qb clkb tsn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM18 tsn q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends accumulator_copy_flop
 
-.subckt accumulator pulse tick turn word4 word3 word2 word1 word0 depth1 depth0 word_load stretching rstb armedb7 armedb6 armedb5 armedb4 armedb3 armedb2 armedb1 armedb0 pick_a7 pick_a6 pick_a5 pick_a4 pick_a3 pick_a2 pick_a1 pick_a0 pick_b7 pick_b6 pick_b5 pick_b4 pick_b3 pick_b2 pick_b1 pick_b0 vddd vss
+.subckt accumulator_hold_latch d en enb rst rstb q qb vddd vss
+* pass, open while en is low
+XM1 d enb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2 d en x vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* no cell in reset
+XM3 x rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* store, q low in reset
+XM4 q x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6 q x qp vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM7 qp rst vddd vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* clocked keeper
+XM8 tkp q vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM9 x enb tkp vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM10 x en tkn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM11 tkn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverted output for the pfets of the copy selects
+XM12 qb q vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM13 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends accumulator_hold_latch
+
+.subckt accumulator_copy_select a y on onb vddd vss
+* one of eight on a select node, lvt and wide because the copy behind it has the least time
+XM1 a on y vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM2 a onb y vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends accumulator_copy_select
+
+.subckt accumulator pulse tick turn word4 word3 word2 word1 word0 depth1 depth0 word_load stretching ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 select selectb latch_en latch_enb rstb armedb7 armedb6 armedb5 armedb4 armedb3 armedb2 armedb1 armedb0 pick_a7 pick_a6 pick_a5 pick_a4 pick_a3 pick_a2 pick_a1 pick_a0 pick_b7 pick_b6 pick_b5 pick_b4 pick_b3 pick_b2 pick_b1 pick_b0 vddd vss
 * local controls
 Xrst rstb rst vddd vss accumulator_inv
 * local copies of the turn keep the enable muxes off the mux select line
 Xturnb turn turnb vddd vss accumulator_inv_x2
 Xturnl turnb turn_l vddd vss accumulator_inv_x4
-* two inverters square up a slow stretching edge before it is sampled
+* two inverters square up a slow stretching edge before the copies sample it
 Xstb stretching stretching_b vddd vss accumulator_inv
-Xst stretching_b stretch vddd vss accumulator_inv
+Xst stretching_b stretch vddd vss accumulator_inv_x2
 
 * word_load synchroniser and edge detect
 Xsync1 word_load tick rst rstb sync1 vddd vss accumulator_dffr
@@ -389,37 +414,118 @@ Xbtreg3 t_b_next3 pulse rst rstb t_b3 vddd vss accumulator_dffr
 Xbtmux4 fired2 t_b4 turnb turn_l t_b_next4 vddd vss accumulator_mux2
 Xbtreg4 t_b_next4 pulse rst rstb t_b4 vddd vss accumulator_dffr
 
-* slip amounts, each taken by the incoming path; only one bit follows stretching
-* these flops run on the pulse itself, because the pick they drive must settle within 4 steps
-Xslip0b stretch depth_cur0 slip_b_0 vddd vss accumulator_nand2
-Xslip0 slip_b_0 slip_now0 vddd vss accumulator_inv
-Xslip1b stretch depth_cur1 slip_b_1 vddd vss accumulator_nand2
-Xslip1 slip_b_1 slip_now1 vddd vss accumulator_inv
-Xasmux0 slip_now0 s_a0 turnb turn_l s_a_next0 vddd vss accumulator_mux2
-Xasreg0 s_a_next0 pulse rst rstb s_a0 vddd vss accumulator_dffr_fast
-Xasmux1 slip_now1 s_a1 turnb turn_l s_a_next1 vddd vss accumulator_mux2
-Xasreg1 s_a_next1 pulse rst rstb s_a1 vddd vss accumulator_dffr_fast
-Xbsmux0 slip_now0 s_b0 turn_l turnb s_b_next0 vddd vss accumulator_mux2
-Xbsreg0 s_b_next0 pulse rst rstb s_b0 vddd vss accumulator_dffr_fast
-Xbsmux1 slip_now1 s_b1 turn_l turnb s_b_next1 vddd vss accumulator_mux2
-Xbsreg1 s_b_next1 pulse rst rstb s_b1 vddd vss accumulator_dffr_fast
+* stretch copies, one on the rising edge of each ring phase
+Xcopy0 stretch ph0 copy0 copyb0 vddd vss accumulator_copy_flop
+Xcopy1 stretch ph1 copy1 copyb1 vddd vss accumulator_copy_flop
+Xcopy2 stretch ph2 copy2 copyb2 vddd vss accumulator_copy_flop
+Xcopy3 stretch ph3 copy3 copyb3 vddd vss accumulator_copy_flop
+Xcopy4 stretch ph4 copy4 copyb4 vddd vss accumulator_copy_flop
+Xcopy5 stretch ph5 copy5 copyb5 vddd vss accumulator_copy_flop
+Xcopy6 stretch ph6 copy6 copyb6 vddd vss accumulator_copy_flop
+Xcopy7 stretch ph7 copy7 copyb7 vddd vss accumulator_copy_flop
 
-* rotate selects, derived so that a depth of 3 still selects exactly one
-* the pick gates have their own select drivers, because a slip must settle inside the
-* latch window, while the other path's rotate inputs have a whole period
-Xas0b s_a0 s_a0b vddd vss accumulator_inv_x3
-Xas1b s_a1 s_a1b vddd vss accumulator_inv_x3
-Xar0 s_a1 s_a0 rot_a0 vddd vss accumulator_nor2_x8
-Xar1 s_a1 s_a0b rot_a1 vddd vss accumulator_nor2_x8
-Xar2 s_a1b rot_a2 vddd vss accumulator_inv_x8
+* depth in force, decoded for the amount
+Xd0b depth_cur0 depth_cur0b vddd vss accumulator_inv
+Xd1b depth_cur1 depth_cur1b vddd vss accumulator_inv
+Xdepth1n depth_cur0 depth_cur1b depth_one_b vddd vss accumulator_nand2
+Xdepth1 depth_one_b depth_one vddd vss accumulator_inv
+Xdepth2n depth_cur1 depth_cur0b depth_two_b vddd vss accumulator_nand2
+Xdepth2 depth_two_b depth_two vddd vss accumulator_inv
+Xdepthz depth_one depth_two depth_any_b vddd vss accumulator_nor2
+
+* Each path's amount comes from the copy taken two steps before its coming edge. That edge's
+* cell is the other path's target before its own amount. A path's select follows it while the
+* mux shows the other path and holds it from the close before that edge to the close after it,
+* so the copy is the last input to arrive. The copy then has until the latches close, about 4
+* steps after the edge, and it drives the pick through one pass gate and two gates.
+
+* path A copy select
+Xahold0 x_b0b selectb select rst rstb held_a0 held_a0b vddd vss accumulator_hold_latch
+Xahold1 x_b1b selectb select rst rstb held_a1 held_a1b vddd vss accumulator_hold_latch
+Xahold2 x_b2b selectb select rst rstb held_a2 held_a2b vddd vss accumulator_hold_latch
+Xahold3 x_b3b selectb select rst rstb held_a3 held_a3b vddd vss accumulator_hold_latch
+Xahold4 x_b4b selectb select rst rstb held_a4 held_a4b vddd vss accumulator_hold_latch
+Xahold5 x_b5b selectb select rst rstb held_a5 held_a5b vddd vss accumulator_hold_latch
+Xahold6 x_b6b selectb select rst rstb held_a6 held_a6b vddd vss accumulator_hold_latch
+Xahold7 x_b7b selectb select rst rstb held_a7 held_a7b vddd vss accumulator_hold_latch
+Xapick_copy0 copy6 copied_a held_a0 held_a0b vddd vss accumulator_copy_select
+Xapick_copyb0 copyb6 copiedb_a held_a0 held_a0b vddd vss accumulator_copy_select
+Xapick_copy1 copy7 copied_a held_a1 held_a1b vddd vss accumulator_copy_select
+Xapick_copyb1 copyb7 copiedb_a held_a1 held_a1b vddd vss accumulator_copy_select
+Xapick_copy2 copy0 copied_a held_a2 held_a2b vddd vss accumulator_copy_select
+Xapick_copyb2 copyb0 copiedb_a held_a2 held_a2b vddd vss accumulator_copy_select
+Xapick_copy3 copy1 copied_a held_a3 held_a3b vddd vss accumulator_copy_select
+Xapick_copyb3 copyb1 copiedb_a held_a3 held_a3b vddd vss accumulator_copy_select
+Xapick_copy4 copy2 copied_a held_a4 held_a4b vddd vss accumulator_copy_select
+Xapick_copyb4 copyb2 copiedb_a held_a4 held_a4b vddd vss accumulator_copy_select
+Xapick_copy5 copy3 copied_a held_a5 held_a5b vddd vss accumulator_copy_select
+Xapick_copyb5 copyb3 copiedb_a held_a5 held_a5b vddd vss accumulator_copy_select
+Xapick_copy6 copy4 copied_a held_a6 held_a6b vddd vss accumulator_copy_select
+Xapick_copyb6 copyb4 copiedb_a held_a6 held_a6b vddd vss accumulator_copy_select
+Xapick_copy7 copy5 copied_a held_a7 held_a7b vddd vss accumulator_copy_select
+Xapick_copyb7 copyb5 copiedb_a held_a7 held_a7b vddd vss accumulator_copy_select
+* path A select nodes parked in reset, when no copy is selected
+XMapark copied_a rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMaparkb copiedb_a rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* path A rotate selects, a depth of 3 selects no slip
+Xar1n copied_a depth_one r_a1n vddd vss accumulator_nand2
+Xar1 r_a1n rot_a1 vddd vss accumulator_inv_x8
+Xar2n copied_a depth_two r_a2n vddd vss accumulator_nand2
+Xar2 r_a2n rot_a2 vddd vss accumulator_inv_x8
+Xar0n copiedb_a depth_any_b r_a0n vddd vss accumulator_nor2
+Xar0 r_a0n rot_a0 vddd vss accumulator_inv_x8
+
+* path B copy select
+Xbhold0 x_a0b select selectb rst rstb held_b0 held_b0b vddd vss accumulator_hold_latch
+Xbhold1 x_a1b select selectb rst rstb held_b1 held_b1b vddd vss accumulator_hold_latch
+Xbhold2 x_a2b select selectb rst rstb held_b2 held_b2b vddd vss accumulator_hold_latch
+Xbhold3 x_a3b select selectb rst rstb held_b3 held_b3b vddd vss accumulator_hold_latch
+Xbhold4 x_a4b select selectb rst rstb held_b4 held_b4b vddd vss accumulator_hold_latch
+Xbhold5 x_a5b select selectb rst rstb held_b5 held_b5b vddd vss accumulator_hold_latch
+Xbhold6 x_a6b select selectb rst rstb held_b6 held_b6b vddd vss accumulator_hold_latch
+Xbhold7 x_a7b select selectb rst rstb held_b7 held_b7b vddd vss accumulator_hold_latch
+Xbpick_copy0 copy6 copied_b held_b0 held_b0b vddd vss accumulator_copy_select
+Xbpick_copyb0 copyb6 copiedb_b held_b0 held_b0b vddd vss accumulator_copy_select
+Xbpick_copy1 copy7 copied_b held_b1 held_b1b vddd vss accumulator_copy_select
+Xbpick_copyb1 copyb7 copiedb_b held_b1 held_b1b vddd vss accumulator_copy_select
+Xbpick_copy2 copy0 copied_b held_b2 held_b2b vddd vss accumulator_copy_select
+Xbpick_copyb2 copyb0 copiedb_b held_b2 held_b2b vddd vss accumulator_copy_select
+Xbpick_copy3 copy1 copied_b held_b3 held_b3b vddd vss accumulator_copy_select
+Xbpick_copyb3 copyb1 copiedb_b held_b3 held_b3b vddd vss accumulator_copy_select
+Xbpick_copy4 copy2 copied_b held_b4 held_b4b vddd vss accumulator_copy_select
+Xbpick_copyb4 copyb2 copiedb_b held_b4 held_b4b vddd vss accumulator_copy_select
+Xbpick_copy5 copy3 copied_b held_b5 held_b5b vddd vss accumulator_copy_select
+Xbpick_copyb5 copyb3 copiedb_b held_b5 held_b5b vddd vss accumulator_copy_select
+Xbpick_copy6 copy4 copied_b held_b6 held_b6b vddd vss accumulator_copy_select
+Xbpick_copyb6 copyb4 copiedb_b held_b6 held_b6b vddd vss accumulator_copy_select
+Xbpick_copy7 copy5 copied_b held_b7 held_b7b vddd vss accumulator_copy_select
+Xbpick_copyb7 copyb5 copiedb_b held_b7 held_b7b vddd vss accumulator_copy_select
+* path B select nodes parked in reset, when no copy is selected
+XMbpark copied_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbparkb copiedb_b rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* path B rotate selects, a depth of 3 selects no slip
+Xbr1n copied_b depth_one r_b1n vddd vss accumulator_nand2
+Xbr1 r_b1n rot_b1 vddd vss accumulator_inv_x8
+Xbr2n copied_b depth_two r_b2n vddd vss accumulator_nand2
+Xbr2 r_b2n rot_b2 vddd vss accumulator_inv_x8
+Xbr0n copiedb_b depth_any_b r_b0n vddd vss accumulator_nor2
+Xbr0 r_b0n rot_b0 vddd vss accumulator_inv_x8
+
+* Each path keeps the amount of its own half-period for the other path's next sum. A latch
+* follows the amount while that path's window is open and holds it from the close.
+Xakeep_n latch_en selectb keep_an vddd vss accumulator_nand2
+Xakeep keep_an keep_a vddd vss accumulator_inv
+Xbkeep_n latch_en select keep_bn vddd vss accumulator_nand2
+Xbkeep keep_bn keep_b vddd vss accumulator_inv
+Xas0 r_a1n keep_an keep_a rst rstb s_a0 s_a0b vddd vss accumulator_hold_latch
+Xas1 r_a2n keep_an keep_a rst rstb s_a1 s_a1b vddd vss accumulator_hold_latch
+Xbs0 r_b1n keep_bn keep_b rst rstb s_b0 s_b0b vddd vss accumulator_hold_latch
+Xbs1 r_b2n keep_bn keep_b rst rstb s_b1 s_b1b vddd vss accumulator_hold_latch
+
+* rotate selects for the other path's sums, which have a whole period
 Xao0 s_a1 s_a0 rox_a0 vddd vss accumulator_nor2_x6
 Xao1 s_a1 s_a0b rox_a1 vddd vss accumulator_nor2_x6
 Xao2 s_a1b rox_a2 vddd vss accumulator_inv_x6
-Xbs0b s_b0 s_b0b vddd vss accumulator_inv_x3
-Xbs1b s_b1 s_b1b vddd vss accumulator_inv_x3
-Xbr0 s_b1 s_b0 rot_b0 vddd vss accumulator_nor2_x8
-Xbr1 s_b1 s_b0b rot_b1 vddd vss accumulator_nor2_x8
-Xbr2 s_b1b rot_b2 vddd vss accumulator_inv_x8
 Xbo0 s_b1 s_b0 rox_b0 vddd vss accumulator_nor2_x6
 Xbo1 s_b1 s_b0b rox_b1 vddd vss accumulator_nor2_x6
 Xbo2 s_b1b rox_b2 vddd vss accumulator_inv_x6
@@ -560,6 +666,11 @@ Cw_rox_b1 rox_b1 vss 6f
 Cw_rot_b2 rot_b2 vss 6f
 Cw_rox_b2 rox_b2 vss 6f
 Cw_fired0 fired0 vss 4f
+Cw_stretch stretch vss 10f
+Cw_copied_a copied_a vss 4f
+Cw_copiedb_a copiedb_a vss 4f
+Cw_copied_b copied_b vss 4f
+Cw_copiedb_b copiedb_b vss 4f
 Cw_fired1 fired1 vss 4f
 Cw_fired2 fired2 vss 4f
 .ends accumulator

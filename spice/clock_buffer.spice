@@ -1,5 +1,4 @@
 * Tile clock buffer
-* Written by spice/selector_netlist.py; change the writer and run it again.
 
 .subckt clock_buffer drive clk_out vddd vss
 * first stage, light load on the toggle

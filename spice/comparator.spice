@@ -6,6 +6,19 @@ XMP out in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends comparator_inv
 
+.subckt comparator_nand4 a b c d out vdda vss
+* near minimum, drives the stretch latch's set gate
+XMPA out a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPB out b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPC out c vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPD out d vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stack of four at four times the width, only the release of a trip goes through it
+XMNA out a m1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNC m2 c m3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMND m3 d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends comparator_nand4
+
 .subckt comparator_nand2 a b out vdda vss
 * near minimum, drives one gate
 XMPA out a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -111,7 +124,7 @@ Xs3_1 s2_2 s2_3 b3 b3b s3_1 vdda comparator_select
 Xs4_0 s3_0 s3_1 b4 b4b out vdda comparator_select
 .ends comparator_mux32
 
-.subckt comparator_core inp inn trimp trimn clk trip vdda vss
+.subckt comparator_core inp inn trimp trimn clk trip held_b vdda vss
 * tail sized for a 150 ps decision at the ss corner
 XMT tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair, small to limit kickback into the preamplifier
@@ -138,6 +151,8 @@ Xbufx x x_b vdda vss comparator_inv
 Xbufy y y_b vdda vss comparator_inv
 
 * Hold the last decision, y low is a trip
+* held_b is also a port. It falls one gate after a trip and sets the stretch latch ahead of the
+* output buffers, and held carries the first buffer, so both sides of the latch stay loaded alike.
 Xset x_b held_b held vdda vss comparator_nor2
 Xreset y_b held held_b vdda vss comparator_nor2
 
@@ -146,7 +161,7 @@ Xbuf1 held held_n vdda vss comparator_inv
 Xbuf2 held_n trip vdda vss comparator_inv
 .ends comparator_core
 
-.subckt comparator vtile vavg clk_a clk_b threshold3 threshold2 threshold1 threshold0 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 trim_mode clear release trip trip_a trip_b trip_seen stretching vdda vss
+.subckt comparator vtile vavg clk_a clk_b clk_c clk_d threshold3 threshold2 threshold1 threshold0 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 trim_c4 trim_c3 trim_c2 trim_c1 trim_c0 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_mode clear release trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vss
 
 * Sense divider on vtile
 * Its ratio copies droop_average against the tap string, which cancels the string's drop across the average resistor.
@@ -288,6 +303,20 @@ XCTP_b trimp_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xmid_b lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31 vdda vss vss vss vss trimn_b vdda vss comparator_mux32
 XCTN_b trimn_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* Trim code of core c
+Xtrim_c lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31 trim_c4 trim_c3 trim_c2 trim_c1 trim_c0 trimp_c vdda vss comparator_mux32
+XCTP_c trimp_c vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Mid code for the other trim input, through an equal mux so both see the same kickback
+Xmid_c lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31 vdda vss vss vss vss trimn_c vdda vss comparator_mux32
+XCTN_c trimn_c vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Trim code of core d
+Xtrim_d lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trimp_d vdda vss comparator_mux32
+XCTP_d trimp_d vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Mid code for the other trim input, through an equal mux so both see the same kickback
+Xmid_d lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31 vdda vss vss vss vss trimn_d vdda vss comparator_mux32
+XCTN_d trimn_d vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * Input switches
 Xmode trim_mode trim_mode_b vdda vss comparator_inv
 * wide for a fast vsense path
@@ -296,7 +325,7 @@ XMIN inp trim_mode vsense vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 XMSH inp trim_mode_b vref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Preamplifier
-* It takes the kickback of both cores on its symmetric loads, because the sensed input is fast and the tap is not.
+* It takes the kickback of every core on its symmetric loads, because the sensed input is fast and the tap is not.
 * loads, wide for matching
 XRPL1 vdda pre_n vss sky130_fd_pr__res_high_po w=1.41 l=65.35
 XRPL2 vdda pre_p vss sky130_fd_pr__res_high_po w=1.41 l=65.35
@@ -306,17 +335,23 @@ XMPA2 pre_p vref pre_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 
 * tail resistor sets 40 uA
 XRPT pre_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=92.0
 
-* Cores
-Xcore_a pre_p pre_n trimp_a trimn_a clk_a trip_a vdda vss comparator_core
-Xcore_b pre_p pre_n trimp_b trimn_b clk_b trip_b vdda vss comparator_core
+* Cores on phases 2, 6, 0 and 4, so the tile supply is sampled every two phase steps
+Xcore_a pre_p pre_n trimp_a trimn_a clk_a trip_a held_b_a vdda vss comparator_core
+Xcore_b pre_p pre_n trimp_b trimn_b clk_b trip_b held_b_b vdda vss comparator_core
+Xcore_c pre_p pre_n trimp_c trimn_c clk_c trip_c held_b_c vdda vss comparator_core
+Xcore_d pre_p pre_n trimp_d trimn_d clk_d trip_d held_b_d vdda vss comparator_core
 * wire estimate
 Cw_clk_a clk_a vss 5f
 * wire estimate
 Cw_clk_b clk_b vss 5f
+* wire estimate
+Cw_clk_c clk_c vss 5f
+* wire estimate
+Cw_clk_d clk_d vss 5f
 
-* Either core trips
-Xany trip_a trip_b trip_n vdda vss comparator_nor2
-Xtrip trip_n trip vdda vss comparator_inv
+* Any core trips, taken from the latches ahead of the core output buffers
+Xany held_b_a held_b_b held_b_c held_b_d trip vdda vss comparator_nand4
+Xtrip trip trip_n vdda vss comparator_inv
 Xclear clear clear_b vdda vss comparator_inv
 
 * Hold the stretch latch reset during trim, so the search never leaves a stretch behind

@@ -1,5 +1,4 @@
 * Phase multiplexer
-* Written by spice/selector_netlist.py; change the writer and run it again.
 
 .subckt phase_mux_inv a y vddd vss
 * minimum size, logic
@@ -43,9 +42,12 @@ XM10 d rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * one pull-down per cell, lvt for a short set delay
 XM1 y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM2 y b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* stacked pull-up, wide so the line recovers within 1 step
-XM3 y a pm vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 pm b vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two pull-up stacks of half width in opposite order, so both cells of the pair
+* discharge the same stack node and get the same delay to the line
+XM3 y a pa vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 pa b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 y b pb vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 pb a vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends phase_mux_nor2_pair
 
 .subckt phase_mux_nand4_pulse a b c d y vddd vss

@@ -1,5 +1,4 @@
-* Output toggle
-* Written by spice/selector_netlist.py; change the writer and run it again.
+* Output toggle and reset synchroniser
 
 .subckt toggle_inv a y vddd vss
 * minimum size, logic
@@ -114,6 +113,40 @@ XM21 s1 clkb tsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XM22 tsn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends toggle_dffr_select
 
+.subckt toggle_sync_flop d clk rst rstb q vddd vss
+* local clock inverter
+XM1 clkb clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master, open while clk is low
+XM3 d clkb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 d clk m1 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master store, forced to d = 0 by reset
+XM5 m2 m1 mn vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XM6 mn rstb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XM7 m2 m1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM8 m2 rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clocked master keeper
+XM9 tmp m2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM10 m1 clkb tmp vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM11 m1 clk tmn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM12 tmn m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, open while clk is high
+XM13 m2 clk s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM14 m2 clkb s1 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave store, q forced low by reset
+XM15 q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM16 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM17 q s1 sp vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM18 sp rst vddd vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* clocked slave keeper
+XM19 tsp q vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM20 s1 clk tsp vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM21 s1 clkb tsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM22 tsn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends toggle_sync_flop
+
 .subckt toggle_tick_driver a y vddd vss
 * drives about 35 flop clocks
 XM1 y a vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
@@ -126,37 +159,50 @@ XM1 y a vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XM2 y a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
 .ends toggle_turn_driver
 
-.subckt toggle pulse rstb tick turn select selectb latch_en latch_enb drive vddd vss
+.subckt toggle pulse rstb ph0 ph4 run tick turn select selectb latch_en latch_enb drive vddd vss
+* run request synchroniser
+* rstb is asynchronous to the ring. Two flops on phase 0 release the path select, and a third on
+* the following phase 4 releases the latches and paths 4 steps later, so the select is out of reset
+* well before the closing latches clock it.
+Xreq rstb request_b vddd vss toggle_inv
+Xsync1 vddd ph0 request_b rstb sync1 vddd vss toggle_sync_flop
+Xsync2 sync1 ph0 request_b rstb select_run vddd vss toggle_sync_flop
+Xsync3 select_run ph4 request_b rstb run_q vddd vss toggle_sync_flop
+Xrunb run_q run_b vddd vss toggle_inv_x2
+Xrun run_b run vddd vss toggle_inv_x3
+Xselrst select_run select_rst vddd vss toggle_inv
+
 * reset
-Xrst rstb rst vddd vss toggle_inv
+Xrst run rst vddd vss toggle_inv
 
 * clock for the paths
 Xpb pulse pulse_b vddd vss toggle_inv_x3
 Xtick pulse_b tick vddd vss toggle_tick_driver
 
-* the toggle is clocked by the pulse itself to switch the turn early
-Xflop state_b pulse rst rstb state vddd vss toggle_dffr
+* toggle, clocked by the pulse itself
+Xflop state_b pulse rst run state vddd vss toggle_dffr
 Xsb state state_b vddd vss toggle_inv_x3
 Xturn state_b turn vddd vss toggle_turn_driver
 Xdrive state_b drive vddd vss toggle_inv_x2
 
-* the mux select moves to the next incoming path as the latches close, so it
-* already shows that path when they open again after the next edge
-* reset holds it on path A, and the closing of the latches at release moves it to path B
-Xsel state_b select_clock rst rstb select_q vddd vss toggle_dffr_select
-* selectb comes straight from the flop, one stage ahead of select, to shorten the switch
-* to path B. While the two overlap, the mux shows the fired cell or none, which is harmless.
+* path select
+* The select moves to the next incoming path as the latches close, so the mux already shows that
+* path when they open after the next edge. It is held on path A until phase 0 and moves to path B
+* when the latches close at the release.
+Xsel state_b select_clock select_rst select_run select_q vddd vss toggle_dffr_select
+* selectb comes straight from the flop, one stage ahead of select, to shorten the switch to path B.
+* While the two overlap, the mux shows the fired cell or none, which is harmless.
 Xselp select_q select_pre vddd vss toggle_inv_x3
 Xselect select_pre select vddd vss toggle_turn_driver
 Xselectb select_q selectb vddd vss toggle_turn_driver
 
-* the latch window follows the pulse
+* latch window
 Xwin pulse window_b vddd vss toggle_inv_x3
 Xwinb window_b window vddd vss toggle_inv_x3
-* latches stay open in reset so the ring phases alone arm cell 0
-Xen window_b rstb latch_en vddd vss toggle_nand2_x3
+* Hold the latches open in reset, so the ring phases alone arm cell 0.
+Xen window_b run latch_en vddd vss toggle_nand2_x3
 Xenb window rst latch_enb vddd vss toggle_nor2_x3
-* an unloaded copy of latch_enb clocks the select, so it moves as soon as the latches close
+* An unloaded copy of latch_enb clocks the select, so it moves as soon as the latches close.
 Xselclk window rst select_clock vddd vss toggle_nor2_x3
 
 * wire estimates
@@ -164,7 +210,8 @@ Cw_tick tick vss 30f
 Cw_turn turn vss 30f
 Cw_select select vss 20f
 Cw_selectb selectb vss 20f
-Cw_latch_enb latch_enb vss 8f
-Cw_latch_en latch_en vss 8f
+Cw_latch_enb latch_enb vss 12f
+Cw_latch_en latch_en vss 12f
+Cw_run run vss 30f
 Cw_drive drive vss 3f
 .ends toggle

@@ -449,3 +449,111 @@ def test_correction_ratio():
     for bad in [(1e-14, 0.0, step), (1e-14, current, 0.0), (math.nan, current, step)]:
         with pytest.raises(ValueError):
             waveform.correction_ratio(*bad)
+
+
+# Edge placement, duty cycle and spurs
+
+def square(edges_high, edges_low, stop, slope=20e-12, step=1e-12):
+    """A 0 to 1 square wave with linear edges, rising at edges_high and falling at edges_low."""
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for rise, fall in zip(edges_high, edges_low):
+        v = np.maximum(v, np.clip((t - rise) / slope + 0.5, 0, 1) * np.clip((fall - t) / slope + 0.5, 0, 1))
+    return t, v
+
+
+def test_mean_step_whole_groups():
+    # Pattern 4, 4, 4, 5 steps repeated, with a stray edge that is not a whole group
+    steps = [4, 4, 4, 5] * 3 + [9]
+    edges = np.concatenate([[0], np.cumsum(steps)]) * DELTA
+    assert waveform.mean_step(edges, 4, DELTA) == pytest.approx(4.25)
+    assert waveform.mean_step(edges[:5], 1, DELTA) == pytest.approx(4.25)
+    assert waveform.mean_step(edges[:3], 1, DELTA) == pytest.approx(4.0)
+
+
+def test_mean_step_refuses_bad_input():
+    with pytest.raises(ValueError):
+        waveform.mean_step([0, DELTA, 2 * DELTA], 4, DELTA)
+    with pytest.raises(ValueError):
+        waveform.mean_step([0, 2 * DELTA, DELTA], 1, DELTA)
+    with pytest.raises(ValueError):
+        waveform.mean_step([0, DELTA], 1, 0)
+
+
+def test_placement_errors_known_offsets():
+    # Rising edges sit 37 ps after whole steps and falling ones 12 ps, with one rising edge 6 ps late
+    whole = np.arange(0, 80, 4) * DELTA
+    rising = whole[::2] + 37e-12
+    falling = whole[1::2] + 12e-12
+    rising[3] += 6e-12
+    errors = waveform.placement_errors(rising, falling, DELTA)
+    worst = np.max(np.abs(errors))
+    assert worst == pytest.approx(6e-12 * (1 - 1 / rising.size), abs=0.1e-12)
+    assert np.max(np.abs(errors[rising.size:])) < 1e-15
+
+    # A late falling edge shows up in the falling set only, in either order of the two sets
+    falling[5] -= 9e-12
+    errors = waveform.placement_errors(falling, rising, DELTA)
+    assert np.argmax(np.abs(errors)) == 5
+    assert np.max(np.abs(errors)) == pytest.approx(9e-12 * (1 - 1 / falling.size), abs=0.1e-12)
+
+
+def test_placement_errors_wrap_at_half_step():
+    # A mean offset near half a step must not split the edges between two whole numbers
+    rising = np.arange(10) * 4 * DELTA + DELTA / 2 + np.array([3, -3] * 5) * 1e-12
+    falling = np.arange(10) * 4 * DELTA + 2 * DELTA
+    errors = waveform.placement_errors(rising, falling, DELTA)
+    assert np.max(np.abs(errors)) == pytest.approx(3e-12, abs=0.01e-12)
+
+
+def test_placement_errors_refuse_bad_input():
+    with pytest.raises(ValueError):
+        waveform.placement_errors([0.0], [1e-9, 2e-9], DELTA)
+    with pytest.raises(ValueError):
+        waveform.placement_errors([0.0, np.nan], [1e-9, 2e-9], DELTA)
+    with pytest.raises(ValueError):
+        waveform.placement_errors([0.0, 1e-9], [1e-9, 2e-9], -DELTA)
+
+
+def test_duty_cycle_known_answer():
+    # High for 4 steps and low for 5, so 4/9
+    period = 9 * DELTA
+    rises = np.arange(1, 12) * period
+    t, v = square(rises, rises + 4 * DELTA, 13 * period)
+    assert waveform.duty_cycle(t, v, 0.5) == pytest.approx(4 / 9, abs=1e-3)
+    assert waveform.duty_cycle(t, 1 - v, 0.5) == pytest.approx(5 / 9, abs=1e-3)
+
+
+def test_duty_cycle_refuses_short_window():
+    t, v = square([1e-9], [2e-9], 4e-9)
+    with pytest.raises(ValueError):
+        waveform.duty_cycle(t, v, 0.5)
+
+
+def test_strongest_spur_two_period_pattern():
+    # W = 5.25 on whole steps: half-periods 5, 5, 5, 6 give periods of 10 and 11 steps, so the
+    # strongest fractional line sits half the mean output frequency from the carrier
+    steps = [5, 5, 5, 6] * 12
+    edges = np.concatenate([[2e-9], 2e-9 + np.cumsum(steps) * DELTA])
+    t, v = square(edges[0::2], edges[1::2], edges[-1] + 1e-9)
+    carrier = 1 / (2 * 5.25 * DELTA)
+    offset = waveform.strongest_spur(t, v, 0.5, carrier, 1e-9, edges[-1])
+    assert offset == pytest.approx(carrier / 2, rel=0.02)
+
+
+def test_strongest_spur_refuses_bad_input():
+    t, v = square([1e-9, 3e-9], [2e-9, 4e-9], 5e-9)
+    with pytest.raises(ValueError):
+        waveform.strongest_spur(t, v, 0.5, 500e6, 0, 5e-9)
+    with pytest.raises(ValueError):
+        waveform.strongest_spur(t, v, 0.5, -1, 0, 5e-9)
+
+
+def test_strongest_spur_single_repeat():
+    # One repeat of two output periods still puts the fractional line on a bin of its own
+    steps = [5, 5, 5, 6, 5]
+    edges = np.concatenate([[2e-9], 2e-9 + np.cumsum(steps) * DELTA])
+    t, v = square(edges[0::2], edges[1::2], edges[-1] + 1e-9)
+    carrier = 1 / (2 * 5.25 * DELTA)
+    offset = waveform.strongest_spur(t, v, 0.5, carrier, 1e-9, edges[-1])
+    assert offset == pytest.approx(carrier / 2, rel=0.05)

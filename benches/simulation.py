@@ -1,0 +1,170 @@
+"""Corner simulation for the command benches"""
+
+import concurrent.futures
+import contextlib
+import fcntl
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+import uuid
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = Path(sys.argv[0]).stem or "bench"
+MEMORY_LEDGER = Path(tempfile.gettempdir()) / "zamfly-memory.ledger"
+MEMORY_RESERVE = 4.0  # GB left to signoff, Python and the small decks
+MEMORY_FLOOR = 4.0
+MEMORY_POLL = 2.0
+
+
+def say(text):
+    print(f"{BENCH}: {text}", flush=True)
+
+
+def fail(text):
+    raise SystemExit(f"{BENCH}: {text}")
+
+
+class Corner:
+    """What signoff tells the command about the corner it runs."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            fail(f"{missing} is not set; run this bench through signoff")
+        self.word = float(os.environ.get("SIGNOFF_WORD", "4"))
+
+
+def deck(corner, title, body):
+    """A deck of the project's cells and the corner's models around one body."""
+    return "\n".join([
+        title,
+        f'.include "{corner.netlist}"',
+        *(f'.include "{ROOT / "spice" / name}"' for name in ("pll.spice", "selector.spice", "zamfly.spice")),
+        body,
+        # Load the header last, so that its vdd overrides a default in the body.
+        f'.include "{corner.header}"',
+        ".end",
+        "",
+    ])
+
+
+def simulate(corner, name, text, gigabytes=0):
+    """Run one deck in the corner's folder and return its log, failing on any ngspice error."""
+    return simulate_all(corner, {name: text}, gigabytes={name: gigabytes})[name]
+
+
+def problems(log):
+    """Lines of an ngspice log that void its run."""
+    # A warning that one stepping method failed is followed by ngspice's next method, and only the
+    # failure of the last one aborts the run, so the warning alone is no failure.
+    return [line.strip() for line in log.splitlines()
+            if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed!?\s*$", line)
+            and not re.match(r"\s*Warning: (Dynamic gmin|True gmin|gmin|source) stepping failed\s*$", line)]
+
+
+def memory_budget():
+    """Gigabytes that simulations may hold at once on this machine, leaving room for the rest."""
+    for line in Path("/proc/meminfo").read_text().splitlines():
+        if line.startswith("MemTotal:"):
+            return max(MEMORY_FLOOR, int(line.split()[1]) / 1e6 - MEMORY_RESERVE)
+    fail("/proc/meminfo gives no MemTotal")
+
+
+def _holders(ledger):
+    """The ledger's reservations whose process still runs."""
+    ledger.seek(0)
+    holders = []
+    for line in ledger.read().splitlines():
+        token, gigabytes = line.split()
+        try:
+            os.kill(int(token.split(":")[0]), 0)
+        except ProcessLookupError:
+            continue
+        holders.append((token, float(gigabytes)))
+    return holders
+
+
+def _rewrite(ledger, holders):
+    ledger.seek(0)
+    ledger.truncate()
+    ledger.write("".join(f"{token} {gigabytes:g}\n" for token, gigabytes in holders))
+    ledger.flush()
+
+
+@contextlib.contextmanager
+def reserve(gigabytes):
+    """Hold memory for one simulation in a ledger that every bench on the machine shares.
+
+    Every kit device carries its own model copy, so a whole-IP run holds over 3 GB, and benches
+    that signoff starts side by side, fault copies of the project included, could otherwise run
+    the machine out of memory. A run waits here until the others leave it room.
+    """
+    need = min(gigabytes, memory_budget())
+    token = f"{os.getpid()}:{uuid.uuid4().hex}"
+    announced = False
+    while True:
+        with open(MEMORY_LEDGER, "a+") as ledger:
+            fcntl.flock(ledger, fcntl.LOCK_EX)
+            holders = _holders(ledger)
+            if sum(held for _, held in holders) + need <= memory_budget():
+                _rewrite(ledger, holders + [(token, need)])
+                break
+        if not announced:
+            say(f"waiting for {need:g} GB of memory that other simulations hold")
+            announced = True
+        time.sleep(MEMORY_POLL)
+    try:
+        yield
+    finally:
+        with open(MEMORY_LEDGER, "a+") as ledger:
+            fcntl.flock(ledger, fcntl.LOCK_EX)
+            _rewrite(ledger, [holder for holder in _holders(ledger) if holder[0] != token])
+
+
+def run_deck(corner, name, text, gigabytes=0):
+    """Run one deck in the corner's folder, holding its memory, and return ngspice's exit code."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    with reserve(gigabytes) if gigabytes else contextlib.nullcontext():
+        say(f"running {name}")
+        with open(corner.folder / f"{name}.log", "w") as log:
+            return subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT).returncode
+
+
+def simulate_all(corner, decks, jobs=None, gigabytes=None):
+    """Run decks side by side, one ngspice thread each and at most `jobs` at once, and return their logs.
+
+    gigabytes maps a deck's name to the memory that it holds, for decks large enough to count.
+    """
+    jobs = jobs or max(1, len(decks))
+    gigabytes = gigabytes or {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        codes = dict(zip(decks, pool.map(lambda name: run_deck(corner, name, decks[name], gigabytes.get(name, 0)), decks)))
+    logs = {}
+    for name in decks:
+        logs[name] = (corner.folder / f"{name}.log").read_text(errors="replace")
+        bad = problems(logs[name])
+        if codes[name] != 0 or bad:
+            fail(f"{name} did not run ({bad[0] if bad else 'exit ' + str(codes[name])}); see {corner.folder / name}.log")
+        say(f"{name} done")
+    return logs
+
+
+def figures(log):
+    """name -> value of the lines 'name = number' in a log."""
+    return {name.lower(): float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)", log)}
+
+
+def bench_body(name):
+    """A block bench deck without its title and end, to run here on the corner's netlist."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")

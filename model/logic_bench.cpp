@@ -1,0 +1,869 @@
+// Logic bench
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <memory>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "Vzamfly_logic.h"
+#include "Vzamfly_logic___024root.h"
+#include "harness.hpp"
+#include "pll.hpp"
+#include "verilated.h"
+
+namespace {
+
+using zamfly::Blocks;
+using zamfly::Calibration;
+using zamfly::Comparator;
+using zamfly::Controls;
+using zamfly::Pll;
+
+constexpr double kPeriod = 20e-9;
+constexpr double kTarget = 400e6;
+constexpr double kGainTarget = 4500.0;           // uA * MHz/V
+constexpr double kNominalPump[4] = {10, 13, 17, 22};
+constexpr int kVmidCode = 14;
+constexpr int kVmidHighCode = 18;
+constexpr int kTopCode = 30;
+constexpr double kLadderSteps = 76;              // taps at vdda (24 + code) / 76
+constexpr double kSettleBeforeCount = 10e-6;
+constexpr double kFinalHold = 20e-6;
+constexpr double kLockWindow = 256 * kPeriod;
+constexpr double kDipDepth = 0.1;                // V, twice the 50 mV threshold
+
+int failures = 0;
+
+void say(const std::string& text) {
+    std::printf("logic_bench: %s\n", text.c_str());
+    std::fflush(stdout);
+}
+
+void check(bool passed, const std::string& what) {
+    say(std::string(passed ? "  ok      " : "  FAILED  ") + what);
+    if (!passed) ++failures;
+}
+
+std::string format(const char* pattern, double a, double b = 0, double c = 0) {
+    char text[200];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+// Logic, model and comparator latches
+
+class Bench {
+public:
+    explicit Bench(const Blocks& blocks)
+        : pll_(blocks), comparator_(Comparator::read(blocks)), context_(std::make_unique<VerilatedContext>()) {
+        logic_ = std::make_unique<Vzamfly_logic>(context_.get());
+        pll_.set_reference(kPeriod, kPeriod);
+    }
+
+    ~Bench() { logic_->final(); }
+
+    Vzamfly_logic& logic() { return *logic_; }
+    Pll& pll() { return pll_; }
+    double now() const { return time_; }
+    double released() const { return released_; }
+    bool trip_seen() const { return trip_seen_; }
+    bool counting() const { return logic_->rootp->zamfly_logic__DOT__control__DOT__window_run; }
+    bool stretching() const { return stretching_; }
+
+    // Called after every reference period, and every 20 ns while the reference is stopped.
+    std::function<void()> monitor;
+
+    void reset() {
+        logic_->rst_n = 0;
+        logic_->reg_we = 0;
+        logic_->reg_addr = 0;
+        logic_->reg_wdata = 0;
+        logic_->eval();
+        for (int count = 0; count < 4; ++count) cycle();
+        logic_->rst_n = 1;
+        released_ = time_;
+    }
+
+    // Run one reference period, or 20 ns once the reference has stopped
+    void cycle() {
+        double edge = next_reference();
+        bool has_edge = edge < time_ + 1.5 * kPeriod;
+        double until = has_edge ? edge : time_ + kPeriod;
+        for (double fb_edge : pll_.advance(until)) {
+            (void)fb_edge;
+            logic_->fb = 1;
+            logic_->eval();
+            logic_->fb = 0;
+            logic_->eval();
+        }
+        comparator(time_, until);
+        time_ = until;
+        if (has_edge) {
+            ++reference_index_;
+            logic_->ref_clk = 1;
+            logic_->eval();
+            logic_->ref_clk = 0;
+            logic_->eval();
+        }
+        controls();
+        if (monitor) monitor();
+    }
+
+    void run(double duration) {
+        double end = time_ + duration;
+        while (time_ < end - 1e-12) cycle();
+    }
+
+    // Run until a condition holds; false when the limit passes first
+    bool run_until(const std::function<bool()>& done, double limit) {
+        double end = time_ + limit;
+        while (time_ < end) {
+            cycle();
+            if (done()) return true;
+        }
+        return false;
+    }
+
+    void write(int address, int data) {
+        logic_->reg_addr = address;
+        logic_->reg_wdata = data;
+        logic_->reg_we = 1;
+        cycle();
+        logic_->reg_we = 0;
+        logic_->reg_wdata = 0;
+        logic_->reg_addr = 0;
+    }
+
+    int read(int address) {
+        logic_->reg_addr = address;
+        cycle();
+        int value = logic_->reg_rdata;
+        logic_->reg_addr = 0;
+        return value;
+    }
+
+    // Add a dip below the average
+    void dip(double start, double end) { dips_.emplace_back(start, end); }
+
+    void step_reference(double at, double shift) {
+        pll_.step_reference(at, shift);
+        steps_.emplace_back(at, shift);
+    }
+
+    void stop_reference(double from) {
+        pll_.stop_reference(from);
+        stopped_ = true;
+        stop_ = from;
+    }
+
+private:
+    double next_reference() const {
+        double edge = (reference_index_ + 1) * kPeriod;
+        for (const auto& [at, shift] : steps_)
+            if (edge >= at) edge += shift;
+        if (stopped_ && edge >= stop_) return 1e9;
+        return edge;
+    }
+
+    bool dipping(double from, double to) const {
+        for (const auto& [start, end] : dips_)
+            if (start < to && end > from) return true;
+        return false;
+    }
+
+    // Sample the dip on each core. A trip sets trip_seen and the stretch latch and wins over
+    // clear and release in the same period, and trim_mode holds the stretch latch reset.
+    void comparator(double from, double to) {
+        double dip = dipping(from, to) ? kDipDepth : 0.0;
+        const int codes[4] = {logic_->trim_a, logic_->trim_b, logic_->trim_c, logic_->trim_d};
+        bool any = false;
+        bool trips[4];
+        for (int core = 0; core < 4; ++core) {
+            trips[core] = comparator_.trip(core, dip, logic_->threshold, codes[core], logic_->trim_mode);
+            any = any || trips[core];
+        }
+        trip_seen_ = logic_->clear ? any : (trip_seen_ || any);
+        if (logic_->trim_mode) stretching_ = false;
+        else stretching_ = any || (stretching_ && !logic_->release);
+        logic_->trip_a = trips[0];
+        logic_->trip_b = trips[1];
+        logic_->trip_c = trips[2];
+        logic_->trip_d = trips[3];
+        logic_->trip_seen = trip_seen_;
+        logic_->stretching = stretching_;
+    }
+
+    void controls() {
+        Controls next;
+        next.band = logic_->band;
+        next.pump_code = logic_->pump_code;
+        next.pump_enable = logic_->pump_en;
+        next.preset = logic_->preset;
+        next.preset_code = logic_->preset_code;
+        pll_.set(next);
+    }
+
+    Pll pll_;
+    Comparator comparator_;
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vzamfly_logic> logic_;
+    double time_ = 0;
+    double released_ = 0;
+    long long reference_index_ = 0;
+    std::vector<std::pair<double, double>> steps_;
+    std::vector<std::pair<double, double>> dips_;
+    bool stopped_ = false;
+    double stop_ = 0;
+    bool trip_seen_ = false;
+    bool stretching_ = false;
+};
+
+// Expected calibration
+
+constexpr double kBandMargin = 0.01;     // a band within 1% of the best one is as good
+constexpr double kGainMargin = 0.03;     // likewise a pump code within 3% of the best gain
+
+double tap(const Blocks& blocks, int code) { return blocks.at("ladder_c" + std::to_string(code)); }
+
+struct Expected {
+    int band = -1;
+    double band_error = 0;       // of the best band, relative to 400 MHz at vmid
+    bool reachable = false;
+};
+
+struct InBand {
+    double kvco = 0;             // MHz/V at the lock point, over one tap
+    double gain_error = 0;       // of the best pump code, as a log ratio to the target
+    double lock_vctrl = 0;       // V of 400 MHz
+    int preset_code = -1;
+};
+
+double band_error(const Blocks& blocks, const Pll& pll, int band) {
+    return std::fabs(pll.frequency(band, tap(blocks, kVmidCode)) / kTarget - 1);
+}
+
+// The band nearest 400 MHz at vmid among those inside 12.5% whose 400 MHz point lies on
+// the ladder, or else among those inside 12.5%
+Expected expect(const Blocks& blocks) {
+    Pll pll(blocks);
+    Expected result;
+    int nearest = -1;
+    double nearest_error = 1e99;
+    result.band_error = 1e99;
+    for (int band = 0; band < 8; ++band) {
+        double error = band_error(blocks, pll, band);
+        if (error >= 0.125) continue;
+        if (error < nearest_error) {
+            nearest_error = error;
+            nearest = band;
+        }
+        bool on_ladder = pll.frequency(band, tap(blocks, 0)) <= kTarget && pll.frequency(band, tap(blocks, kTopCode)) >= kTarget;
+        if (on_ladder && error < result.band_error) {
+            result.band_error = error;
+            result.band = band;
+        }
+    }
+    if (result.band < 0) {
+        result.band = nearest;
+        result.band_error = nearest_error;
+    }
+    result.reachable = result.band >= 0;
+    return result;
+}
+
+InBand expect_in(const Blocks& blocks, int band) {
+    Pll pll(blocks);
+    InBand result;
+
+    // Find the tap nearest the vctrl of 400 MHz
+    double low = 0.5, high = 1.3;
+    for (int iteration = 0; iteration < 60; ++iteration) {
+        double middle = (low + high) / 2;
+        (pll.frequency(band, middle) < kTarget ? low : high) = middle;
+    }
+    result.lock_vctrl = low;
+    double best = 1e99;
+    for (int code = 0; code <= kTopCode; ++code) {
+        double error = std::fabs(tap(blocks, code) - low);
+        if (error < best) {
+            best = error;
+            result.preset_code = code;
+        }
+    }
+
+    // Find the best gain for the Kvco at the lock point
+    double step = blocks.at("vdda") / kLadderSteps;
+    result.kvco = (pll.frequency(band, low + step / 2) - pll.frequency(band, low - step / 2)) / 1e6 / step;
+    result.gain_error = 1e99;
+    for (double microamps : kNominalPump)
+        result.gain_error = std::min(result.gain_error, std::fabs(std::log(microamps * result.kvco / kGainTarget)));
+    return result;
+}
+
+// Check each trim boundary and the trip near 50 mV
+void check_trim(const Comparator& comparator, const std::array<int, 4>& trim, const std::string& name) {
+    for (int core = 0; core < 4; ++core) {
+        int code = trim[core];
+        bool at_edge = (code == 0 || comparator.trip(core, 0, 8, code, true))
+                       && (code == 31 || !comparator.trip(core, 0, 8, code + 1, true));
+        std::string label = name + " core " + std::string(1, "abcd"[core]);
+        check(at_edge, label + format(" trim code %.0f lies on its trip boundary", code));
+        check(comparator.trip(core, 0.060, 8, code, false) && !comparator.trip(core, 0.040, 8, code, false),
+              label + " trips between 40 and 60 mV at threshold code 8");
+    }
+}
+
+// Cold start, watched at every tap change and count
+
+struct Count {
+    int code = -1;
+    double volts = 0;            // tap
+    double since_change = 0;     // s from the last tap change to the start of the count
+    double vctrl_error = 0;      // V, vctrl minus the tap at the start
+};
+
+struct Calibrating {
+    int code = -1;
+    double changed = 0;
+    bool counting = false;
+    std::vector<Count> counts;   // one for each run of windows with the preset held
+    double hold = -1;            // s from the last tap change to the opening of the preset
+};
+
+void watch_calibration(Bench& bench, const Blocks& blocks, Calibrating& calibrating) {
+    calibrating.code = bench.logic().preset_code;
+    calibrating.changed = bench.now();
+    bench.monitor = [&bench, &blocks, &calibrating]() {
+        auto& logic = bench.logic();
+        if (logic.preset_code != calibrating.code) {
+            calibrating.code = logic.preset_code;
+            calibrating.changed = bench.now();
+        }
+        bool counting = bench.counting() && logic.preset;
+        if (counting && !calibrating.counting) {
+            double volts = tap(blocks, logic.preset_code);
+            calibrating.counts.push_back(
+                {logic.preset_code, volts, bench.now() - calibrating.changed, bench.pll().vctrl() - volts});
+        }
+        calibrating.counting = counting;
+        if (!logic.preset && calibrating.hold < 0) calibrating.hold = bench.now() - calibrating.changed;
+    };
+}
+
+void check_counts(const Blocks& blocks, const Calibrating& calibrating, const std::string& name) {
+    double vdda = blocks.at("vdda");
+    bool at_vmid = !calibrating.counts.empty() && calibrating.counts.front().code == kVmidCode
+                   && std::fabs(calibrating.counts.front().volts - vdda / 2) <= 0.5e-3;
+    check(at_vmid, name + format(": the band search counts at vdda/2 (%.1f mV)", vdda / 2 * 1e3));
+
+    // Each tap change ends a run of windows, so the second point is the first change
+    bool second = false;
+    for (size_t index = 1; index < calibrating.counts.size(); ++index) {
+        if (calibrating.counts[index].code == calibrating.counts[index - 1].code) continue;
+        const Count& count = calibrating.counts[index];
+        second = count.code == kVmidHighCode && std::fabs(count.volts - vdda * 42 / kLadderSteps) <= 0.5e-3;
+        break;
+    }
+    check(second, name + format(": the second point is the tap at vdda 42/76 (%.1f mV)", vdda * 42 / kLadderSteps * 1e3));
+
+    double shortest = 1e99, worst = 0;
+    for (const Count& count : calibrating.counts) {
+        shortest = std::min(shortest, count.since_change);
+        worst = std::max(worst, std::fabs(count.vctrl_error));
+    }
+    check(shortest >= kSettleBeforeCount,
+          name + format(": every count starts at least 10 us after a tap change (%.1f us)", shortest * 1e6));
+    check(worst <= 1e-3, name + format(": vctrl within 1 mV of the tap at the start of every count (%.2f mV)", worst * 1e3));
+    check(calibrating.hold >= kFinalHold,
+          name + format(": the final tap is held 20 us before the loop closes (%.1f us)", calibrating.hold * 1e6));
+}
+
+void cold_start_case(const std::string& folder, const std::string& name) {
+    say("case cold start, " + name + " blocks");
+    Blocks blocks = Blocks::read(folder + "/blocks_" + name + ".txt");
+    Expected expected = expect(blocks);
+    Calibration result = zamfly::cold_start(blocks);
+    say(format("  band %.0f, pump code %.0f, preset code %.0f", result.band, result.pump_code, result.preset_code)
+        + format(", lock after %.1f us", result.lock_time * 1e6));
+
+    check(expected.reachable, name + format(": band %.0f reaches 400 MHz within 12.5%% at vmid", expected.band));
+    check(!result.cal_fail && result.locked, name + ": calibrated and locked");
+    check(result.lock_time > 0 && result.lock_time < 1e-3, name + ": locked within 1 ms of reset");
+    if (result.band < 0 || result.band > 7 || result.pump_code < 0 || result.pump_code > 3
+        || result.preset_code < 0 || result.preset_code > kTopCode) {
+        check(false, name + ": codes inside their ranges");
+        return;
+    }
+
+    // Repeat the cold start on the bench and watch every count
+    Bench bench(blocks);
+    Calibrating calibrating;
+    bench.reset();
+    watch_calibration(bench, blocks, calibrating);
+    bench.run_until([&bench]() { return bench.logic().selector_run || bench.logic().cal_fail; }, 2e-3);
+    bench.monitor = nullptr;
+    const auto& logic = bench.logic();
+    check(logic.band == result.band && logic.pump_code == result.pump_code && logic.preset_code == result.preset_code,
+          name + ": the bench's cold start gives the codes of cold_start");
+    check_counts(blocks, calibrating, name);
+
+    // Compare the codes with the best ones
+    Pll pll(blocks);
+    double error = band_error(blocks, pll, result.band);
+    check(result.band == expected.band || error <= expected.band_error + kBandMargin,
+          name + format(": band %.0f is %.1f%% off 400 MHz at vmid, the best is %.1f%%", result.band, error * 100,
+                        expected.band_error * 100));
+    InBand in_band = expect_in(blocks, result.band);
+    double gain = kNominalPump[result.pump_code] * in_band.kvco / kGainTarget;
+    check(std::fabs(gain - 1) <= 0.15,
+          name + format(": Icp*Kvco %.0f%% of 4,500 uA*MHz/V with Kvco %.0f MHz/V at the lock point", gain * 100, in_band.kvco));
+    check(std::fabs(std::log(gain)) <= in_band.gain_error + kGainMargin,
+          name + format(": pump code %.0f is the best for that Kvco", result.pump_code));
+    check(std::abs(result.preset_code - in_band.preset_code) <= 1,
+          name + format(": preset code within one tap of %.0f", in_band.preset_code));
+    double offset = tap(blocks, result.preset_code) - in_band.lock_vctrl;
+    check(std::fabs(offset) <= 15e-3, name + format(": preset %+.1f mV from the lock point", offset * 1e3));
+    check_trim(Comparator::read(blocks), result.trim, name);
+}
+
+// Cold start step by step, then the run-time cases on the same loop
+
+struct Sequence {
+    bool pump_before_preset = false;      // pump on while the preset holds vctrl
+    bool early_run = false;               // selector released before the trim ended
+    bool trim_seen = false;
+    bool trim_ended = false;
+    bool start_wrong = false;             // pump, preset or selector wrong in the bias wait
+};
+
+void watch_start(Bench& bench, Sequence& sequence) {
+    bench.monitor = [&bench, &sequence]() {
+        auto& logic = bench.logic();
+        if (logic.pump_en && logic.preset) sequence.pump_before_preset = true;
+        if (logic.trim_mode) sequence.trim_seen = true;
+        if (sequence.trim_seen && !logic.trim_mode) sequence.trim_ended = true;
+        if (logic.selector_run && !sequence.trim_ended) sequence.early_run = true;
+        if (bench.now() - bench.released() < 100 * kPeriod
+            && (logic.pump_en || !logic.preset || logic.preset_code != kVmidCode || logic.selector_run))
+            sequence.start_wrong = true;
+    };
+}
+
+bool start_typical(Bench& bench) {
+    say("case sequence, typical blocks");
+    Sequence sequence;
+    watch_start(bench, sequence);
+    bench.reset();
+    bool running = bench.run_until([&bench]() { return bench.logic().selector_run || bench.logic().cal_fail; }, 2e-3);
+    bench.monitor = nullptr;
+    running = running && bench.logic().selector_run;
+    check(running, "the selector is released after calibration");
+    check(!sequence.start_wrong, "pump off, vctrl at vmid and selector in reset through the bias wait");
+    check(!sequence.pump_before_preset, "the pump never runs while the preset holds vctrl");
+    check(sequence.trim_seen && !sequence.early_run, "selector_run rises only after the trim");
+    check(!bench.trip_seen(), "trip_seen is clear when the selector starts");
+    return running;
+}
+
+void unreachable_case(const std::string& folder, int& flagged) {
+    say("case unreachable band");
+    Blocks blocks = Blocks::read(folder + "/blocks_unreachable.txt");
+    Calibration result = zamfly::cold_start(blocks);
+    check(result.cal_fail && !result.locked, "cold start reports calibration failure");
+
+    Bench bench(blocks);
+    bench.reset();
+    bool failed = bench.run_until([&bench]() { return bench.logic().cal_fail; }, 2e-3);
+    bool held = true;
+    bench.monitor = [&bench, &held]() {
+        auto& logic = bench.logic();
+        if (logic.pump_en || logic.selector_run || !logic.preset || !logic.cal_fail) held = false;
+    };
+    bench.run(50e-6);
+    bench.monitor = nullptr;
+    check(failed, "cal_fail rises");
+    check(held, "pump held off, preset held and selector in reset for 50 us after cal_fail");
+    check((bench.read(4) & 0x2) != 0, "status shows the failure");
+    flagged = failed && held && result.cal_fail ? 1 : 0;
+}
+
+// Record each word_load with its word and depth
+struct Loads {
+    std::vector<std::pair<int, int>> values;
+    bool changed_while_loading = false;
+    int last_word = -1, last_depth = -1;
+    bool high = false;
+};
+
+void watch_loads(Bench& bench, Loads& loads) {
+    bench.monitor = [&bench, &loads]() {
+        auto& logic = bench.logic();
+        if (logic.word_load && !loads.high) loads.values.emplace_back(logic.word, logic.depth);
+        if (loads.high && (logic.word != loads.last_word || logic.depth != loads.last_depth))
+            loads.changed_while_loading = true;
+        loads.high = logic.word_load;
+        loads.last_word = logic.word;
+        loads.last_depth = logic.depth;
+    };
+}
+
+void refused_writes_case(Bench& bench) {
+    say("case refused writes");
+    Loads loads;
+    watch_loads(bench, loads);
+    bench.read(4);
+
+    const std::pair<int, int> refused[] = {{0, 15}, {0, 25}, {0, 0x110}, {1, 3}, {1, 7}, {4, 1}, {5, 0}};
+    for (const auto& [address, data] : refused) {
+        bench.write(address, data);
+        bench.run(10 * kPeriod);
+        std::string label = format("write of %.0f to register %.0f", data, address);
+        check((bench.read(4) & 0x8) != 0, label + " is refused and flagged");
+        check((bench.read(4) & 0x8) == 0, label + ": the flag clears once status is read");
+    }
+    check(bench.read(0) == 16 && bench.logic().word == 16, "word keeps 16");
+    check(bench.read(1) == 1 && bench.logic().depth == 1, "depth keeps 1");
+    check(loads.values.empty(), "no word_load for a refused write");
+
+    bench.write(0, 20);
+    bench.run(20 * kPeriod);
+    bench.write(1, 2);
+    bench.run(20 * kPeriod);
+    check(bench.read(0) == 20 && bench.read(1) == 2, "word 20 and depth 2 are accepted");
+    check((bench.read(4) & 0x8) == 0, "accepted writes raise no flag");
+    check(loads.values.size() == 2 && loads.values.back() == std::make_pair(20, 2),
+          "one word_load for each accepted write, the last with word 20 and depth 2");
+    check(!loads.changed_while_loading, "word and depth hold while word_load is high");
+    bench.monitor = nullptr;
+}
+
+// Record release and clear pulses
+struct Releases {
+    std::vector<double> times;
+    std::vector<double> clears;
+    bool high = false, clear_high = false;
+};
+
+void watch_releases(Bench& bench, Releases& releases, const std::function<void()>& also = nullptr) {
+    bench.monitor = [&bench, &releases, also]() {
+        auto& logic = bench.logic();
+        if (logic.release && !releases.high) releases.times.push_back(bench.now());
+        if (logic.clear && !releases.clear_high) releases.clears.push_back(bench.now());
+        releases.high = logic.release;
+        releases.clear_high = logic.clear;
+        if (also) also();
+    };
+}
+
+void release_case(Bench& bench) {
+    say("case release after 1 us");
+    Releases releases;
+    watch_releases(bench, releases);
+    int trips = bench.read(5);
+
+    // Start a stretch with one short dip
+    double start = bench.now() + 3e-9;
+    bench.dip(start, start + 5e-9);
+    bench.run(100e-9);
+    check(bench.stretching(), "a 5 ns dip starts a stretch");
+    check(!bench.trip_seen(), "trip_seen is read and cleared");
+    bench.run(2e-6);
+    check(releases.times.size() == 1, "one release pulse");
+    if (!releases.times.empty()) {
+        double wait = releases.times.front() - (start + 5e-9);
+        check(wait >= 1e-6 && wait <= 1.2e-6, format("release %.3f us after the dip, 1 to 1.2 us", wait * 1e6));
+    }
+    check(!bench.stretching(), "the stretch ends");
+    check(bench.read(5) == trips + 1, "the trip count rises by one");
+
+    // Hold the stretch with a train of dips
+    releases.times.clear();
+    double last = 0;
+    for (int dip = 0; dip < 6; ++dip) {
+        double at = bench.now() + 500e-9 * dip + 7e-9;
+        bench.dip(at, at + 5e-9);
+        last = at + 5e-9;
+    }
+    bench.run(last - bench.now() + 2e-6);
+    check(releases.times.size() == 1, "one release after a train of dips 0.5 us apart");
+    if (!releases.times.empty()) {
+        double wait = releases.times.front() - last;
+        check(wait >= 1e-6 && wait <= 1.2e-6, format("release %.3f us after the last dip", wait * 1e6));
+    }
+    bench.monitor = nullptr;
+}
+
+void clear_case(Bench& bench) {
+    say("case trip during clear");
+    Releases releases;
+    int trips = bench.read(5);
+    bool injected = false;
+    double second = 0;
+
+    // Add a second dip while clear is high
+    watch_releases(bench, releases, [&bench, &injected, &second]() {
+        if (bench.logic().clear && !injected) {
+            injected = true;
+            second = bench.now() + 4e-9;
+            bench.dip(second, second + 5e-9);
+        }
+    });
+    double start = bench.now() + 3e-9;
+    bench.dip(start, start + 5e-9);
+    bench.run_until([&injected]() { return injected; }, 200e-9);
+    bench.cycle();
+    check(injected, "clear rises after the first dip");
+    check(bench.trip_seen(), "a trip during clear keeps trip_seen set");
+    bench.run(3e-6);
+    check(releases.clears.size() == 2, "the flag is read and cleared again");
+    check(bench.read(5) == trips + 2, "both trips are counted");
+    if (!releases.times.empty()) {
+        double wait = releases.times.front() - (second + 5e-9);
+        check(wait >= 1e-6 && wait <= 1.2e-6, format("release %.3f us after the trip during clear", wait * 1e6));
+    } else {
+        check(false, "the stretch is released");
+    }
+    bench.monitor = nullptr;
+}
+
+void merged_trip_case(Bench& bench) {
+    say("case trip between the read and the clear");
+    Releases releases;
+    watch_releases(bench, releases);
+
+    // Add a second dip after the flag is set but before it is cleared
+    double start = bench.now() + 3e-9;
+    double second = start + 52e-9;
+    bench.dip(start, start + 5e-9);
+    bench.dip(second, second + 5e-9);
+    bench.run(3e-6);
+    check(releases.clears.size() == 1, "both dips fall under one clear");
+    check(releases.times.size() == 1, "one release");
+    if (!releases.times.empty()) {
+        double wait = releases.times.front() - (second + 5e-9);
+        check(wait >= 1e-6 && wait <= 1.2e-6, format("release %.3f us after the second dip", wait * 1e6));
+    }
+    bench.monitor = nullptr;
+}
+
+void stretch_write_case(Bench& bench) {
+    say("case word and depth written during a stretch");
+    Loads loads;
+    Releases releases;
+    watch_loads(bench, loads);
+    auto loads_monitor = bench.monitor;
+    watch_releases(bench, releases, loads_monitor);
+
+    // Write both registers in the middle of a 2 us dip
+    double start = bench.now() + 3e-9;
+    double end = start + 2e-6;
+    bench.dip(start, end);
+    bench.run(1e-6);
+    check(bench.stretching(), "stretching during the dip");
+    bench.write(0, 24);
+    bench.write(1, 0);
+    bench.run(400e-9);
+    check(bench.logic().word == 24 && bench.logic().depth == 0, "word 24 and depth 0 reach the selector");
+    check(!loads.values.empty() && loads.values.back() == std::make_pair(24, 0),
+          "the last word_load carries word 24 and depth 0 together");
+    check(!loads.changed_while_loading, "word and depth hold while word_load is high");
+    check(releases.times.empty(), "no release during the dip");
+    bench.run(end - bench.now() + 1.5e-6);
+    check(releases.times.size() == 1 && !bench.stretching(), "the stretch is released after the dip");
+    if (!releases.times.empty()) {
+        double wait = releases.times.front() - end;
+        check(wait >= 1e-6 && wait <= 1.2e-6, format("release %.3f us after the dip ends", wait * 1e6));
+    }
+    bench.monitor = nullptr;
+}
+
+void override_case(Bench& bench) {
+    say("case band override");
+    auto calibrated = [&bench]() { return bench.logic().selector_run || bench.logic().cal_fail; };
+
+    // Force band 5
+    bench.write(3, 8 + 5);
+    bench.run(10 * kPeriod);
+    check(!bench.logic().selector_run && bench.logic().preset && !bench.logic().pump_en,
+          "a write to band_override stops the clock and holds vctrl");
+    bool done = bench.run_until(calibrated, 2e-3);
+    check(done && bench.logic().selector_run && bench.logic().locked && bench.logic().band == 5,
+          "calibrated and locked in band 5");
+
+    // Force band 7, which cannot reach 400 MHz
+    bench.write(3, 8 + 7);
+    done = bench.run_until([&bench]() { return bench.logic().cal_fail; }, 2e-3);
+    check(done && !bench.logic().pump_en && !bench.logic().selector_run, "band 7 fails calibration");
+
+    // Return to the search
+    bench.write(3, 0);
+    done = bench.run_until(calibrated, 2e-3);
+    check(done && bench.logic().selector_run && bench.logic().band == 4 && !bench.logic().cal_fail,
+          "the search returns to band 4");
+}
+
+void reference_step_case(Bench& bench) {
+    say("case loss of lock on a miscount");
+    check(bench.logic().locked, "locked before the step");
+    bench.step_reference(bench.now() + 1e-6, 60e-9);
+    bool lost = bench.run_until([&bench]() { return !bench.logic().locked; }, 15e-6);
+    check(lost, "a 60 ns reference step drops lock within three windows");
+    bool again = bench.run_until([&bench]() { return bench.logic().locked; }, 200e-6);
+    check(again, "lock returns after the step");
+}
+
+// Watch the holdover from the last reference edge before a gap
+struct Holdover {
+    double last_edge = 0, back = 0;     // last edge before the gap, first edge after it
+    double entered = -1;                // locked low, pump off and preset closed
+    bool broken = false;                // pump on, preset open or locked while the reference is gone
+    bool stopped = false;               // selector_run fell
+    bool code_moved = false;
+    double vctrl_error = 0;             // V from the stored tap when the reference returns
+    double relocked = -1;
+};
+
+void watch_holdover(Bench& bench, const Blocks& blocks, Holdover& holdover) {
+    int code = bench.logic().preset_code;
+    bench.monitor = [&bench, &blocks, &holdover, code]() {
+        auto& logic = bench.logic();
+        double now = bench.now();
+        bool held = !logic.locked && !logic.pump_en && logic.preset;
+        if (now > holdover.last_edge && holdover.entered < 0 && held) holdover.entered = now;
+        if (holdover.entered >= 0 && now < holdover.back && !held) holdover.broken = true;
+        if (!logic.selector_run) holdover.stopped = true;
+        if (logic.preset_code != code) holdover.code_moved = true;
+        if (now <= holdover.back && now + kPeriod > holdover.back)
+            holdover.vctrl_error = bench.pll().vctrl() - tap(blocks, code);
+        if (now >= holdover.back && holdover.relocked < 0 && logic.locked) holdover.relocked = now;
+    };
+}
+
+void reference_return_case(Bench& bench, const Blocks& blocks) {
+    say("case reference stops for 20 us and returns");
+    check(bench.logic().locked, "locked before the gap");
+    Holdover holdover;
+    holdover.last_edge = bench.now() + 1e-6;
+    holdover.back = holdover.last_edge + kPeriod + 20e-6;
+    bench.step_reference(holdover.last_edge + kPeriod / 2, 20e-6);
+    watch_holdover(bench, blocks, holdover);
+    bench.run(holdover.back - bench.now() + 400e-6);
+    bench.monitor = nullptr;
+
+    double entered = holdover.entered - holdover.last_edge;
+    check(holdover.entered >= 0 && entered <= 0.6e-6,
+          format("locked low, pump off and preset closed %.2f us after the last edge, within 0.6 us", entered * 1e6));
+    check(!holdover.broken, "the pump stays off, the preset closed and locked low while the reference is gone");
+    check(std::fabs(holdover.vctrl_error) <= 2e-3,
+          format("vctrl %+.2f mV from the stored tap when the reference returns", holdover.vctrl_error * 1e3));
+    check(!holdover.code_moved && !holdover.stopped, "the preset code holds and the selector keeps running");
+    double relock = holdover.relocked - holdover.back;
+    check(holdover.relocked >= 0, "lock returns within 400 us");
+    if (holdover.relocked >= 0)
+        check(relock >= 4 * kLockWindow,
+              format("locked %.1f us after the return, no sooner than four windows (%.1f us)", relock * 1e6,
+                     4 * kLockWindow * 1e6));
+    check(bench.logic().pump_en && !bench.logic().preset, "the loop runs closed again");
+}
+
+void reference_stop_case(Bench& bench) {
+    say("case loss of lock when the reference stops");
+    check(bench.logic().locked, "locked before the stop");
+    double stop = bench.now() + 1e-6;
+    bench.stop_reference(stop);
+    auto held = [&bench]() { return !bench.logic().locked && !bench.logic().pump_en && bench.logic().preset; };
+    bool lost = bench.run_until(held, 10e-6);
+    check(lost, "locked falls, the pump stops and the preset closes after the reference stops");
+    if (lost) check(bench.now() - stop < 0.6e-6, format("within 0.6 us (%.2f us)", (bench.now() - stop) * 1e6));
+    bool stayed = true;
+    bench.monitor = [&held, &stayed]() {
+        if (!held()) stayed = false;
+    };
+    bench.run(10e-6);
+    bench.monitor = nullptr;
+    check(stayed, "the loop stays held while the reference is stopped");
+}
+
+// A gap of the reference during calibration, scheduled when a condition first holds
+void calibration_gap_case(const std::string& folder, const std::string& name, const std::string& when,
+                          const std::function<bool(Bench&)>& trigger, double delay, double gap) {
+    say("case reference gap of " + format("%.2f us ", gap * 1e6) + when + ", " + name + " blocks");
+    Blocks blocks = Blocks::read(folder + "/blocks_" + name + ".txt");
+    Calibration undisturbed = zamfly::cold_start(blocks);
+
+    Bench bench(blocks);
+    bench.reset();
+    bool scheduled = false;
+    bench.monitor = [&bench, &scheduled, &trigger, delay, gap]() {
+        if (!scheduled && trigger(bench)) {
+            scheduled = true;
+            bench.step_reference(bench.now() + delay, gap);
+        }
+    };
+    bench.run_until([&bench]() { return bench.logic().selector_run || bench.logic().cal_fail; }, 2e-3);
+    bench.monitor = nullptr;
+    const auto& logic = bench.logic();
+    check(scheduled, "the gap falls " + when);
+    check(!logic.cal_fail && logic.selector_run && logic.locked, "calibrated and locked after the gap");
+    check(logic.band == undisturbed.band && logic.pump_code == undisturbed.pump_code
+              && logic.preset_code == undisturbed.preset_code,
+          format("codes %.0f, %.0f, %.0f", logic.band, logic.pump_code, logic.preset_code)
+              + format(" as without the gap (%.0f, %.0f, %.0f)", undisturbed.band, undisturbed.pump_code,
+                       undisturbed.preset_code));
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic_bench CASE_FOLDER\n");
+        return 2;
+    }
+    const std::string folder = argv[1];
+    try {
+        for (const char* name : {"typical", "slow", "fast", "ring_slow", "ring_fast", "band_edge", "low_lock",
+                                 "band_top", "band_gap"})
+            cold_start_case(folder, name);
+
+        int flagged = 0;
+        unreachable_case(folder, flagged);
+
+        // Gaps of the reference during calibration, one too short for the watchdog. Each falls
+        // 6 us after the counting starts, past the wait for the first edge of the top bit
+        // (at most 256 fb edges), so inside a counted window.
+        auto band_zero = [](Bench& bench) { return bench.logic().band == 0 && bench.counting(); };
+        auto second_point = [](Bench& bench) {
+            return bench.logic().preset_code == kVmidHighCode && bench.counting();
+        };
+        calibration_gap_case(folder, "band_edge", "in the band search", band_zero, 6e-6, 150e-9);
+        calibration_gap_case(folder, "band_edge", "in the band search", band_zero, 6e-6, 2e-6);
+        calibration_gap_case(folder, "typical", "in the count at the second point", second_point, 6e-6, 2e-6);
+
+        Blocks blocks = Blocks::read(folder + "/blocks_typical.txt");
+        Bench bench(blocks);
+        if (start_typical(bench)) {
+            refused_writes_case(bench);
+            release_case(bench);
+            clear_case(bench);
+            merged_trip_case(bench);
+            stretch_write_case(bench);
+            override_case(bench);
+            reference_step_case(bench);
+            reference_return_case(bench, blocks);
+            reference_stop_case(bench);
+        } else {
+            check(false, "run-time cases need a running loop");
+        }
+
+        std::printf("unreachable_band_flagged = %d\n", flagged);
+        std::printf("failures = %d\n", failures);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 2;
+    }
+    return 0;
+}

@@ -1,0 +1,82 @@
+"""Icarus tests of the control logic"""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+
+def simulate(folder, top, sources):
+    """Compile and run one Icarus testbench and return its output."""
+    compiled = folder / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), "-s", top, *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True).stdout
+
+
+def figure(text, name):
+    """The one integer figure NAME in an output."""
+    values = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return int(values[0])
+
+
+def test_arithmetic_known_answers(tmp_path):
+    sources = [ROOT / "rtl" / "serial_multiplier.sv", ROOT / "rtl" / "serial_divider.sv",
+               ROOT / "tests" / "logic" / "arithmetic_test.sv"]
+    assert figure(simulate(tmp_path, "arithmetic_test", sources), "arithmetic_failures") == 0
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    sources = [*RTL, ROOT / "tests" / "logic" / "reset_test.sv"]
+    assert figure(simulate(tmp_path, "reset_test", sources), "reset_unknowns") == 0
+
+
+def test_reset_test_sees_a_flop_without_reset(tmp_path):
+    # Drop the reset of the trim codes, which reach four output buses
+    mutant = tmp_path / "rtl"
+    mutant.mkdir()
+    for source in RTL:
+        text = source.read_text()
+        if source.name == "trim_search.sv":
+            reset = "for (int core = 0; core < 4; core++) codes[core] <= 5'd16;"
+            assert reset in text
+            text = text.replace(reset, ";")
+        (mutant / source.name).write_text(text)
+    sources = [*sorted(mutant.glob("*.sv")), ROOT / "tests" / "logic" / "reset_test.sv"]
+    assert figure(simulate(tmp_path, "reset_test", sources), "reset_unknowns") == 20
+
+
+def test_figure_must_be_printed_once():
+    assert figure("reset_unknowns = 3\n", "reset_unknowns") == 3
+    for text in ("", "reset_unknowns = 3\nreset_unknowns = 3\n", "reset_unknowns = x\n"):
+        try:
+            figure(text, "reset_unknowns")
+        except AssertionError:
+            continue
+        raise AssertionError(f"accepted {text!r}")
+
+
+def test_watchdog_flags_and_answers_each_gap(tmp_path):
+    sources = [*RTL, ROOT / "tests" / "logic" / "watchdog_test.sv"]
+    output = simulate(tmp_path, "watchdog_test", sources)
+    print(output)
+    assert figure(output, "watchdog_failures") == 0
+
+
+def test_watchdog_test_sees_a_slow_timeout(tmp_path):
+    # Wait 64 fb edges in place of 16
+    mutant = tmp_path / "rtl"
+    mutant.mkdir()
+    for source in RTL:
+        text = source.read_text()
+        if source.name == "fb_counter.sv":
+            timeout = "localparam logic [4:0] TIMEOUT = 5'd16;"
+            assert timeout in text
+            text = text.replace(timeout, "localparam logic [6:0] TIMEOUT = 7'd64;").replace("logic [4:0] quiet;", "logic [6:0] quiet;")
+            text = text.replace("quiet + 5'd1", "quiet + 7'd1").replace("TIMEOUT - 5'd1", "TIMEOUT - 7'd1")
+        (mutant / source.name).write_text(text)
+    sources = [*sorted(mutant.glob("*.sv")), ROOT / "tests" / "logic" / "watchdog_test.sv"]
+    assert figure(simulate(tmp_path, "watchdog_test", sources), "watchdog_failures") > 0

@@ -2,12 +2,12 @@
 
 ## What failed
 
-The selector bench should run in about 5 minutes of CPU at one corner. The 133 ns run took about 20 minutes at the typical corner and 12 minutes at the slow corner, before the measurements. The control loop that finds the clk_out crossings then ran for more than 10 minutes, because every node was saved.
+The selector bench should run in about 5 minutes of CPU at one corner. The single 126.5 ns deck took about 20 minutes at the typical corner, and a clean-clone CI run with other simulations beside it stopped the fast corner's run at its 30-minute time-out.
 
 ## Cause
 
-ngspice expands each kit transistor as a subcircuit that carries its own set of binned models, and the expansion time grows with the square of the device count. A chain of 1,000 inverters takes 24 s to expand and 2,000 inverters take 104 s. The selector has 2,675 transistors, so the expansion alone takes about 4 minutes. The transient then costs about 0.2 s a time point.
+The selector has about 2,900 transistors, and each kit transistor carries its own copy of its model cards, so one run holds about 3 GB and spends about 12 s of CPU for each nanosecond of transient at the typical corner on a loaded machine. One long transient cannot be shared between cores.
 
 ## Fix
 
-The deck now saves only the nodes that its measurements read, which makes the crossing loop quick. The cases were packed into 137 ns. The expansion and transient times remain, so you should give the bench about 30 minutes (`minutes = 30`). The run could be shortened further by splitting the cases into two decks or by a smaller accumulator, for example transmission-gate muxes in place of the 41 AOI muxes.
+The cases are now separate decks (`benches/selector_a.sp` to `selector_record.sp`, with cases b and e in one deck), and `benches/selector.py` runs them two at a time through the corner's header and netlist and measures them afterwards. Each deck saves only the nodes that the measurements read. Two at a time is the most that the machine's memory allows beside the other benches, so the bench still takes longer than 5 minutes; its time at each corner is recorded in the datasheet.
