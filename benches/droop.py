@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import simulation  # noqa: E402
 import waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,6 +49,7 @@ EARLIEST_TAKE = 1.0
 
 # Two simulations at once, since a selector run holds about 2.3 GB
 WORKERS = 2
+RUN_GIGABYTES = 2.5
 
 
 def say(text):
@@ -378,32 +380,9 @@ def deck(corner, title, body, stop, vectors):
 
 # Simulation
 
-ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed!?\s*$")
-
-
 def simulate(corner, decks):
-    """Run decks, at most two at once and one thread each, and fail on any ngspice error."""
-    names = list(decks)
-    running = []
-    while names or running:
-        while names and len(running) < WORKERS:
-            name = names.pop(0)
-            path = corner.folder / f"{name}.sp"
-            path.write_text(decks[name])
-            log = open(corner.folder / f"{name}.log", "w")
-            say(f"running {name}")
-            running.append((name, subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder,
-                                                   stdout=log, stderr=subprocess.STDOUT), log))
-        name, process, log = running.pop(0)
-        process.wait()
-        log.close()
-        text = (corner.folder / f"{name}.log").read_text(errors="replace")
-        bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-        if process.returncode != 0 or bad:
-            for _, other, _ in running:
-                other.kill()
-            fail(f"{name} did not run ({bad[0] if bad else 'exit ' + str(process.returncode)}); see {name}.log")
-        say(f"{name} done")
+    """Run decks, at most two at once and one thread each, each reserving the memory of a selector run."""
+    simulation.simulate_all(corner, decks, jobs=WORKERS, gigabytes={name: RUN_GIGABYTES for name in decks})
 
 
 def read(corner, name, vectors):

@@ -2,7 +2,6 @@
 """Selector bench"""
 
 import argparse
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -12,11 +11,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import simulation  # noqa: E402
 import waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 312.5e-12
 SIMULTANEOUS = 2
+CASE_GIGABYTES = 2.5
 MODEL = ROOT / "build" / "model" / "zamfly_model"
 SPUR_WORD = 5.25
 SETTLE_FAULT = 150e-12
@@ -85,28 +86,10 @@ def deck(corner, case):
     ])
 
 
-def simulate(corner, case):
-    name = f"selector_{case}"
-    path = corner.folder / f"{name}.sp"
-    path.write_text(deck(corner, case))
-    say(f"running case {case}")
-    with open(corner.folder / f"{name}.log", "w") as log:
-        process = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (corner.folder / f"{name}.log").read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed!?\s*$", line)]
-    if process.returncode != 0 or bad:
-        return f"case {case} did not run ({bad[0] if bad else 'exit ' + str(process.returncode)}); see {corner.folder / name}.log"
-    say(f"case {case} done")
-    return None
-
-
 def run_cases(corner, cases):
-    """Run the case decks, two at a time because each holds about 2 GB."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
-        problems = [problem for problem in pool.map(lambda case: simulate(corner, case), cases) if problem]
-    if problems:
-        fail("; ".join(problems))
+    """Run the case decks side by side, each reserving the 2.5 GB that a selector run holds."""
+    decks = {f"selector_{case}": deck(corner, case) for case in cases}
+    simulation.simulate_all(corner, decks, jobs=SIMULTANEOUS, gigabytes={name: CASE_GIGABYTES for name in decks})
     return {case: waveform.read_wrdata(corner.folder / f"selector_{case}.txt", VECTORS) for case in cases}
 
 
