@@ -3,10 +3,11 @@ Changes to the plan
 
 The plan of the blocks, ports and budgets stands as reviewed, with the changes below. The first
 three were reviewed against the specification before they were built. The next three came up while
-the blocks were built and were reviewed afterwards, on their text alone. The last four came with
+the blocks were built and were reviewed afterwards, on their text alone. The next four came with
 the logic, the ladder and the four comparator cores, and were reviewed on their text against the
-specification and the plan, then mended as the sections below describe. Every review is in the
-review table in ``design_review.rst``.
+specification and the plan, then mended as the sections below describe. The stretch copies and the
+bandgap bias answer the review of the first loop and have not yet had a review of their own. Every
+review is in the review table in ``design_review.rst``.
 
 Slip amounts in place of slip bits
 ----------------------------------
@@ -146,18 +147,42 @@ each corner, and the model uses the measured values.
 Clocks of the four comparator cores
 -----------------------------------
 
-The comparator has four cores, a on φ2, b on φ6, c on φ0 and d on φ4. Cores a and b keep their own
-buffers on the ring. Core c shares the divider's buffer on φ0, and core d takes the buffer on φ4
-that was a dummy, so every ring node still carries exactly two buffers. The logic trims the four
+The comparator has four cores, a on φ2, b on φ6, c on φ0 and d on φ4, so it samples every 2Δ.
+Cores a and b keep their own buffers on the ring. Core c shares the divider's buffer on φ0, and core
+d takes the buffer on φ4 that was a dummy, so every ring node still carries exactly two buffers. The
+stretch latch is set by a four-input NAND of the cores' held decisions. The logic trims the four
 cores one after another, each on its own output.
+
+Stretch copies on ring phases and run synchroniser
+--------------------------------------------------
+
+The stretch latch is sampled by eight copy flip-flops, one on the rising edge of each ring phase.
+Each path selects, through one pass gate, the copy taken two steps before the cell of its coming
+edge, and that copy drives the path's rotate selects through two gates. The cell is the other
+path's target before its own amount, which settles a whole period ahead and is held in a latch, so
+the copy is the last input to arrive. The depth is decoded into the rotate selects, and each path
+keeps its amount in a latch for the other path's next sum. The copy-to-latch path is 0.6 to 0.9 ns,
+so the copy resolves for 0.68 to 0.91 ns, not the 1 ns that the plan asks for.
+
+``rstb`` is an asynchronous run request. A synchroniser in the toggle releases the selector in two
+steps: two flip-flops on φ0 release the path select, and a third on the following φ4 releases the
+latches, the paths and the toggle 4Δ later.
+
+Bandgap-referenced bias
+-----------------------
+
+The beta multiplier moved the pump current from 6.3 µA to 17.4 µA over the crossings. The bias is
+now a current-mode bandgap: a 1 to 8 pair of the kit's vertical pnp devices, resistors of
+res_generic_nd, an error amplifier and one nfet whose copies give ipump and itail. It holds them
+within -9.5% and +11.6% of 10.06 µA and 20.53 µA over the corners and the crossings. The
+specification names a beta-multiplier bias, so this change stands in the pending list until it is
+settled.
 
 Still open
 ----------
 
-The stretch latch is asynchronous to the output edges, and the plan's claim of 1 ns of
-resolution time for the slip sample does not hold at W = 4, where about 0.3 ns is left at the slow
-corner. A resampling of the stretch on fixed ring phases is being weighed against the 8 ns
-latency row and is not part of this change.
+The stretch copies resolve for 0.68 to 0.91 ns, short of 1 ns, and the latency at W = 6 reaches
+8.51 ns at ss against 8 ns.
 
 The logic counts every trip that it reads from ``trip_seen`` in a register that is never cleared. A
 trip that arrives during ``clear`` stays set, because the trip wins, and is read and counted again. A

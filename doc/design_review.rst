@@ -27,8 +27,8 @@ Plan review
      - blocks
      - fb clocks an 8-bit counter in its own domain and only its top bit is synchronised; the
        logic counts reference cycles per 256 fb edges
-     - logic bench with slow and fast rings, and the model's cold start (to come: ``logic``,
-       ``model`` in the pending list)
+     - logic bench cold starts on typical, slow and fast parameter sets and on rings 10% slow
+       and fast, row ``logic_bench``; the model bench's cold start at every corner (present)
    * - P2
      - Every latch and cell flip-flop at 0 at power-up gives no pulse, so the latches never
        open and the clock never starts
@@ -53,15 +53,17 @@ Plan review
      - loses function
      - sticky ``trip_seen`` read and cleared by the logic; depth 3 refused; depth captured with
        the word on ``word_load``
-     - droop bench, a stretch that starts and is released (present, with a shortened wait listed
-       as ``release_wait``); logic bench refused writes (to come: ``logic``)
+     - droop bench, stretches that start and are released (present, with a shortened wait
+       listed as ``release_wait``); logic bench refused writes and word and depth written during
+       a stretch (present)
    * - P6
      - The ring's Kvco spread with R1 at its corners carries the loop out of 1 to 4 MHz and
        1.5 dB
      - blocks
      - loop budgeted as sampled third order; C1 80 pF, C2 2 pF; pump code set from the measured
        Kvco
-     - model rows ``bandwidth`` and ``peaking`` at every corner (to come: ``model``)
+     - model bench rows ``bandwidth`` and ``peaking`` at every corner, from the codes of the
+       logic's cold start (present)
    * - P7
      - A cell flop that stays set for a ring period lets a runt through when its phase returns
      - blocks
@@ -84,7 +86,7 @@ Plan review
      - The spur limit was given as 9 mV of ripple; -35 dBc allows 5.9 mV at 300 MHz/V
      - minor
      - corrected in the plan
-     - model row ``reference_spur`` (to come: ``model``)
+     - model bench row ``reference_spur`` (present)
 
 Second review of the plan
 -------------------------
@@ -108,15 +110,15 @@ Second review of the plan
      - The asynchronous slip sample has about 0.3 ns to resolve at W = 4 and the slow corner,
        not 1 ns; an unresolved sample can arm no cell and stop the clock
      - blocks
-     - none yet: resampling the stretch on fixed ring phases must cost under 1Δ of latency
-     - open, listed as ``slip_resolution`` in the pending list
+     - stretch copies on every ring phase, each path taking the copy of its coming cell (see L4)
+     - selector bench, row ``selector_resolution`` (present, not met: 0.68 to 0.91 ns)
    * - S3
      - A trip lost while ``trip_seen`` is cleared leaves the clock stretched until another dip
      - loses function
      - ``clear`` input with the trip winning, and release after 1 µs of stretching with no new
        trip
-     - a bench case of a trip during a clear (to come: ``clear_priority``); logic release rule
-       (to come: ``logic``)
+     - ``comparator_cases`` bench, row ``trip_survives_clear``; logic bench cases of the
+       release 1 µs after the last trip and of a trip during a clear (present)
    * - S4
      - The two cores cannot be trimmed separately through one combined trip, so one core ends
        30 mV off and the latency rises to 8.9 ns
@@ -126,8 +128,9 @@ Second review of the plan
    * - S5
      - The latency bench tests one dip timing, so a circuit with 10 ns latency can print 7.5 ns
      - blocks
-     - sweep the crossing over the repeat of samples and edges in steps of Δ
-     - open, listed as ``droop_sweep`` in the pending list
+     - sweep the crossing over the repeat of samples and edges (see L5 and L11)
+     - droop bench, row ``stretch_latency``, with the model's sweep printed beside it (present,
+       not met at W = 6)
 
 Review of the changes
 ---------------------
@@ -146,7 +149,8 @@ Review of the changes
        first amount, giving half-periods of 3Δ and 5Δ for good
      - blocks
      - both amounts held at 0 in reset and at the first edge
-     - a selector case with the stretch on at the first edge (to come: ``first_edge_stretch``)
+     - selector case ``first``, rows ``selector_first_edge_stretch`` and
+       ``selector_first_edge_stretch_max`` (present, the second not met at ss)
    * - C2
      - One capture flop read by two paths at different times: a late resolution makes them
        disagree, giving 2Δ and 6Δ for good
@@ -160,12 +164,14 @@ Review of the changes
      - stretch latch held reset while ``trim_mode`` is set; logic clears ``trip_seen`` after
        the trim
      - comparator bench, figure ``stretch_in_trim`` and project row ``trim_leaves_no_stretch``
-       (present); logic sequence (to come: ``logic``)
+       (present); logic bench, ``trip_seen`` cleared before the selector starts (present)
    * - C4
      - A trip during a 20 ns ``clear``, or between read and clear, is still lost
      - minor
-     - none yet: a never-cleared trip count would close it
-     - open, listed as ``trip_count`` in the pending list
+     - a trip count in the logic that is never cleared; a trip between the read and the clear is
+       merged with the one read, and the release still waits 1 µs after it
+     - logic bench, case of a trip between the read and the clear (present); the merged trip
+       stays listed as ``trip_count``
    * - C5
      - The adder lost its full output period when it waited for the other path's amount
      - minor
@@ -175,7 +181,7 @@ Review of the changes
      - A dip crossing during a release pulse is delayed by up to 20 ns if release wins
      - blocks
      - a trip wins over ``release`` at the stretch latch
-     - a droop case with a dip during a release pulse (to come with ``droop_sweep``)
+     - ``comparator_cases`` bench, row ``release_keeps_stretch`` (present)
 
 Review of the block changes
 ---------------------------
@@ -203,7 +209,8 @@ alone, with two small behavioural models of the ring written for the review.
      - loses function
      - none yet: a priority encoder from the cell flip-flops and a watchdog that reopens the
        latches
-     - open, listed as ``fired_record`` in the pending list
+     - selector case ``record``, row ``selector_fired_record`` (present, not met: no recovery
+       is built)
    * - B3
      - A select flip-flop reset to path A re-arms cell 0 after the first edge and halves the rate
      - loses function
@@ -237,3 +244,224 @@ alone, with two small behavioural models of the ring written for the review.
      - loses function if built so
      - all three rails share one bias ratio in every band
      - ``vco`` bench, start from the rest pattern at band 0 and band 7 (present)
+
+Review after the first loop
+---------------------------
+
+The first landing was read as a review: its netlists, its benches and the waveforms of one
+clean-clone sign-off run at tt, ss and ff. Rows L8 to L12 come from a reading of the changes that
+answer L1 to L7, made before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The ss settling run starts 66 mV off the lock point and keeps 389 ps of phase error after
+       4 µs, because the loop's zero sits a decade under its bandwidth
+     - blocks
+     - the logic picks a preset ladder tap from its own counts of the ring
+     - lock bench settling run from the logic's codes at tt, ss and ff, row
+       ``lock_every_corner`` (present); logic bench, preset within 15 mV of the lock point on
+       every parameter set (present)
+   * - L2
+     - The ``vco`` bench fed the ring's tail from an ideal source, so its 400 MHz point sat 66 mV
+       off the loop's at ss
+     - blocks
+     - every bench that sets a code or a model parameter drives its block from its neighbour in
+       the loop: the ring and the pump from the bias block, the pump from a PFD
+     - ``vco`` and ``pump`` benches with the bias block, rows ``ring_400_in_range``,
+       ``bias_pump_current`` and ``bias_tail_current`` (present)
+   * - L3
+     - The ring did not start from rest in band 0 at ff, and the failed start aborted the ``vco``
+       bench and the lock bench with it
+     - blocks
+     - the start cases are figures of every band, and a failed start stops nothing
+     - ``vco`` bench, row ``ring_start`` at every corner (present); crossings in
+       ``crossings.md`` (run once, outside CI)
+   * - L4
+     - At W = 4 the slip sample has about 0.3 ns to resolve at ss, where the selector lost
+       captures
+     - blocks
+     - stretch copies on every ring phase; each path takes the copy of the cell that its coming
+       edge will fire
+     - selector bench, row ``selector_resolution`` (present, not met: 0.68 to 0.91 ns)
+   * - L5
+     - The droop bench placed one crossing, so its latency could sit a sample and a half-period
+       under the worst
+     - blocks
+     - the model sweeps the crossing and the transistors run its two worst times
+     - droop bench, row ``stretch_latency`` (present, not met at W = 6)
+   * - L6
+     - The bias current moved from 6.3 µA to 17.4 µA over the crossings, and no band reached
+       400 MHz at ff, 125 °C, 1.71 V
+     - blocks
+     - a current-mode bandgap bias, within 12% over the corners and crossings
+     - ``bias`` bench rows ``bias_pump_current`` and ``bias_tail_current`` at every corner;
+       ``vco`` bench at the crossings in ``crossings.md`` (present)
+   * - L7
+     - Alternate half-periods at W = 4 are 3.94Δ and 4.06Δ at tt and 3.85Δ and 4.14Δ at ss
+     - minor
+     - the duty cycle is a figure of the selector bench
+     - selector bench, ``duty_*`` figures at every corner (present)
+   * - L8
+     - The select flip-flop's reset removal and its first clock come from one edge, so both
+       paths can fire cell 0 and halve the rate
+     - blocks
+     - a run synchroniser in the toggle releases the select on φ0 and the latches on the next
+       φ4
+     - selector case ``a`` at every corner, row ``selector_start``, and at the crossings in
+       ``crossings.md`` (present)
+   * - L9
+     - A 40 mV ladder and a 256-edge count leave the preset 38 mV off, about 224 ps after 4 µs at
+       ss
+     - blocks
+     - counts over 1,024 fb edges and a ladder of 31 taps in steps of vdda/76
+     - logic bench cold starts (present); ladder bench, row ``ladder_settling`` (present)
+   * - L10
+     - A stretch copy required 1 ns before the edge gives 8.69 ns at W = 6, depth 2, on odd
+       phases
+     - blocks
+     - four comparator cores, on φ0, φ2, φ4 and φ6
+     - droop bench, row ``stretch_latency`` (present, not met at W = 6: 8.51 ns at ss)
+   * - L11
+     - A sweep in steps of Δ on even phases only reports 7.47 ns for a design that reaches
+       8.06 ns
+     - loses function
+     - the model sweeps in steps of Δ/8 over both parities and every word from 4 to 6
+     - droop bench, the model's sweep printed beside ``stretch_latency`` (present)
+   * - L12
+     - A transistor sweep of 12 dips at W = 6 would take about 2 hours a corner
+     - blocks CI
+     - the sweep runs in the model, and the two worst crossing times of each word run on
+       transistors
+     - droop bench time a word, listed as ``droop_time`` (present, 37 to 39 minutes)
+   * - L13
+     - Fractional half-periods reach 5.11Δ and edges sit up to ±22 ps from whole steps, because a
+       cell armed late fires late
+     - loses function
+     - arming settles with margin, so the cell's delay no longer depends on the pick
+     - selector bench, row ``selector_edge_placement`` (present, not met: 55 to 143 ps)
+
+Review of the logic, ladder and comparator changes
+--------------------------------------------------
+
+The changes named third count for the preset tap, reference watchdog, preset ladder and clocks of
+the four comparator cores (see ``architecture_changes.rst``) were reviewed on their text against the
+specification and the plan, by hand calculation. The table gives each fault with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Taps at vdda·(30 + k)/90 span only 0.57 to 1.14 V at 1.71 V, so a lock point at 1.2 V
+       leaves the preset 60 mV off, about 350 ps after 4 µs; a computed code above 30 wraps
+     - loses function
+     - taps at vdda·(24 + k)/76, counts at codes 14 and 18, the code saturated, the neighbouring
+       band tried when it saturates
+     - logic bench sets ``band_top`` and ``band_gap``; ladder bench at every corner (present)
+   * - R2
+     - A count that starts at once after a tap change is biased by the ladder's resistance
+       charging C1, 4.3 mV for a 100 mV step
+     - loses function
+     - every count starts 20 µs after the last tap change
+     - logic bench check of the wait before each count (present)
+   * - R3
+     - The pump code from the chord of the first two counts reads Kvco 17 to 30% high at a low lock
+       point, so the bandwidth falls under 1 MHz at ff
+     - loses function
+     - the pump code comes from the slope of the last interpolation segment
+     - logic bench set ``low_lock`` (present)
+   * - R4
+     - The watchdog had no action and no clear: the pump pulled vctrl 0.4 V down before it fired,
+       ``locked`` rose falsely when the reference returned, and a 1 µs gap in the band search
+       ended in ``cal_fail``
+     - loses function
+     - the flag holds the pump off and the preset at its tap, a handshake clears it, lock needs
+       four windows after the return, and calibration counts come in agreeing pairs
+     - logic bench cases of the reference stopping, returning and gapping (present); Icarus
+       watchdog test (present)
+   * - R5
+     - The divider's buffer clocks comparator core c too, but the settling run, the divider bench
+       and the comparator and droop decks do not load it with both stages
+     - minor
+     - none yet
+     - listed as ``divider_load`` in the pending list
+   * - R6
+     - A core whose clock-to-latch time at 6.25 mV of overdrive exceeds 2Δ misses a copy and
+       pushes the latency at W = 6 to 8.01 ns
+     - loses function
+     - the droop bench measures each corner's comparator decision delay and feeds it to the
+       model's sweep
+     - droop bench, row ``stretch_latency`` (present, not met at W = 6)
+
+Review of the stretch copies and the bandgap bias
+-------------------------------------------------
+
+The stretch copies with the run synchroniser, and the bandgap bias, were reviewed on their text
+against the specification and the plan, by hand calculation, after they were built. Nothing in
+this table is mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The window from the copy (2Δ before the edge) to the latch close (3Δ after it) leaves
+       0.68 ns at ss and 0.91 ns at ff whatever the word and depth, about 22,000 times the
+       plan's failure rate; a late copy can arm no cell and stop the clock
+     - blocks
+     - decode both candidate targets ahead and let the copy drive only a final 2:1 pick per bit,
+       under 0.58 ns at ss
+     - selector bench, row ``selector_resolution`` (present, not met)
+   * - Q2
+     - A depth captured at an output edge reaches the rotate selects after the copy, past the
+       latch close at ss, so a depth written during a stretch loses a capture
+     - loses function
+     - capture the word and depth at a latch close, so they first enter the next window's
+       candidates
+     - selector case ``b`` with case e, row ``selector_depth_change`` (present, not met at tt and
+       ss)
+   * - Q3
+     - The other path's target is final only 1Δ after the copy at a step of 4, so the copy is not
+       always the last input; the cell path has about 0.2 ns of slack at ss
+     - minor
+     - a holding latch that closes with the other path's window, and a budget for the cell path
+     - selector rows at ss (present, several not met)
+   * - Q4
+     - The specification names a beta-multiplier bias, and a block choice is not a row that can
+       stand as out of reach
+     - blocks release
+     - settle the choice against the specification; otherwise a beta multiplier with a trim set
+       by the logic
+     - listed as ``bias_beta_multiplier`` in the pending list
+   * - Q5
+     - The change text names no start-up, and a current-mode bandgap rests at zero current
+     - blocks
+     - a start-up that injects into the pnp node until a copy of the output current passes
+       about 60% of nominal (the built block has a start-up pull-up and pull-down)
+     - ``bias`` bench, start from a 10 µs supply ramp at every corner and crossing (present);
+       a slow ramp and mismatch are not run, listed as ``bias_mismatch``
+   * - Q6
+     - Each millivolt of amplifier offset or pnp and resistor mismatch moves the bias current by
+       at least 1.1%, and the ±15% budget has no mismatch line
+     - minor
+     - a mismatch line in the budget, the bias in the mismatch run, the amplifier pair sized for
+       3σ under 2 mV
+     - listed as ``bias_mismatch`` in the pending list

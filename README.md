@@ -1,40 +1,55 @@
 # zamfly
 
-zamfly is a per-tile clock generator IP for a many-core SoC on SKY130 at 1.8 V, designed at transistor level. A charge-pump PLL locks an eight-phase ring to 400 MHz, eight times a 50 MHz reference. A two-path flying-adder selector builds each tile's clock, 200 to 400 MHz (1600/W MHz for a word W of 4 to 8 in quarter steps), out of the eight phases, and changes frequency on the next edge. A droop comparator watches the tile supply against its own RC average and makes the selector stretch the period while the supply dips.
+zamfly is a per-tile clock generator IP for a many-core SoC on SKY130 at 1.8 V, designed at transistor level. A charge-pump PLL locks an eight-phase ring to 400 MHz, eight times a 50 MHz reference. A two-path flying-adder selector builds each tile's clock, 200 to 400 MHz (1600/W MHz for a word W of 4 to 8 in quarter steps), out of the eight phases, and changes frequency on the next edge. A droop comparator with four cores watches the tile supply against its own RC average and makes the selector stretch the period while the supply dips. A SystemVerilog control logic on the reference calibrates the ring band, the pump current and the filter's preset tap, declares lock, trims the comparator and releases the stretch.
 
 ```
  ref_in ─50Ω─► refbuf ─► PFD ─► pump (code) ─► filter ─ vctrl ─► ring (band) ─► φ0..φ7
-                          ▲                                                      │
+                          ▲                      ▲ preset ladder (tap)           │
                           └──────── fb ◄── TSPC ÷8 ◄── divider buffer ◄──────────┤
-         bias (beta multiplier) ──► pump, ring tail, vmid                         │
- vtile ─► RC average ─► threshold tap ─► StrongARM cores (φ2, φ6) ─► stretch latch │
- φ0..φ7 buffers ─► two accumulator paths ─► latches ─► phase mux ─► toggle ─► buffer ─► clk_out
+         bias (bandgap current) ──► pump, ring tail                               │
+ vtile ─► RC average ─► threshold tap ─► four StrongARM cores (φ0, φ2, φ4, φ6) ─► stretch latch
+ φ0..φ7 buffers ─► stretch copies, two accumulator paths ─► latches ─► phase mux ─► toggle ─► buffer ─► clk_out
+ control logic (rtl/, reference clock, fb counter): band, pump code and preset tap, lock, trim, registers, release
 ```
 
 ## Results
 
-Every figure below comes from one `signoff run` of this version on a clean clone at 8 cores (39 minutes), on the schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The lock figures come from the lock bench: a 4 µs settling run of the PLL blocks on transistors, and in-lock runs of the whole IP. A dash means not measured, and the reason stands in `signoff/pending`.
+No whole `signoff run` of this version has finished yet, so the table gathers the figures of single-bench runs, each named below. Every transistor figure comes from the schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. A dash means not measured, and the reason stands in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Lock, worst phase error over the last 20 cycles | at most 200 ps | 45 ps | 389 ps (missed) | – |
-| Ring cycles per divider cycle, error | 0 | 0 | 0 | – |
-| Correction after a 200 ps reference step | 0.5 to 2 | 0.97 | 0.97 | – |
-| Frequency error at W = 4, in lock | at most 0.1% | 0.019% | 0.034% | – |
-| Frequency error at W = 5.25, in lock | at most 0.1% | 0.012% | 0.029% | – |
-| Narrowest pulse in lock | at least 1.1 ns | 1.22 ns | 1.19 ns | – |
-| Narrowest pulse, selector bench | at least 1.1 ns | 1.22 ns | 1.14 ns | 1.24 ns |
-| Narrowest pulse in droop, W = 4 and 6 | at least 1.1 ns | 1.22 ns | 1.15 ns | 1.25 ns |
-| First stretched edge after the crossing, W = 4 and 6 | at most 8 ns | 5.96 ns | 6.27 ns | 5.72 ns |
-| Trip of a 50 mV threshold after trim | 35 to 65 mV | 50.3 mV | 47.9 mV | 51.4 mV |
-| Trip with mismatch, 20 samples at tt | 35 to 65 mV | 46.4 to 50.4 mV | | |
-| Total power at W = 4 | at most 24 mW | 5.8 mW | | |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lock, worst phase error over the last 20 cycles | at most 200 ps | 3.1 ps | – | – | schematic, run 1 |
+| Model against the transistors after the 2 ns start error | at most 20% | 11.5% | – | – | model and schematic, run 1 |
+| Loop bandwidth | 1 to 4 MHz | 1.97 MHz | 2.54 MHz | 1.86 MHz | model, run 2 |
+| Jitter peaking | at most 1.5 dB | 0.67 dB | 0.47 dB | 0.85 dB | model, run 2 |
+| Reference spur at the ring (stretch) | at most -35 dBc | -95.7 dBc | -62.9 dBc | -70.4 dBc | model, run 2 |
+| Logic's codes (band, pump code, preset tap) | | 4, 2, 13 | 4, 3, 16 | 3, 2, 15 | model, run 2 |
+| Narrowest pulse, selector bench | at least 1.1 ns | 1.23 ns | 1.18 ns | 1.24 ns | schematic, runs 3 and 4 |
+| Spur offset against the first-order spur law | at most 1% | 0.11% | 0.03% | 0.02% | schematic and model, runs 3 and 4 |
+| Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic, runs 3 and 4 |
+| Edge placement error (project row) | at most 8 ps | 55 ps | 143 ps | 116 ps | schematic, runs 3 and 4 |
+| Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 47.2 mV | 44.1 mV | 37.3 mV | schematic, run 5 |
+| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.15 ns (model) | 8.51 ns | 8.05 ns (model) | schematic and model, run 6 |
+| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.81 ns | 7.39 ns (model) | – | schematic and model, run 6 |
+| Failed checks of the logic bench | 0 | 0 | | | model, run 7 |
+| Unknown outputs after reset, Icarus | 0 | 0 | | | RTL, run 7 |
+| Calibration failure flagged | 1 | 1 | | | model, run 7 |
 
-The selector works at tt and ff in every case of its bench. At ss it starts and runs W = 4, but it loses a capture when a slip amount changes, so the stretch, fraction and word-change cases miss there. Bandwidth, peaking, jitter, the multiplexer's phase step, the spur law and the logic's rows have no bench yet.
+| Run | What it was |
+|---|---|
+| 1 | `signoff sim signoff/zamfly.toml lock --corner tt` on the version before the in-lock runs went side by side; its settling run and model comparison finished, and the bench then ran past its time-out in the in-lock runs on a loaded machine |
+| 2 | `signoff sim signoff/zamfly.toml model --corner tt`, `ss` and `ff` |
+| 3 | the selector bench at tt and ss inside the clean-clone `.ci/run` of commit ebe7782 |
+| 4 | the selector bench at ff by its own script on the ff header and netlist, measured again with its `--measure-only` option after a fix to the spur window |
+| 5 | `signoff sim signoff/zamfly.toml comparator --corner tt`, `ss` and `ff` with nominal devices |
+| 6 | `signoff sim signoff/zamfly.toml droop` at ss W = 6 and tt W = 4 on transistors, with the model's sweep of the crossing beside it; the tt run used the comparator before its NAND set path and an earlier bench; the other words and corners ran in the model alone |
+| 7 | `python3 benches/logic.py`, the logic bench around the model and the reset test in Icarus |
+
+The selector now keeps whole fractional patterns at ss, where the generated selector lost captures, but it misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the generated selector met. The duty cycle at each word is in the selector bench's output (50.2% at W = 4 at tt). The lock rows at ss and ff, the power and the trip with mismatch have no figure of this version yet.
 
 ## Set-up
 
-You need the `signoff` command, ngspice, Python 3 with NumPy and the SKY130 kit under `PDK_ROOT`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands on the list in `signoff/pending`, which also names every part of the specification that is not built yet.
+You need the `signoff` command, ngspice, Verilator, Icarus Verilog, g++, Python 3 with NumPy and the SKY130 kit under `PDK_ROOT`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands on the list in `signoff/pending`, which also names every part of the specification that is not built yet.
 
 Run the main job, the whole IP on transistors for the full settling time, at a corner and word of your choice (the defaults are `CORNER=tt W=4`):
 
@@ -48,7 +63,7 @@ Pass the tests (the measurement code's unit tests, then `signoff run` on every c
 make test
 ```
 
-`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 2.7 GB, because every kit device carries its own model copy, so `make test` runs at most six benches at once (`JOBS`). The full run takes about an hour on 8 cores.
+`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 3.4 GB, because every kit device carries its own model copy. `make test` therefore runs at most six benches at once (`JOBS`), and every large run first reserves its memory in a ledger that all benches on the machine share, waiting while others hold too much. The full run takes well over an hour on 8 cores.
 
 ## Commands
 
@@ -58,17 +73,22 @@ make test
 | `make word W=5.25` | selector at one word, mean frequency and narrowest pulse |
 | `make droop` | comparator and selector under a supply dip |
 | `make lock`, `make selector`, `make comparator`, `make vco`, `make pump` | one bench at `CORNER` |
-| `make unit` | unit tests of the measurement code |
+| `make model CORNER=tt STEP=phase` | measures the blocks at the corner, runs the logic's cold start in the model, then prints the model's phase or frequency step response |
+| `make logic` | the logic bench around the model, and the reset test in Icarus |
+| `make model-test` | builds the model and runs its own tests |
+| `make unit` | unit tests of the measurement code, the model and the logic |
 | `make test` | unit tests, then `signoff run` on each configuration |
 
-A corner other than `tt`, `ss` or `ff`, or a word outside 4 to 6 in quarter steps, stops with a one-line error before anything runs. `make model`, `make layout` and `make datasheet` are not built yet and say so.
+A corner other than `tt`, `ss` or `ff`, or a word outside 4 to 6 in quarter steps, stops with a one-line error before anything runs. `make layout` and `make datasheet` are not built yet and say so.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, each a hand-written subcircuit of kit devices; `pll.spice`, `selector.spice` and `zamfly.spice` wire them |
+| `rtl/` | the control logic in SystemVerilog, described in `rtl/README.md` |
+| `model/` | the event-driven C++ loop model around the Verilated logic, its measurement code and its tests |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design review, changes to the plan and the notes on design failures |
+| `doc/` | design review, changes to the plan, the crossings and the notes on design failures |
 | `tests/` | unit tests, with the inputs the project writes in `tests/cases/` and outside files in `tests/fixtures/` |
