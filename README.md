@@ -18,34 +18,36 @@ No whole `signoff run` of this version has finished yet, so the table gathers th
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock, worst phase error over the last 20 cycles | at most 200 ps | 3.1 ps | – | – | schematic, run 1 |
-| Model against the transistors after the 2 ns start error | at most 20% | 11.5% | – | – | model and schematic, run 1 |
-| Loop bandwidth | 1 to 4 MHz | 1.97 MHz | 2.54 MHz | 1.86 MHz | model, run 2 |
-| Jitter peaking | at most 1.5 dB | 0.67 dB | 0.47 dB | 0.85 dB | model, run 2 |
-| Reference spur at the ring (stretch) | at most -35 dBc | -95.7 dBc | -62.9 dBc | -70.4 dBc | model, run 2 |
-| Logic's codes (band, pump code, preset tap) | | 4, 2, 13 | 4, 3, 16 | 3, 2, 15 | model, run 2 |
-| Narrowest pulse, selector bench | at least 1.1 ns | 1.23 ns | 1.18 ns | 1.24 ns | schematic, runs 3 and 4 |
-| Spur offset against the first-order spur law | at most 1% | 0.11% | 0.03% | 0.02% | schematic and model, runs 3 and 4 |
-| Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic, runs 3 and 4 |
-| Edge placement error (project row) | at most 8 ps | 55 ps | 143 ps | 116 ps | schematic, runs 3 and 4 |
-| Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 47.2 mV | 44.1 mV | 37.3 mV | schematic, run 5 |
-| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.15 ns (model) | 8.51 ns | 8.05 ns (model) | schematic and model, run 6 |
-| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.81 ns | 7.39 ns (model) | – | schematic and model, run 6 |
-| Failed checks of the logic bench | 0 | 0 | | | model, run 7 |
-| Unknown outputs after reset, Icarus | 0 | 0 | | | RTL, run 7 |
-| Calibration failure flagged | 1 | 1 | | | model, run 7 |
+| Lock, worst phase error over the last 20 cycles | at most 200 ps | 3.1 ps | 48.4 ps | – | schematic, run 1 |
+| Model against the transistors after the 2 ns start error | at most 20% | 11.5% | 15.1% | – | model and schematic, run 1 |
+| Loop bandwidth | 1 to 4 MHz | 1.97 MHz | 2.53 MHz | 1.40 MHz | model, run 1 |
+| Jitter peaking | at most 1.5 dB | 0.67 dB | 0.47 dB | 1.04 dB | model, run 1 |
+| Reference spur at the ring (stretch) | at most -35 dBc | -96.0 dBc | -62.9 dBc | -71.0 dBc | model, run 1 |
+| Logic's codes (band, pump code, preset tap) | | 4, 2, 13 | 4, 3, 15 | 3, 1, 14 | model, run 1 |
+| Ring cycles per divider cycle, error | 0 | – | 0 | – | schematic, run 1 |
+| Correction after a 200 ps reference step | 0.5 to 2 | – | 0.97 | – | schematic, run 1 |
+| Frequency error at W = 4, in lock | at most 0.1% | – | 0.041% | – | schematic, run 1 |
+| Frequency error at W = 5.25, in lock | at most 0.1% | – | 0.044% | – | schematic, run 1 |
+| Narrowest pulse in lock | at least 1.1 ns | – | 1.20 ns | – | schematic, run 1 |
+| Narrowest pulse, selector bench | at least 1.1 ns | 1.23 ns | 1.18 ns | 1.24 ns | schematic, run 1 |
+| Spur offset against the first-order spur law | at most 1% | 0.11% | 0.03% | 0.02% | schematic and model, run 1 |
+| Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic, run 1 |
+| Edge placement error (project row) | at most 8 ps | 55 ps | 143 ps | 116 ps | schematic, run 1 |
+| Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 47.2 mV | 44.1 mV | 37.3 mV | schematic, runs 1 (tt) and 2 |
+| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.15 ns (model) | 8.51 ns | 8.05 ns (model) | schematic and model, run 3 |
+| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.81 ns | 7.39 ns (model) | – | schematic and model, run 3 |
+| Failed checks of the logic bench | 0 | 0 | | | model, run 4 |
+| Unknown outputs after reset, Icarus | 0 | 0 | | | RTL, run 4 |
+| Calibration failure flagged | 1 | 1 | | | model, run 4 |
 
 | Run | What it was |
 |---|---|
-| 1 | `signoff sim signoff/zamfly.toml lock --corner tt` on the version before the in-lock runs went side by side; its settling run and model comparison finished, and the bench then ran past its time-out in the in-lock runs on a loaded machine |
-| 2 | `signoff sim signoff/zamfly.toml model --corner tt`, `ss` and `ff` |
-| 3 | the selector bench at tt and ss inside the clean-clone `.ci/run` of commit ebe7782 |
-| 4 | the selector bench at ff by its own script on the ff header and netlist, measured again with its `--measure-only` option after a fix to the spur window |
-| 5 | `signoff sim signoff/zamfly.toml comparator --corner tt`, `ss` and `ff` with nominal devices |
-| 6 | `signoff sim signoff/zamfly.toml droop` at ss W = 6 and tt W = 4 on transistors, with the model's sweep of the crossing beside it; the tt run used the comparator before its NAND set path and an earlier bench; the other words and corners ran in the model alone |
-| 7 | `python3 benches/logic.py`, the logic bench around the model and the reset test in Icarus |
+| 1 | the clean-clone `.ci/run` of commit ebe7782 with an empty HOME, read bench by bench while it ran; it had not finished when these figures were taken, and its droop benches were stopped while it ran to give the lock benches the machine, so it gave no verdict |
+| 2 | `signoff sim signoff/zamfly.toml comparator --corner ss` and `ff` with nominal devices |
+| 3 | `signoff sim signoff/zamfly.toml droop` at ss W = 6 and tt W = 4 on transistors, with the model's sweep of the crossing beside it; the tt run used the comparator before its NAND set path and an earlier bench; the other words and corners ran in the model alone |
+| 4 | `python3 benches/logic.py`, the logic bench around the model and the reset test in Icarus |
 
-The selector now keeps whole fractional patterns at ss, where the generated selector lost captures, but it misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the generated selector met. The duty cycle at each word is in the selector bench's output (50.2% at W = 4 at tt). The lock rows at ss and ff, the power and the trip with mismatch have no figure of this version yet.
+The selector now keeps whole fractional patterns at ss, where the generated selector lost captures, but it misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the generated selector met. The duty cycle at each word is in the selector bench's output (50.2% at W = 4 at tt). The in-lock rows at tt and ff, the settling run at ff, the power at tt and the trip with mismatch have no figure of this version yet. At ss the in-lock run drew 5.7 mW at W = 4.
 
 ## Set-up
 
