@@ -1,7 +1,7 @@
 Bias start-up and outputs
 
 .param vdd=1.8
-.options method=trap
+.options method=trap klu
 
 * supply ramp, loads on their own supply
 Vdda vdda 0 pwl(0 0 10u {vdd})

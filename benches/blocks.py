@@ -17,7 +17,7 @@ TAPS = range(31)
 CORES = "abcd"
 TRIM_MIDDLE = 16
 TRIM_STEP = 2e-3
-BENCHES = ("vco", "comparator", "ladder", "pump", "pfd")
+BENCHES = ("vco", "comparator", "pump", "pfd", "ladder")
 MEASURE_VOLTS = 0.9
 MEASURE_STEP = 0.05
 MEASURE_FREQUENCY = 1e6
@@ -26,10 +26,24 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
 # Net pump charge of a reference cycle in lock, by the name the pump bench gives it
 LOCK_CHARGE_NAMES = ("lock_charge_fc", "pulse_charge_fc")
 
+# Switch of the vco bench that stops it after the tuning curves
+CURVES_ONLY = (".param curves_only=0", ".param curves_only=1")
+
 
 def block_deck(corner, title, body):
     """A deck of the bench's cells and the corner's models around one body."""
     return "\n".join([title, f'.include "{corner.netlist}"', body, f'.include "{corner.header}"', ".end", ""])
+
+
+def bench_text(name):
+    """A bench's body as the blocks file needs it, the vco's without its start-up and power runs."""
+    body = bench_body(name)
+    if name != "vco":
+        return body
+    lines = body.splitlines()
+    if sum(line.strip() == CURVES_ONLY[0] for line in lines) != 1:
+        fail(f"the vco bench has no single line '{CURVES_ONLY[0]}' to stop it after the tuning curves")
+    return "\n".join(CURVES_ONLY[1] if line.strip() == CURVES_ONLY[0] else line for line in lines)
 
 
 # Loop filter
@@ -219,7 +233,7 @@ def write_blocks(path, values, corner_name):
 def measure(corner, jobs=2):
     """Run the block benches and the filter at the corner, at most `jobs` at once, and write the blocks file."""
     devices = filter_devices(corner.netlist.read_text())
-    decks = {name: block_deck(corner, f"{name} bench", bench_body(name)) for name in BENCHES}
+    decks = {name: block_deck(corner, f"{name} bench", bench_text(name)) for name in BENCHES}
     decks["filter"] = filter_deck(corner, devices)
     logs = simulate_all(corner, decks, jobs=jobs)
     found = {name: figures(log) for name, log in logs.items()}

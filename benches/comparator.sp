@@ -1,13 +1,16 @@
 Droop comparator bench
 .param vdd=1.8
-.options method=trap
+* Use KLU, because the default sparse solver takes twice as long
+.options method=trap klu
 
 * Supplies
 Vdda vdda 0 {vdd}
 Vss vss 0 0
 
 * Tile supply through its route, a 30 mV step then 0.5 mV/ns down
-Vtile tile_src 0 pwl(0 {vdd} 15n {vdd} 17n {vdd-0.03} 117n {vdd-0.08})
+* The step starts at 7.5 ns, a whole number of clock periods, once the preamplifier and the
+* threshold tap have settled within 0.1 mV.
+Vtile tile_src 0 pwl(0 {vdd} 7.5n {vdd} 9.5n {vdd-0.03} 109.5n {vdd-0.08})
 Rtile tile_src vtile 50
 
 * Core clocks on phases 2, 6, 0 and 4 of a 400 MHz ring
@@ -106,6 +109,7 @@ set vhalf = "$&half"
 echo comparator: supply $vsup V, offset trim search with trim_mode high
 
 * Search each core's trim by successive approximation
+save trip_a trip_b trip_c trip_d stretching vtile vavg
 let code = 0
 set stretch_flag = "0"
 set code_a = "0"
@@ -118,12 +122,14 @@ foreach bit 4 3 2 1 0
   alter vtb$bit dc = $vsup
   alter vtc$bit dc = $vsup
   alter vtd$bit dc = $vsup
-  tran 50p 13n
-  meas tran dec_a find v(trip_a) at=11.0n
-  meas tran dec_d find v(trip_d) at=11.625n
-  meas tran dec_b find v(trip_b) at=12.25n
-  meas tran dec_c find v(trip_c) at=12.875n
-  meas tran stretch_peak max v(stretching) from=1n to=13n
+
+* Read each core's third decision, the first after the preamplifier has settled within 0.1 mV
+  tran 50p 8n
+  meas tran dec_a find v(trip_a) at=6.0n
+  meas tran dec_d find v(trip_d) at=6.625n
+  meas tran dec_b find v(trip_b) at=7.25n
+  meas tran dec_c find v(trip_c) at=7.875n
+  meas tran stretch_peak max v(stretching) from=1n to=8n
   if stretch_peak > $vhalf
     set stretch_flag = "1"
   end
@@ -166,17 +172,65 @@ print stretch_in_trim
 * Ramp vtile below its average with the trim in place
 alter vmode dc = 0
 echo comparator: threshold ramp
-tran 50p 120n 0 50p
-meas tran vtile0 find v(vtile) at=14n
-meas tran vavg0 find v(vavg) at=14n
+
+* Stop once every core has tripped, since the ramp only deepens after that
+stop when time > 7.5n when v(trip_a) > $vhalf when v(trip_b) > $vhalf when v(trip_c) > $vhalf when v(trip_d) > $vhalf
+tran 50p 112.5n 0 50p
+delete all
+meas tran vtile0 find v(vtile) at=6.5n
+meas tran vavg0 find v(vavg) at=6.5n
+
+* Check every core is quiet before the step
+let rest_a = -1
+let rest_b = -1
+let rest_c = -1
+let rest_d = -1
+meas tran rest_a find v(trip_a) at=7.5n
+meas tran rest_b find v(trip_b) at=7.5n
+meas tran rest_c find v(trip_c) at=7.5n
+meas tran rest_d find v(trip_d) at=7.5n
+if rest_a < -0.5
+  echo "comparator: no level of core a before the step"
+  quit 1
+end
+if rest_a > $vhalf
+  echo "comparator: core a trips with no dip"
+  quit 1
+end
+if rest_b < -0.5
+  echo "comparator: no level of core b before the step"
+  quit 1
+end
+if rest_b > $vhalf
+  echo "comparator: core b trips with no dip"
+  quit 1
+end
+if rest_c < -0.5
+  echo "comparator: no level of core c before the step"
+  quit 1
+end
+if rest_c > $vhalf
+  echo "comparator: core c trips with no dip"
+  quit 1
+end
+if rest_d < -0.5
+  echo "comparator: no level of core d before the step"
+  quit 1
+end
+if rest_d > $vhalf
+  echo "comparator: core d trips with no dip"
+  quit 1
+end
+
+* Find each core's first trip after the step
 let t_a = -1
 let t_b = -1
 let t_c = -1
 let t_d = -1
-meas tran t_a when v(trip_a)=$vhalf rise=1 td=15n
-meas tran t_b when v(trip_b)=$vhalf rise=1 td=15n
-meas tran t_c when v(trip_c)=$vhalf rise=1 td=15n
-meas tran t_d when v(trip_d)=$vhalf rise=1 td=15n
+meas tran t_a when v(trip_a)=$vhalf rise=1 td=7.5n
+meas tran t_b when v(trip_b)=$vhalf rise=1 td=7.5n
+meas tran t_c when v(trip_c)=$vhalf rise=1 td=7.5n
+meas tran t_d when v(trip_d)=$vhalf rise=1 td=7.5n
 if t_a < 0
   echo "comparator: core a never tripped"
   quit 1

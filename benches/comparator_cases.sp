@@ -1,6 +1,7 @@
 Droop comparator, trip against clear and release
 .param vdd=1.8
-.options method=trap
+* Use KLU, because the default sparse solver takes twice as long
+.options method=trap klu
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -63,6 +64,7 @@ Cstretch stretching 0 10f
 .control
 set num_threads=1
 echo comparator_cases: two dips, one inside clear and one inside release
+save trip_seen stretching vtile vavg vdda
 tran 50p 82n 0 50p
 let sup = v(vdda)[0]
 let half = sup/2

@@ -1,6 +1,6 @@
 Feedback divider bench
 .param vdd=1.8
-.options method=trap
+.options method=trap klu
 
 * Supplies
 Vdda vdda 0 {vdd}

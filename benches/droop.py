@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -45,7 +46,9 @@ DRIVE_TEST = 3.0
 # Selector runs: stretch offsets in phase steps on the comparator's sample grid
 RESOLUTION_TESTS = ([4, 5, 6, 7, 8, 9], [10, 11, 2, 3])
 TEST_GAP = 0.3
-EARLIEST_TAKE = 1.0
+# Credit a slipped edge to a request that rose up to 0.5 ns after it. At 1 ns, an edge that took
+# the previous request late was credited to the next one once tests sat closer together.
+EARLIEST_TAKE = 0.5
 
 # Two simulations at once, since a selector run holds about 2.3 GB
 WORKERS = 2
@@ -358,7 +361,8 @@ def deck(corner, title, body, stop, vectors):
         title,
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "spice" / "selector.spice"}"',
-        ".options method=trap",
+        # Solve with KLU, since the default solver spends most of a selector time step walking its lists
+        ".options method=trap klu",
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
         "Vss vss 0 0",
@@ -382,7 +386,9 @@ def deck(corner, title, body, stop, vectors):
 
 def simulate(corner, decks):
     """Run decks, at most two at once and one thread each, each reserving the memory of a selector run."""
+    started = monotonic()
     simulation.simulate_all(corner, decks, jobs=WORKERS, gigabytes={name: RUN_GIGABYTES for name in decks})
+    say(f"{' and '.join(decks)} took {(monotonic() - started) / 60:.1f} min")
 
 
 def read(corner, name, vectors):
@@ -391,6 +397,8 @@ def read(corner, name, vectors):
         data = waveform.read_wrdata(corner.folder / f"{name}.txt", vectors)
     except ValueError as error:
         fail(str(error))
+    time_points = data[vectors[0]][0]
+    say(f"{name}: {time_points.size} time points to {time_points[-1] * 1e9:.1f} ns")
     return {vector: (t * 1e9, v) for vector, (t, v) in data.items()}
 
 

@@ -1,7 +1,7 @@
 Preset ladder taps, output resistance and filter settling
 .param vdd=1.8
 .csparam vddv={vdd}
-.options method=trap
+.options method=trap klu
 
 * Supplies
 Vdda vdda 0 {vdd}

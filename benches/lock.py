@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import model as model_bench  # noqa: E402
 import waveform  # noqa: E402
-from simulation import Corner, bench_body, deck, fail, figures, say, simulate_all  # noqa: E402
+from simulation import Corner, bench_body, deck, fail, figures, problems, reserve, say, simulate_all  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 20e-9
@@ -22,11 +23,16 @@ START_RUN = 35e-9
 RING_PERIOD = 2.5e-9
 RING_FREQUENCY = 400e6
 START_ATTEMPTS = 4
-START_TOLERANCE = 5e-3
+START_TOLERANCE = 1e-3
 THRESHOLD_50MV = 8
 TRIM_MID = 16
 WORD_CYCLES = 10
+FRACTION_CYCLES = 2
 MODEL_CYCLES = 40
+LOCK_BOUND = 200e-12
+SETTLED = LOCK_BOUND / 2
+CHECK_CYCLES = 10
+LAST_CYCLES = 20
 WHOLE_GIGABYTES = 3.5
 PLL_GIGABYTES = 1.0
 
@@ -43,6 +49,13 @@ def control(name, vectors):
     ])
 
 
+def transient_stop(body):
+    found = re.search(r"(?m)^\.tran \S+ (\S+)", body)
+    if not found:
+        fail("a loop deck has no .tran line")
+    return float(found[1])
+
+
 def run_waveforms(corner, runs, gigabytes):
     """Run loop decks side by side, each saving only the vectors named, and read them back.
 
@@ -50,8 +63,13 @@ def run_waveforms(corner, runs, gigabytes):
     each run first reserves its memory in the ledger that every bench on the machine shares.
     """
     decks = {name: deck(corner, f"lock {name}", body + "\n" + control(name, vectors)) for name, (body, vectors) in runs.items()}
+    for name, (body, vectors) in runs.items():
+        say(f"{name} started, 0 to {transient_stop(body) * 1e9:.1f} ns")
     simulate_all(corner, decks, gigabytes={name: gigabytes for name in runs})
-    return {name: waveform.read_wrdata(corner.folder / f"{name}.txt", vectors) for name, (body, vectors) in runs.items()}
+    data = {name: waveform.read_wrdata(corner.folder / f"{name}.txt", vectors) for name, (body, vectors) in runs.items()}
+    for name, (body, vectors) in runs.items():
+        say(f"{name} finished at {data[name][vectors[0]][0][-1] * 1e9:.1f} ns")
+    return data
 
 
 # Calibration
@@ -261,17 +279,14 @@ def rising(corner, data, name):
     return waveform.crossings(*data[name], corner.vdd / 2, "rise")
 
 
-def first_edges(corner, loop, name, vctrl, release=None):
+def first_edges(corner, loop, name, vctrl):
     """Run the start with the reference held low and the pump off, so the real run can place its reference.
 
     Returns the divider's first edge, the first rising edge of phase 4 after 8 ns, and the ring
-    frequency after 8 ns, or 5 ns after the selector's release when there is one. Up to the first
-    reference edge the real run follows this one.
+    frequency after 8 ns. Up to the first reference edge the real run follows this one.
     """
     probes = [loop.net("fb"), loop.net("ph4"), loop.net("clk_c")]
     loop.levels["en"] = 0
-    if release is not None:
-        release_selector(loop, release)
     data = run_waveforms(corner, {f"{name}_start": (loop.body("0", START_RUN, vctrl), probes)}, loop.gigabytes())[f"{name}_start"]
     loop.levels["en"] = 1
     feedback = rising(corner, data, probes[0])
@@ -281,7 +296,7 @@ def first_edges(corner, loop, name, vctrl, release=None):
     phase4 = rising(corner, data, probes[1])
     phase4 = phase4[phase4 > 8e-9]
     ring = rising(corner, data, probes[2])
-    ring = ring[ring > (8e-9 if release is None else release + 5e-9)]
+    ring = ring[ring > 8e-9]
     if not len(phase4) or len(ring) < 4:
         fail(f"the ring gave too few edges in the first {START_RUN * 1e9:g} ns of {name}")
     return feedback[0], phase4[0], waveform.mean_frequency(ring)
@@ -292,39 +307,195 @@ def release_selector(loop, release):
     loop.drive("rstb", [(0, 0), (release - 50e-12, 0), (release + 50e-12, 1)])
 
 
+# Pieces of a transient
+
+def pipe_control(vectors):
+    return "\n".join([".control", "set num_threads=1", "set wr_vecnames", "save " + " ".join(vectors), ".endc"])
+
+
+class Session:
+    """One transient in ngspice's pipe mode, paused at chosen times so that the bench can look at it.
+
+    The whole session goes to NAME.log, which is checked for ngspice's errors after every piece,
+    and the run holds its memory in the ledger until ngspice has quit.
+    """
+
+    def __init__(self, corner, name, text, vectors, gigabytes):
+        self.corner, self.name, self.vectors, self.gigabytes = corner, name, list(vectors), gigabytes
+        self.path = corner.folder / f"{name}.sp"
+        self.path.write_text(text)
+        self.pieces = 0
+        self.started = False
+
+    def __enter__(self):
+        self.memory = reserve(self.gigabytes)
+        self.memory.__enter__()
+        self.log = open(self.corner.folder / f"{self.name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.corner.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        try:
+            if self.process.poll() is None:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.close()
+                except BrokenPipeError:
+                    pass
+            self.log.write(self.process.stdout.read())
+            code = self.process.wait()
+            self.log.close()
+        finally:
+            self.memory.__exit__(kind, value, traceback)
+        if kind is None and code != 0:
+            fail(f"{self.name} ended with exit {code}; see {self.corner.folder / self.name}.log")
+
+    def command(self, *lines):
+        """Send commands and read ngspice's answer up to a mark echoed after them."""
+        self.pieces += 1
+        mark = f"{self.name}_piece_{self.pieces}_done"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {mark}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            fail(f"{self.name}: ngspice quit before {lines[-1]!r}; see {self.corner.folder / self.name}.log")
+        answer = []
+        for line in self.process.stdout:
+            answer.append(line)
+            self.log.write(line)
+            self.log.flush()
+            if line.strip() == mark:
+                break
+        else:
+            fail(f"{self.name}: ngspice quit during {lines[-1]!r}; see {self.corner.folder / self.name}.log")
+        bad = problems("".join(answer))
+        if bad:
+            fail(f"{self.name} did not run ({bad[0]}); see {self.corner.folder / self.name}.log")
+
+    def run_to(self, stop=None):
+        """Run on to the first time point past stop, or to the end of the transient, and read the vectors."""
+        pause = [] if stop is None else [f"stop when time > {stop:.12g}"]
+        self.command("delete all", *pause, "resume" if self.started else "run")
+        self.started = True
+        self.command(f"wrdata {self.name}.txt " + " ".join(self.vectors))
+        data = waveform.read_wrdata(self.corner.folder / f"{self.name}.txt", self.vectors)
+        if stop is not None and data[self.vectors[0]][0][-1] < stop:
+            fail(f"{self.name} stopped at {data[self.vectors[0]][0][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+        return data
+
+
+def check_times(edges, stop):
+    """(cycle, time) of each settling check: every 10 reference cycles from the 40 that the model needs.
+
+    Each check waits half a reference period past its edge, so the divider edge of that cycle is in.
+    """
+    checks = []
+    for cycle in range(MODEL_CYCLES, len(edges), CHECK_CYCLES):
+        time = edges[cycle] + REFERENCE_PERIOD / 2
+        if time < stop:
+            checks.append((cycle, time))
+    return checks
+
+
+def settled(ref_edges, fb_edges):
+    """Worst phase error of the last 20 divider edges, and whether it is under half the row's bound."""
+    worst = waveform.worst_phase_error(ref_edges, fb_edges, last=LAST_CYCLES)
+    return worst, worst < SETTLED
+
+
 # Runs
 
-def settle(corner, calibration, mux_loads=None, whole=False, word=4.0, stop=SETTLE_TIME):
-    """Close the loop from the preset tap with the reference 2 ns behind the divider, and measure the last 20 cycles."""
+def trim_start(corner, calibration, mux_loads):
+    """Move vctrl until the PLL's ring runs at 400 MHz, and time its first edges there.
+
+    The start runs use the PLL loaded by the measured mux charge, since a whole-IP start costs ten
+    times as long and its ring runs within 0.05% of this one. The first run, at the preset voltage,
+    also places the settling run's reference.
+    """
+    loop = Loop(corner, calibration, False, mux_loads)
+    vctrl = calibration["preset"]
+    # Step vctrl by the ring's error over Kvco
+    for attempt in range(START_ATTEMPTS):
+        first, phase4, frequency = first_edges(corner, loop, f"start{attempt}", vctrl)
+        if attempt == 0:
+            preset_first = first
+        error = frequency / RING_FREQUENCY - 1
+        say(f"the PLL's ring runs at {frequency * 1e-6:.3f} MHz ({error * 100:+.4f}%) at vctrl {vctrl:.4f} V")
+        vctrl -= error * RING_FREQUENCY / (calibration["kvco"] * 1e6)
+        if abs(error) < START_TOLERANCE:
+            break
+    else:
+        fail(f"the PLL's ring is still {error * 100:+.4f}% off 400 MHz after {START_ATTEMPTS} start runs")
+    return {"preset_first": preset_first, "first": first, "phase4": phase4, "vctrl": vctrl}
+
+
+def settle(corner, calibration, start, mux_loads):
+    """Close the PLL from the preset tap with the reference 2 ns behind the divider, and run it until it has settled.
+
+    The run pauses every 10 reference cycles from cycle 40, which the model comparison needs, and
+    stops at the first pause where the worst phase error of the last 20 cycles is under half the
+    lock rows' 200 ps bound. It never runs past 4 us, and there the figure is what it is.
+    """
     preset = calibration["preset"]
-    loop = Loop(corner, calibration, whole, mux_loads)
-    if whole:
-        loop.set_word(word)
-    first, release, _ = first_edges(corner, loop, "settle", preset)
-    if whole:
-        release_selector(loop, release)
+    loop = Loop(corner, calibration, False, mux_loads)
+    first = start["preset_first"]
 
     # Let the reference follow the divider's first edge, so that the detector's first comparison is the whole error.
-    edges = [first + START_ERROR + cycle * REFERENCE_PERIOD for cycle in range(int(stop / REFERENCE_PERIOD) + 1)]
-    say(f"settling for {stop * 1e6:g} us from vctrl {preset:.3f} V with the reference {START_ERROR * 1e9:g} ns behind")
+    edges = [first + START_ERROR + cycle * REFERENCE_PERIOD for cycle in range(int(SETTLE_TIME / REFERENCE_PERIOD) + 1)]
+    say(f"settling from vctrl {preset:.3f} V with the reference {START_ERROR * 1e9:g} ns behind, checked every "
+        f"{CHECK_CYCLES} reference cycles from cycle {MODEL_CYCLES} and stopped once the worst phase error of the "
+        f"last {LAST_CYCLES} cycles is under {SETTLED * 1e12:g} ps, or at {SETTLE_TIME * 1e6:g} us")
     probes = [loop.net("ref"), loop.net("fb"), "v(vctrl)"]
-    if whole:
-        probes += ["v(clk_out)", "i(vvdda)", "i(vvddd)"]
+    text = deck(corner, "lock settle", loop.body(reference(corner, edges), SETTLE_TIME, preset) + "\n" + pipe_control(probes))
+    # Pause at each check until the last 20 cycles have settled
+    say(f"settle started, PLL from 0 to at most {SETTLE_TIME * 1e6:g} us")
+    with Session(corner, "settle", text, probes, PLL_GIGABYTES) as session:
+        for cycle, time in check_times(edges, SETTLE_TIME):
+            data = session.run_to(time)
+            ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
+            worst, done = settled(ref_edges, fb_edges)
+            say(f"settle reached {time * 1e6:.3f} us (cycle {cycle}), worst phase error {worst * 1e12:.1f} ps over the last {LAST_CYCLES} cycles")
+            if done:
+                break
+        else:
+            data = session.run_to()
+            ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
+            worst = settled(ref_edges, fb_edges)[0]
+            say(f"settle reached {SETTLE_TIME * 1e6:g} us without settling")
+    say(f"settle finished at {data[probes[0]][0][-1] * 1e6:.3f} us")
+
+    # Report the settled state and compare the first 40 cycles with the model
+    offset = float(waveform.phase_errors(ref_edges, fb_edges)[-LAST_CYCLES:].mean())
+    vctrl = float(data["v(vctrl)"][1][-1])
+    say(f"settled at vctrl {vctrl:.4f} V, phase error {offset * 1e12:.1f} ps mean and {worst * 1e12:.1f} ps worst over the last {LAST_CYCLES} cycles")
+    result = {"phase_error_ps": worst * 1e12,
+              "model_error_pct": model_error(calibration, ref_edges, fb_edges[fb_edges >= first - REFERENCE_PERIOD / 4])}
+    return result, vctrl
+
+
+def settle_whole(corner, calibration, word, stop=SETTLE_TIME):
+    """Close the whole IP from the preset tap for the full settling time, and measure the last 20 cycles."""
+    preset = calibration["preset"]
+    loop = Loop(corner, calibration, True)
+    loop.set_word(word)
+    first, release, _ = first_edges(corner, loop, "settle", preset)
+    release_selector(loop, release)
+
+    edges = [first + START_ERROR + cycle * REFERENCE_PERIOD for cycle in range(int(stop / REFERENCE_PERIOD) + 1)]
+    say(f"settling the whole IP for {stop * 1e6:g} us from vctrl {preset:.3f} V with the reference {START_ERROR * 1e9:g} ns behind")
+    probes = [loop.net("ref"), loop.net("fb"), "v(vctrl)", "v(clk_out)", "i(vvdda)", "i(vvddd)"]
     data = run_waveforms(corner, {"settle": (loop.body(reference(corner, edges), stop, preset), probes)}, loop.gigabytes())["settle"]
 
     ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
-    worst = waveform.worst_phase_error(ref_edges, fb_edges, last=20)
-    offset = float(waveform.phase_errors(ref_edges, fb_edges)[-20:].mean())
+    worst = waveform.worst_phase_error(ref_edges, fb_edges, last=LAST_CYCLES)
     vctrl = float(data["v(vctrl)"][1][-1])
-    say(f"settled at vctrl {vctrl:.4f} V, phase error {offset * 1e12:.1f} ps mean and {worst * 1e12:.1f} ps worst over the last 20 cycles")
+    say(f"settled at vctrl {vctrl:.4f} V, phase error {worst * 1e12:.1f} ps worst over the last {LAST_CYCLES} cycles")
+    window = (ref_edges[-21], ref_edges[-1])
     result = {"phase_error_ps": worst * 1e12}
-    if not whole:
-        result["model_error_pct"] = model_error(calibration, ref_edges, fb_edges[fb_edges >= first - REFERENCE_PERIOD / 4])
-    if whole:
-        window = (ref_edges[-21], ref_edges[-1])
-        result |= output_figures(corner, data, window, word)
-        result["min_pulse_ns"] = narrowest(corner, data, window)
-        result["power_mw"] = supply_power(corner, data, window)
+    result |= output_figures(corner, data, window, word)
+    result["min_pulse_ns"] = narrowest(corner, data, window)
+    result["power_mw"] = supply_power(corner, data, window)
     return result
 
 
@@ -372,71 +543,67 @@ def supply_power(corner, data, window):
     return total * 1e3
 
 
-def in_lock(corner, calibration):
-    """Run the whole IP in lock at W = 4 with a reference phase step, then at W = 5.25."""
-    icp, kvco, preset = (calibration[key] for key in ("icp", "kvco", "preset"))
-    loops = {"in_lock_w4": Loop(corner, calibration, whole=True), "in_lock_w5p25": Loop(corner, calibration, whole=True)}
-    loops["in_lock_w4"].set_word(4)
-    loops["in_lock_w5p25"].set_word(5.25)
+def in_lock(corner, calibration, start, word):
+    """Run the whole IP in lock at one word and measure its count, frequency and pulses.
 
-    # Move the filter until the whole IP's own ring runs at 400 MHz with the selector running, so that
-    # the runs start in lock. The first start holds the selector in reset and finds the phase 4 edge
-    # that releases it. Both runs share the start, because the word barely moves the ring's load.
-    vctrl, release = preset, None
-    for attempt in range(START_ATTEMPTS):
-        first, phase4, frequency = first_edges(corner, loops["in_lock_w4"], f"in_lock{attempt}", vctrl, release)
-        error = frequency / RING_FREQUENCY - 1
-        say(f"the whole IP's ring runs at {frequency * 1e-6:.3f} MHz ({error * 100:+.4f}%) at vctrl {vctrl:.4f} V"
-            + (" with the selector running" if release is not None else " with the selector in reset"))
-        vctrl -= error * RING_FREQUENCY / (kvco * 1e6)
-        if release is not None and abs(error) < START_TOLERANCE:
-            break
-        release = phase4 if release is None else release
-    else:
-        fail(f"the whole IP's ring is still {error * 100:+.4f}% off 400 MHz after {START_ATTEMPTS} start runs")
-    for loop in loops.values():
-        release_selector(loop, release)
+    At W = 4 the run holds ten reference cycles, then steps the reference 200 ps later and ends
+    after the next cycle's charge. At W = 5.25 it holds two reference cycles, which are six whole
+    fractional patterns.
+    """
+    name = f"in_lock_w{word:g}".replace(".", "p")
+    stepped = word == 4
+    cycles = WORD_CYCLES if stepped else FRACTION_CYCLES
+    loop = Loop(corner, calibration, whole=True)
+    loop.set_word(word)
+    release_selector(loop, start["phase4"])
+
     # Lead the source by the receiver's delay, so that the detector sees the reference with the divider's edge.
-    edges = [first - calibration["receiver_delay"] + cycle * REFERENCE_PERIOD for cycle in range(WORD_CYCLES + 5)]
-    window = (edges[1], edges[1 + WORD_CYCLES])
+    edges = [start["first"] - calibration["receiver_delay"] + cycle * REFERENCE_PERIOD for cycle in range(cycles + 3)]
+    window = (edges[1], edges[1 + cycles])
+    probes = [loop.net("fb"), loop.net("clk_c"), "v(clk_out)"]
+    if stepped:
+        # Step the reference 200 ps later at the window's last edge, and watch the next cycle's charge.
+        step_cycle = 1 + cycles
+        edges = [edge + (PHASE_STEP if cycle >= step_cycle else 0) for cycle, edge in enumerate(edges)]
+        charge_window = (edges[step_cycle] - 2e-9, edges[step_cycle + 1] - 2e-9)
+        stop = charge_window[1] + 0.5e-9
+        probes += ["i(vvdda)", "i(vvddd)", *loop.filter_caps()]
+    else:
+        stop = window[1] + 2e-9
+    say(f"{name}: whole IP at W = {word:g} from vctrl {start['vctrl']:.4f} V, selector released at {start['phase4'] * 1e9:.2f} ns")
+    data = run_waveforms(corner, {name: (loop.body(reference(corner, edges), stop, start["vctrl"]), probes)}, loop.gigabytes())[name]
 
-    # Step the reference 200 ps later after the W = 4 window and watch the next cycle's charge
-    step_cycle = 2 + WORD_CYCLES
-    stepped = [edge + (PHASE_STEP if cycle >= step_cycle else 0) for cycle, edge in enumerate(edges)]
-    charge_window = (stepped[step_cycle] - 2e-9, stepped[step_cycle + 1] - 2e-9)
-    loop = loops["in_lock_w4"]
-    probes = {
-        "in_lock_w4": [loop.net("fb"), loop.net("clk_c"), "v(clk_out)", "i(vvdda)", "i(vvddd)", *loop.filter_caps()],
-        "in_lock_w5p25": [loop.net("fb"), loop.net("clk_c"), "v(clk_out)"],
-    }
-    runs = {
-        "in_lock_w4": (loops["in_lock_w4"].body(reference(corner, stepped), stepped[-1] + 2e-9, vctrl), probes["in_lock_w4"]),
-        "in_lock_w5p25": (loops["in_lock_w5p25"].body(reference(corner, edges[:WORD_CYCLES + 3]), edges[WORD_CYCLES + 2] + 2e-9, vctrl),
-                          probes["in_lock_w5p25"]),
-    }
-    say(f"in-lock runs from vctrl {vctrl:.4f} V, selector released at {release * 1e9:.2f} ns")
-    data = run_waveforms(corner, runs, loop.gigabytes())
-
-    result = {"count_error": 0, "min_pulse_ns": float("inf")}
-    for name, word, suffix in (("in_lock_w4", 4, "_w4"), ("in_lock_w5p25", 5.25, "_w5p25")):
-        ring_edges, fb_edges = rising(corner, data[name], probes[name][1]), rising(corner, data[name], probes[name][0])
-        fb_edges = fb_edges[fb_edges >= window[0] - REFERENCE_PERIOD / 2]
-        result["count_error"] = max(result["count_error"], waveform.count_error(ring_edges, fb_edges, 8))
-        result |= output_figures(corner, data[name], window, word, suffix)
-        result["min_pulse_ns"] = min(result["min_pulse_ns"], narrowest(corner, data[name], window))
-    result["power_mw"] = supply_power(corner, data["in_lock_w4"], window)
+    ring_edges, fb_edges = rising(corner, data, probes[1]), rising(corner, data, probes[0])
+    fb_edges = fb_edges[fb_edges >= window[0] - REFERENCE_PERIOD / 2]
+    suffix = f"_w{word:g}".replace(".", "p")
+    result = {"count_error": waveform.count_error(ring_edges, fb_edges, 8), "min_pulse_ns": narrowest(corner, data, window)}
+    result |= output_figures(corner, data, window, word, suffix)
+    if not stepped:
+        return result
+    result["power_mw"] = supply_power(corner, data, window)
 
     # Take the charge of the cycle before the step as the baseline of a loop in lock.
     def charge(window):
-        return sum(waveform.net_charge(*data["in_lock_w4"][name], *window) for name in loop.filter_caps())
+        return sum(waveform.net_charge(*data[name], *window) for name in loop.filter_caps())
     after = charge(charge_window)
     before = charge((charge_window[0] - REFERENCE_PERIOD, charge_window[0]))
 
     # Enter the step with its sign turned, since a later reference needs charge taken out of the filter.
+    icp = calibration["icp"]
     result["correction_ratio"] = waveform.correction_ratio(after - before, icp, -PHASE_STEP)
     say(f"net charge {before * 1e15:.2f} fC in the cycle before the step and {after * 1e15:.2f} fC after it, "
         f"against {icp * PHASE_STEP * 1e15:.2f} fC")
     return result
+
+
+def settle_then_fraction(corner, calibration, start, mux_loads):
+    """Settle the PLL, then run W = 5.25 from the settled vctrl.
+
+    The trim of the start runs lands 0.6 to 1.2 mV under the settled vctrl (up to 0.07% of ring
+    frequency), and two reference cycles are too short for the loop to pull that out.
+    """
+    settling, vctrl = settle(corner, calibration, start, mux_loads)
+    return settling, in_lock(corner, calibration, start | {"vctrl": vctrl}, 5.25)
 
 
 def main():
@@ -448,13 +615,19 @@ def main():
 
     calibration, loads = calibrate(corner)
     if options.whole:
-        result = settle(corner, calibration, whole=True, word=corner.word)
+        result = settle_whole(corner, calibration, corner.word)
     else:
-        # Run the settling run and the in-lock runs side by side, since neither needs the other.
+        start = trim_start(corner, calibration, loads)
+
+        # Run the W = 4 run beside the settling run and the W = 5.25 run after it, so that two simulations run at once.
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(settle, corner, calibration, loads)
-            locked = pool.submit(in_lock, corner, calibration)
-            result = settling.result() | locked.result()
+            locked = pool.submit(in_lock, corner, calibration, start, 4)
+            settling = pool.submit(settle_then_fraction, corner, calibration, start, loads)
+            settled_figures, fraction = settling.result()
+            whole = locked.result()
+        result = settled_figures | whole | fraction
+        result["count_error"] = max(whole["count_error"], fraction["count_error"])
+        result["min_pulse_ns"] = min(whole["min_pulse_ns"], fraction["min_pulse_ns"])
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

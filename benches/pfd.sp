@@ -1,6 +1,6 @@
 Phase-frequency detector bench
 .param vdd=1.8
-.options method=trap
+.options method=trap klu
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -37,19 +37,21 @@ Xm500 vdda vss up_m500 upb_m500 dn_m500 dnb_m500 pfd_bench_case offset=-500p vdd
 
 .control
 set num_threads=1
-echo pfd: transient, seven offsets, three reference cycles
-tran 1p 50n 0 5p
+echo pfd: transient, seven offsets, two reference cycles
+tran 1p 26n 0 5p
 let half = v(vdda)[0]/2
 let skew_max = 0
 
-* Pulse widths in the third cycle
+* Pulse widths in the second cycle
+* The second cycle gives the third cycle's widths to 0.01 ps at tt, ss and ff. The first
+* does not, because it starts from the operating point (up to 2.4 ps apart at tt).
 foreach case p500 p100 p20 0 m20 m100 m500
-  meas tran ur_$case when v(up_$case)=$&half rise=1 td=41n > /dev/null
-  meas tran uf_$case when v(up_$case)=$&half fall=1 td=41n > /dev/null
-  meas tran dr_$case when v(dn_$case)=$&half rise=1 td=41n > /dev/null
-  meas tran df_$case when v(dn_$case)=$&half fall=1 td=41n > /dev/null
-  meas tran ubf_$case when v(upb_$case)=$&half fall=1 td=41n > /dev/null
-  meas tran dbf_$case when v(dnb_$case)=$&half fall=1 td=41n > /dev/null
+  meas tran ur_$case when v(up_$case)=$&half rise=1 td=21n > /dev/null
+  meas tran uf_$case when v(up_$case)=$&half fall=1 td=21n > /dev/null
+  meas tran dr_$case when v(dn_$case)=$&half rise=1 td=21n > /dev/null
+  meas tran df_$case when v(dn_$case)=$&half fall=1 td=21n > /dev/null
+  meas tran ubf_$case when v(upb_$case)=$&half fall=1 td=21n > /dev/null
+  meas tran dbf_$case when v(dnb_$case)=$&half fall=1 td=21n > /dev/null
   let width_up = (uf_$case - ur_$case)*1e12
   let width_dn = (df_$case - dr_$case)*1e12
   let up_w_$case = width_up

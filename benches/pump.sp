@@ -1,7 +1,7 @@
 Pump currents, matching and charge per reference cycle
 .param vdd=1.8
 .csparam vddv={vdd}
-.options method=trap
+.options method=trap klu
 
 * Supplies
 * The pump has its own source, so its power is read alone.

@@ -22,8 +22,10 @@ MODEL = ROOT / "build" / "model" / "zamfly_model"
 SPUR_WORD = 5.25
 SETTLE_FAULT = 150e-12
 
-# Case decks and their measurement windows in seconds, longest deck first
-CASES = ("c", "b", "d", "record", "a", "first")
+# Case decks and their measurement windows in seconds
+# Case a goes first and the rest longest first. Its operating point holds every latch at 0, which
+# ngspice solves slowly, so at the fast corner it is the longest case.
+CASES = ("a", "c", "b", "d", "record", "first")
 WINDOWS = {
     "a": ("a", 6.5e-9, 12e-9, 1),
     "b1": ("b", 6.5e-9, 15.5e-9, 1),
@@ -37,6 +39,8 @@ WINDOWS = {
 }
 DUTY = {"w4": "a", "w4p25": "c425", "w4p5": "c45", "w4p75": "c475", "w5p25": "d"}
 RECORD_CHECKS = (("two", 8.05e-9, 16e-9), ("none", 16e-9, 26e-9))
+STATISTICS = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+              "iterations": "Total iterations", "seconds": "Total analysis time (seconds)"}
 
 VECTORS = (["clk_out", "xselector.pulse", "xselector.latch_en", "xselector.select", "stretching"]
            + [f"xselector.xphase_mux.d{q}" for q in range(8)]
@@ -86,10 +90,27 @@ def deck(corner, case):
     ])
 
 
+def run_statistics(log):
+    """Time points, iterations and seconds that ngspice's rusage printed for a case's run."""
+    found = {}
+    for key, label in STATISTICS.items():
+        match = re.search(rf"(?m)^{re.escape(label)} = ([0-9.]+)\s*$", log)
+        if not match:
+            raise ValueError(f"the log gives no '{label}'")
+        found[key] = float(match[1])
+    return found
+
+
 def run_cases(corner, cases):
     """Run the case decks side by side, each reserving the 2.5 GB that a selector run holds."""
     decks = {f"selector_{case}": deck(corner, case) for case in cases}
-    simulation.simulate_all(corner, decks, jobs=SIMULTANEOUS, gigabytes={name: CASE_GIGABYTES for name in decks})
+    logs = simulation.simulate_all(corner, decks, jobs=SIMULTANEOUS, gigabytes={name: CASE_GIGABYTES for name in decks})
+
+    # Report where each case spent its time
+    for case in cases:
+        counts = run_statistics(logs[f"selector_{case}"])
+        say(f"case {case}: {counts['accepted']:.0f} time points accepted, {counts['rejected']:.0f} rejected, "
+            f"{counts['iterations']:.0f} iterations, {counts['seconds']:.0f} s of analysis")
     return {case: waveform.read_wrdata(corner.folder / f"selector_{case}.txt", VECTORS) for case in cases}
 
 

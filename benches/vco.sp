@@ -1,7 +1,11 @@
 VCO tuning curves, power and start-up
 .param vdd=1.8
 .csparam vddv={vdd}
-.options method=trap
+
+* Tuning curves alone, for the block parameters of the loop model
+.param curves_only=0
+.csparam curves_onlyv={curves_only}
+.options method=trap klu
 
 * Ring node levels at the start, in units of the supply
 .param lp0=1 ln0=0 lp1=0 ln1=1 lp2=1 ln2=0 lp3=0 ln3=1
@@ -187,7 +191,7 @@ while b < 8
   let b = b + 1
 end
 
-* Power and phase order at 400 MHz
+* Band and vctrl at 400 MHz
 * The figures are left out when no band reaches 400 MHz, which fails every row on them.
 if bestb < 0
   echo "no band reaches 400 MHz inside the vctrl range"
@@ -195,6 +199,16 @@ else
   echo best_band = $&bestb
   echo vctrl_400 = $&bestv
   echo kvco_400 = $&bestk
+end
+
+* Stop after the tuning curves when only they are asked for
+if curves_onlyv > 0.5
+  echo "tuning curves only: power, phase order and start-up not run"
+  quit 0
+end
+
+* Power and phase order at 400 MHz
+if bestb >= 0
   let bit2 = floor(bestb/4)
   let bit1 = floor(bestb/2) - 2*bit2
   let bit0 = bestb - 2*floor(bestb/2)

@@ -71,7 +71,7 @@ Xselector ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 word4 word3 word2 word1 word0 depth1 d
 Cload clk_out 0 1p
 
 .save v(clk_out)
-.options method=trap
+.options method=trap klu
 .tran 10p 80n 0 50p
 
 .control

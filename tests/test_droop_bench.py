@@ -209,6 +209,16 @@ def test_resolution_skips_a_test_no_edge_took():
     assert bounds[1] == pytest.approx([node(57) - rises[2], node(61) - rises[2]])
 
 
+def test_resolution_late_take_stays_with_its_test():
+    # Edge 56 takes the first request 1.6 ns after it rose, under a nanosecond before the second rose
+    positions = [32, 36, 40, 44, 48, 52, 56, 61, 65, 70, 74]
+    rises = [node(56) - 1.6, node(56) + 0.9]
+    bounds = droop.resolution_bounds(node(np.array(positions)), 4, rises, 1)
+    print("droop test: late take bounds", bounds)
+    assert bounds[0] == pytest.approx([node(52) - rises[0], node(56) - rises[0]])
+    assert bounds[1] == pytest.approx([node(61) - rises[1], node(65) - rises[1]])
+
+
 def test_resolution_slip_before_any_request_fails():
     with pytest.raises(droop.BenchError):
         droop.resolution_bounds(node(np.array([32, 37, 41, 45, 49])), 4, [node(45)], 1)

@@ -125,3 +125,23 @@ def test_blocks_file_round_trip(tmp_path):
     read = dict(line.split(" = ") for line in lines[1:])
     assert float(read["reset_pulse"]) == pytest.approx(348e-12)
     assert len(read) == len(values)
+
+
+# Bench decks for the blocks file
+
+def test_vco_deck_stops_after_curves():
+    print("vco deck with its start-up runs switched off")
+    body = blocks.bench_text("vco")
+    assert ".param curves_only=1" in body.splitlines()
+    assert ".param curves_only=0" not in body
+    assert blocks.bench_text("pump") == blocks.bench_body("pump")
+
+
+@pytest.mark.parametrize("text", ["* no switch\n.control\n.endc\n",
+                                  ".param curves_only=0\n.param curves_only=0\n",
+                                  ".param curves_only = 0\n"])
+def test_vco_deck_without_one_switch_fails(monkeypatch, text):
+    print(f"vco deck of {len(text.splitlines())} lines")
+    monkeypatch.setattr(blocks, "bench_body", lambda name: text)
+    with pytest.raises(SystemExit):
+        blocks.bench_text("vco")

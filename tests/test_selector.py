@@ -138,3 +138,31 @@ def test_deck_missing_case():
     corner = SimpleNamespace(netlist=Path("cells.spice"), header=Path("header.spice"))
     with pytest.raises(FileNotFoundError):
         selector.deck(corner, "nocase")
+
+
+RUSAGE = """Total elapsed time (seconds) = 109.026
+Total iterations = 2715
+Transient iterations = 2633
+Circuit Equations = 1582
+Transient timepoints = 570
+Accepted timepoints = 526
+Rejected timepoints = 44
+Total analysis time (seconds) = 87.7908
+Transient iterations for the last time point = 0
+"""
+
+
+def test_run_statistics_known_answer():
+    print("reading the run statistics of a case log")
+    counts = selector.run_statistics("selector_first: transient starting\n" + RUSAGE)
+    assert counts == {"accepted": 526, "rejected": 44, "iterations": 2715, "seconds": pytest.approx(87.7908)}
+
+
+def test_run_statistics_missing_line():
+    with pytest.raises(ValueError, match="Rejected timepoints"):
+        selector.run_statistics(RUSAGE.replace("Rejected timepoints = 44\n", ""))
+
+
+def test_run_statistics_garbled_number():
+    with pytest.raises(ValueError, match="Accepted timepoints"):
+        selector.run_statistics(RUSAGE.replace("= 526", "= five"))

@@ -9,7 +9,7 @@ specification's ranges allow. Every figure below comes from the schematic, simul
 |---|---|
 | ss, -40 °C, 1.71 V, high passives | `--corner ss --at temp=-40` |
 | ff, 125 °C, 1.71 V, low passives | `--corner ff --at temp=125 --at vdd=1.71` |
-| tt, 27 °C, 1.8 V, high or low passives | a configuration of kind models outside `signoff/` with two tt corners, `res` and `cap` both high or both low, and the same benches |
+| tt, 27 °C, 1.8 V, high or low passives | `signoff sim benches/passives.toml BENCH --corner tt_high` (or `tt_low`), a configuration with two tt corners that lies outside `signoff/` |
 
 ## Bias and ring
 
@@ -52,9 +52,15 @@ The `comparator` bench with nominal devices, worst of the four cores after trim:
 |---|---|
 | tt | 47.2 |
 | ss | 44.1 |
-| ff | 37.3 |
+| ff | 49.2 |
 | ss, -40 °C, 1.71 V | 45.2 |
 | ff, 125 °C, 1.71 V | 44.1 |
+| tt, high passives | 47.5 |
+| tt, low passives | 46.8 |
+
+The ff row comes from the bench with KLU and the earlier ramp. The older bench gave 37.3 mV there,
+from one wrong decision of core d that the integration made in two large steps (see the failure
+note on the comparator's false decision). The other rows come from the older bench.
 
 ## Selector start
 
@@ -65,9 +71,14 @@ bench's script on the crossing's header and netlist, not by `signoff sim`:
 |---|---|
 | ss, -40 °C, 1.71 V | 3.945, 4.025, 3.974, 4.025 |
 | ff, 125 °C, 1.71 V | 4.082, 3.889, 4.110, 3.890 |
+| tt, high passives | 4.010, 3.986, 4.013, 3.981 |
+| tt, low passives | 4.010, 3.986, 4.013, 3.981 |
+
+The selector holds no kit resistor or capacitor, so the passives leave its start unchanged. The
+passive cases ran through `signoff sim` on the configuration with two tt corners, the selector
+with its script's `--case a`.
 
 ## Not run
 
-The droop bench and the selector's cases other than the start have not run at the crossings. The
-comparator and the selector have not run with high and low passives at tt, and the whole loop has
-not run at any crossing. These stay in the pending list under `crossings`.
+The droop bench, the selector's cases other than the start and the whole loop have not run at the
+crossings. Each block's shortest bench has run at all four.
