@@ -180,7 +180,7 @@ delete all
 meas tran vtile0 find v(vtile) at=6.5n
 meas tran vavg0 find v(vavg) at=6.5n
 
-* Check every core is quiet before the step
+* Find the cores that trip before the step
 let rest_a = -1
 let rest_b = -1
 let rest_c = -1
@@ -193,33 +193,37 @@ if rest_a < -0.5
   echo "comparator: no level of core a before the step"
   quit 1
 end
+let early_a = 0
 if rest_a > $vhalf
   echo "comparator: core a trips with no dip"
-  quit 1
+  let early_a = 1
 end
 if rest_b < -0.5
   echo "comparator: no level of core b before the step"
   quit 1
 end
+let early_b = 0
 if rest_b > $vhalf
   echo "comparator: core b trips with no dip"
-  quit 1
+  let early_b = 1
 end
 if rest_c < -0.5
   echo "comparator: no level of core c before the step"
   quit 1
 end
+let early_c = 0
 if rest_c > $vhalf
   echo "comparator: core c trips with no dip"
-  quit 1
+  let early_c = 1
 end
 if rest_d < -0.5
   echo "comparator: no level of core d before the step"
   quit 1
 end
+let early_d = 0
 if rest_d > $vhalf
   echo "comparator: core d trips with no dip"
-  quit 1
+  let early_d = 1
 end
 
 * Find each core's first trip after the step
@@ -227,10 +231,26 @@ let t_a = -1
 let t_b = -1
 let t_c = -1
 let t_d = -1
-meas tran t_a when v(trip_a)=$vhalf rise=1 td=7.5n
-meas tran t_b when v(trip_b)=$vhalf rise=1 td=7.5n
-meas tran t_c when v(trip_c)=$vhalf rise=1 td=7.5n
-meas tran t_d when v(trip_d)=$vhalf rise=1 td=7.5n
+if early_a > 0.5
+  let t_a = 7.5n
+else
+  meas tran t_a when v(trip_a)=$vhalf rise=1 td=7.5n
+end
+if early_b > 0.5
+  let t_b = 7.5n
+else
+  meas tran t_b when v(trip_b)=$vhalf rise=1 td=7.5n
+end
+if early_c > 0.5
+  let t_c = 7.5n
+else
+  meas tran t_c when v(trip_c)=$vhalf rise=1 td=7.5n
+end
+if early_d > 0.5
+  let t_d = 7.5n
+else
+  meas tran t_d when v(trip_d)=$vhalf rise=1 td=7.5n
+end
 if t_a < 0
   echo "comparator: core a never tripped"
   quit 1
@@ -265,6 +285,20 @@ let trip_a_mv = (vtile0*va_a/vavg0 - vt_a)*1000
 let trip_b_mv = (vtile0*va_b/vavg0 - vt_b)*1000
 let trip_c_mv = (vtile0*va_c/vavg0 - vt_c)*1000
 let trip_d_mv = (vtile0*va_d/vavg0 - vt_d)*1000
+
+* A core that trips before any dip trips at no dip at all
+if early_a > 0.5
+  let trip_a_mv = 0
+end
+if early_b > 0.5
+  let trip_b_mv = 0
+end
+if early_c > 0.5
+  let trip_c_mv = 0
+end
+if early_d > 0.5
+  let trip_d_mv = 0
+end
 
 * Worst core, farthest from 50 mV
 let trip_mv = trip_a_mv

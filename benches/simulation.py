@@ -80,7 +80,7 @@ def memory_budget():
 
 
 def _holders(ledger):
-    """The ledger's reservations whose process still runs."""
+    """The ledger's lines whose process still runs: reservations, and requests still waiting (marked want)."""
     ledger.seek(0)
     holders = []
     for line in ledger.read().splitlines():
@@ -100,6 +100,15 @@ def _rewrite(ledger, holders):
     ledger.flush()
 
 
+def admits(held, waiting, need, budget):
+    """Whether a request fits beside what is held, leaving room for every larger request still waiting.
+
+    The larger requests are the whole-IP runs, which would otherwise wait behind a stream of
+    smaller runs that each fit on their own.
+    """
+    return held + need + sum(want for want in waiting if want > need) <= budget
+
+
 @contextlib.contextmanager
 def reserve(gigabytes):
     """Hold memory for one simulation in a ledger that every bench on the machine shares.
@@ -110,14 +119,19 @@ def reserve(gigabytes):
     """
     need = min(gigabytes, memory_budget())
     token = f"{os.getpid()}:{uuid.uuid4().hex}"
+    wanted = f"{token}:want"
     announced = False
     while True:
         with open(MEMORY_LEDGER, "a+") as ledger:
             fcntl.flock(ledger, fcntl.LOCK_EX)
-            holders = _holders(ledger)
-            if sum(held for _, held in holders) + need <= memory_budget():
+            holders = [holder for holder in _holders(ledger) if holder[0] != wanted]
+            held = sum(size for name, size in holders if not name.endswith(":want"))
+            waiting = [size for name, size in holders if name.endswith(":want")]
+            if admits(held, waiting, need, memory_budget()):
                 _rewrite(ledger, holders + [(token, need)])
                 break
+            # Mark the request as waiting, so that smaller runs leave it room
+            _rewrite(ledger, holders + [(wanted, need)])
         if not announced:
             say(f"waiting for {need:g} GB of memory that other simulations hold")
             announced = True

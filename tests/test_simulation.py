@@ -1,6 +1,7 @@
 """Corner simulation tests"""
 
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -91,3 +92,61 @@ def test_memory_reservation_is_capped_at_the_budget(monkeypatch, tmp_path):
     monkeypatch.setattr(simulation, "memory_budget", lambda: 5.0)
     with simulation.reserve(12):
         assert (tmp_path / "ledger").read_text().split()[1] == "5"
+
+
+@pytest.mark.parametrize("held, waiting, need, admitted", [
+    (10.0, [], 3.5, True),
+    (16.0, [3.5], 2.5, False),
+    (16.0, [3.5], 3.5, True),
+    (16.0, [1.0], 2.5, True),
+    (17.0, [], 3.5, False),
+    (12.0, [3.5, 3.5], 1.0, True),
+    (12.0, [3.5, 3.5], 2.5, False),
+])
+def test_larger_waiting_runs_go_first(held, waiting, need, admitted):
+    print(f"holding {held} of 20 GB, {waiting} waiting, asking for {need}")
+    assert simulation.admits(held, waiting, need, 20.0) is admitted
+
+
+def test_a_waiting_run_keeps_smaller_ones_out(monkeypatch, tmp_path):
+    import threading
+    print("a 4 GB run waits for room, and a 2 GB run that would fit beside the holder waits behind it")
+    ledger = tmp_path / "ledger"
+    monkeypatch.setattr(simulation, "MEMORY_LEDGER", ledger)
+    monkeypatch.setattr(simulation, "MEMORY_POLL", 0.01)
+    monkeypatch.setattr(simulation, "memory_budget", lambda: 6.0)
+    order = []
+    first_held, release_first = threading.Event(), threading.Event()
+
+    def first():
+        with simulation.reserve(3):
+            first_held.set()
+            release_first.wait(5)
+            order.append("first out")
+
+    def large():
+        with simulation.reserve(4):
+            order.append("large in")
+
+    def small():
+        with simulation.reserve(2):
+            order.append("small in")
+
+    holder = threading.Thread(target=first)
+    holder.start()
+    first_held.wait(5)
+    waiting = threading.Thread(target=large)
+    waiting.start()
+    for _ in range(500):
+        if ":want" in ledger.read_text():
+            break
+        time.sleep(0.01)
+    late = threading.Thread(target=small)
+    late.start()
+    time.sleep(0.2)
+    assert "small in" not in order
+    release_first.set()
+    for thread in (holder, waiting, late):
+        thread.join(10)
+    assert order.index("first out") < order.index("large in")
+    assert ledger.read_text() == ""

@@ -14,40 +14,37 @@ zamfly is a per-tile clock generator IP for a many-core SoC on SKY130 at 1.8 V, 
 
 ## Results
 
-No whole `signoff run` of this version has finished yet, so the table gathers the figures of single-bench runs, each named below. Every transistor figure comes from the schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. A dash means not measured, and the reason stands in `signoff/pending`.
+The figures below come from one clean-clone `.ci/run` of commit aa4e2fb with an empty HOME on 8 cores (run 1), which took 105 minutes. Every transistor figure comes from the schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. A dash means not measured, and the reason stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock, worst phase error over the last 20 cycles | at most 200 ps | 3.1 ps | 48.4 ps | – | schematic, run 1 |
-| Model against the transistors after the 2 ns start error | at most 20% | 11.5% | 15.1% | – | model and schematic, run 1 |
-| Loop bandwidth | 1 to 4 MHz | 1.97 MHz | 2.53 MHz | 1.40 MHz | model, run 1 |
-| Jitter peaking | at most 1.5 dB | 0.67 dB | 0.47 dB | 1.04 dB | model, run 1 |
-| Reference spur at the ring (stretch) | at most -35 dBc | -96.0 dBc | -62.9 dBc | -71.0 dBc | model, run 1 |
-| Logic's codes (band, pump code, preset tap) | | 4, 2, 13 | 4, 3, 15 | 3, 1, 14 | model, run 1 |
-| Ring cycles per divider cycle, error | 0 | – | 0 | – | schematic, run 1 |
-| Correction after a 200 ps reference step | 0.5 to 2 | – | 0.97 | – | schematic, run 1 |
-| Frequency error at W = 4, in lock | at most 0.1% | – | 0.041% | – | schematic, run 1 |
-| Frequency error at W = 5.25, in lock | at most 0.1% | – | 0.044% | – | schematic, run 1 |
-| Narrowest pulse in lock | at least 1.1 ns | – | 1.20 ns | – | schematic, run 1 |
-| Narrowest pulse, selector bench | at least 1.1 ns | 1.23 ns | 1.18 ns | 1.24 ns | schematic, run 1 |
-| Spur offset against the first-order spur law | at most 1% | 0.11% | 0.03% | 0.02% | schematic and model, run 1 |
-| Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic, run 1 |
-| Edge placement error (project row) | at most 8 ps | 55 ps | 143 ps | 116 ps | schematic, run 1 |
-| Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 47.2 mV | 44.1 mV | 37.3 mV | schematic, runs 1 (tt) and 2 |
-| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.15 ns (model) | 8.51 ns | 8.05 ns (model) | schematic and model, run 3 |
-| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.81 ns | 7.39 ns (model) | – | schematic and model, run 3 |
-| Failed checks of the logic bench | 0 | 0 | | | model, run 4 |
-| Unknown outputs after reset, Icarus | 0 | 0 | | | RTL, run 4 |
-| Calibration failure flagged | 1 | 1 | | | model, run 4 |
+| Lock, worst phase error over the last 20 cycles of the settling run | at most 200 ps | 89.0 ps | 96.4 ps | 84.1 ps | schematic |
+| Settling run length, until the last 20 cycles stay under 100 ps | | 1.22 µs | 1.22 µs | 2.02 µs | schematic |
+| Model against the transistors after the 2 ns start error | at most 20% | 11.6% | 15.1% | 7.5% | model and schematic |
+| Loop bandwidth | 1 to 4 MHz | 1.97 MHz | 2.53 MHz | 1.40 MHz | model |
+| Jitter peaking | at most 1.5 dB | 0.67 dB | 0.47 dB | 1.04 dB | model |
+| Reference spur at the ring (stretch) | at most -35 dBc | -96.0 dBc | -62.9 dBc | -71.0 dBc | model |
+| Logic's codes (band, pump code, preset tap) | | 4, 2, 13 | 4, 3, 15 | 3, 1, 14 | model |
+| Ring cycles per divider cycle, error | 0 | 0 | 0 | 0 | schematic |
+| Correction after a 200 ps reference step | 0.5 to 2 | 1.10 | 0.95 | 1.01 | schematic |
+| Frequency error at W = 4, in lock | at most 0.1% | 0.016% | 0.034% | 0.064% | schematic |
+| Frequency error at W = 5.25, in lock | at most 0.1% | 0.003% | 0.025% | 0.067% | schematic |
+| Narrowest pulse in lock | at least 1.1 ns | 1.22 ns | 1.20 ns | 1.24 ns | schematic |
+| Power at W = 4 in lock | at most 24 mW | 6.23 mW | 5.67 mW | 6.92 mW | schematic |
+| Narrowest pulse, selector bench | at least 1.1 ns | 1.23 ns | 1.18 ns | 1.24 ns | schematic |
+| Spur offset against the first-order spur law | at most 1% | 0.11% | 0.04% | 0.02% | schematic and model |
+| Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic |
+| Edge placement error (project row) | at most 8 ps | 55 ps | 143 ps | 116 ps | schematic |
+| Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 47.2 mV | 44.1 mV | 49.2 mV | schematic |
+| Trip with mismatch, 20 samples at tt | 35 to 65 mV | 46.4 to 50.9 mV | | | schematic |
+| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.49 ns | 7.30 ns | – | schematic |
+| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.07 ns | 8.51 ns | – | schematic |
+| Narrowest pulse while a stretch starts and is released | at least 1.1 ns | 1.23 ns | 1.19 ns | – | schematic |
+| Failed checks of the logic bench | 0 | 0 | | | model |
+| Unknown outputs after reset, Icarus | 0 | 0 | | | RTL |
+| Calibration failure flagged | 1 | 1 | | | model |
 
-| Run | What it was |
-|---|---|
-| 1 | the clean-clone `.ci/run` of commit ebe7782 with an empty HOME, read bench by bench while it ran; it had not finished when these figures were taken, and its droop benches were stopped while it ran to give the lock benches the machine, so it gave no verdict |
-| 2 | `signoff sim signoff/zamfly.toml comparator --corner ss` and `ff` with nominal devices |
-| 3 | `signoff sim signoff/zamfly.toml droop` at ss W = 6 and tt W = 4 on transistors, with the model's sweep of the crossing beside it; the tt run used the comparator before its NAND set path and an earlier bench; the other words and corners ran in the model alone |
-| 4 | `python3 benches/logic.py`, the logic bench around the model and the reset test in Icarus |
-
-The selector now keeps whole fractional patterns at ss, where the generated selector lost captures, but it misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the generated selector met. The duty cycle at each word is in the selector bench's output (50.2% at W = 4 at tt). The in-lock rows at tt and ff, the settling run at ff, the power at tt and the trip with mismatch have no figure of this version yet. At ss the in-lock run drew 5.7 mW at W = 4.
+The run ended SIGNOFF FAIL for two reasons that the next commit answers without a rerun of the whole CI. The droop bench stopped at ff at both words, because the comparator cores leave the operating point tripped and hold the stretch latch through the bench's opening release (listed, with its cause, as `pulse_in_droop`). The comparator's swapped-input fault stopped the bench in place of failing its row, and a core that trips before any dip now reports a trip of 0 mV. That change was run at tt with the fault applied to a copy (trip missed at 0 mV) and without it (the same 47.22 mV and 20 samples as above). Everything else that failed stands in `signoff/pending`. The selector misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the older generated selector met. The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff.
 
 ## Set-up
 
@@ -65,7 +62,7 @@ Pass the tests (the measurement code's unit tests, then `signoff run` on every c
 make test
 ```
 
-`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 3.4 GB, because every kit device carries its own model copy. `make test` therefore runs at most six benches at once (`JOBS`), and every large run first reserves its memory in a ledger that all benches on the machine share, waiting while others hold too much. The full run takes well over an hour on 8 cores.
+`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 3.4 GB, because every kit device carries its own model copy. `make test` therefore runs at most six benches at once (`JOBS`), and every large run first reserves its memory in a ledger that all benches on the machine share, waiting while others hold too much. A larger run that waits keeps smaller ones from taking the room it needs, so the whole-IP runs are not held up by a stream of selector and droop runs. The full run takes about 105 minutes on 8 cores, most of it the lock bench at ff.
 
 ## Commands
 

@@ -10,4 +10,4 @@ In the loop every ring node drives two phase buffers (the selector's and a secon
 
 ## Fix
 
-The `vco` bench now hangs the second buffer on every node, so its band and vctrl match the loop. The in-lock run measures the ring's frequency in its own 35 ns start run and moves vctrl and the integrating capacitor's voltage by the difference over Kvco before it closes the loop.
+The `vco` bench now hangs the second buffer on every node, so its band and vctrl match the loop. The in-lock runs take vctrl from 35 ns start runs of the PLL loaded by the measured mux charge, which move vctrl by the frequency error over Kvco until the ring is within 0.1% of 400 MHz, and the W = 5.25 run starts from the settled vctrl.
