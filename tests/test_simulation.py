@@ -40,12 +40,17 @@ def test_corner_needs_signoff(monkeypatch):
         simulation.Corner()
 
 
+def use_ledger(monkeypatch, ledger, budget):
+    """Point the memory ledger at a test file with a fixed budget and a short poll."""
+    monkeypatch.setattr(simulation, "MEMORY_LEDGER", ledger)
+    monkeypatch.setattr(simulation, "MEMORY_POLL", 0.01)
+    monkeypatch.setattr(simulation, "memory_budget", lambda: budget)
+
+
 def test_memory_reservation_waits_for_room(monkeypatch, tmp_path):
     import threading
     print("holding 3 of 5 GB, then asking for 3 more")
-    monkeypatch.setattr(simulation, "MEMORY_LEDGER", tmp_path / "ledger")
-    monkeypatch.setattr(simulation, "MEMORY_POLL", 0.01)
-    monkeypatch.setattr(simulation, "memory_budget", lambda: 5.0)
+    use_ledger(monkeypatch, tmp_path / "ledger", 5.0)
     order = []
     first_held, release_first = threading.Event(), threading.Event()
 
@@ -112,9 +117,7 @@ def test_a_waiting_run_keeps_smaller_ones_out(monkeypatch, tmp_path):
     import threading
     print("a 4 GB run waits for room, and a 2 GB run that would fit beside the holder waits behind it")
     ledger = tmp_path / "ledger"
-    monkeypatch.setattr(simulation, "MEMORY_LEDGER", ledger)
-    monkeypatch.setattr(simulation, "MEMORY_POLL", 0.01)
-    monkeypatch.setattr(simulation, "memory_budget", lambda: 6.0)
+    use_ledger(monkeypatch, ledger, 6.0)
     order = []
     first_held, release_first = threading.Event(), threading.Event()
 
