@@ -40,6 +40,7 @@ AVERAGE_NS = 1000.0
 # Comparator runs: each dip steps 20 mV down in 1 ns, then falls at the dip slope
 KNEE_MV = 20.0
 KNEE_NS = 1.0
+OPENING_RELEASE = 3.0
 DIPS = 8
 DRIVE_TEST = 3.0
 
@@ -425,8 +426,9 @@ def comparator_run(corner):
         periods = math.ceil((following - crossing) / RING_PERIOD)
         crossing += periods * RING_PERIOD + 2 * STEP / DIPS
     stop = releases[-1] + 1.5
+    # Release after the clear has ended, since at ff two cores still trip from their operating point until 2.7 ns
     body = phase_lines() + comparator_lines(tile_source(drops, corner.vdd), pulses([1.0], corner.vdd, 2.0),
-                                            pulses([1.0] + releases, corner.vdd, 1.0))
+                                            pulses([OPENING_RELEASE] + releases, corner.vdd, 1.0))
     body += ["* Selector input", "Cstretch stretching 0 10f"]
     body += ["* Stretch request drive of the selector runs, timed here",
              f"Vrequest request_src 0 pwl(0 0 {DRIVE_TEST - 0.05:.3f}n 0 {DRIVE_TEST + 0.05:.3f}n {corner.vdd:g})",

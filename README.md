@@ -37,14 +37,14 @@ The figures below come from one clean-clone `.ci/run` of commit aa4e2fb with an 
 | Edge placement error (project row) | at most 8 ps | 55 ps | 143 ps | 116 ps | schematic |
 | Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 47.2 mV | 44.1 mV | 49.2 mV | schematic |
 | Trip with mismatch, 20 samples at tt | 35 to 65 mV | 46.4 to 50.9 mV | | | schematic |
-| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.49 ns | 7.30 ns | – | schematic |
-| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.07 ns | 8.51 ns | – | schematic |
-| Narrowest pulse while a stretch starts and is released | at least 1.1 ns | 1.23 ns | 1.19 ns | – | schematic |
+| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.49 ns | 7.30 ns | 6.38 ns | schematic (ff: run 2) |
+| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.07 ns | 8.51 ns | 7.63 ns | schematic (ff: run 2) |
+| Narrowest pulse while a stretch starts and is released | at least 1.1 ns | 1.23 ns | 1.19 ns | 1.24 ns | schematic (ff: run 2) |
 | Failed checks of the logic bench | 0 | 0 | | | model |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL |
 | Calibration failure flagged | 1 | 1 | | | model |
 
-The run ended SIGNOFF FAIL for two reasons that the next commit answers without a rerun of the whole CI. The droop bench stopped at ff at both words, because the comparator cores leave the operating point tripped and hold the stretch latch through the bench's opening release (listed, with its cause, as `pulse_in_droop`). The comparator's swapped-input fault stopped the bench in place of failing its row, and a core that trips before any dip now reports a trip of 0 mV. That change was run at tt with the fault applied to a copy (trip missed at 0 mV) and without it (the same 47.22 mV and 20 samples as above). Everything else that failed stands in `signoff/pending`. The selector misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the older generated selector met. The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff.
+The run ended SIGNOFF FAIL for two reasons that the next commit answers without a rerun of the whole CI. The droop bench stopped at ff at both words, because the comparator cores leave the operating point tripped and held the stretch latch through the bench's opening release. The release now comes after the clear, and the ff figures above come from `signoff sim signoff/zamfly.toml droop --corner ff` at W = 4 and 6 with that change (run 2), which also gave the same figures as run 1 at tt (W = 4 and 6) and ss (W = 4). The comparator's swapped-input fault stopped the bench in place of failing its row, and a core that trips before any dip now reports a trip of 0 mV. That change was run at tt with the fault applied to a copy (trip missed at 0 mV) and without it (the same 47.22 mV and 20 samples as above). Everything else that failed stands in `signoff/pending`. The selector misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the older generated selector met. The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff.
 
 ## Set-up
 
