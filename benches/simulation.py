@@ -121,27 +121,28 @@ def reserve(gigabytes):
     token = f"{os.getpid()}:{uuid.uuid4().hex}"
     wanted = f"{token}:want"
     announced = False
-    while True:
-        with open(MEMORY_LEDGER, "a+") as ledger:
-            fcntl.flock(ledger, fcntl.LOCK_EX)
-            holders = [holder for holder in _holders(ledger) if holder[0] != wanted]
-            held = sum(size for name, size in holders if not name.endswith(":want"))
-            waiting = [size for name, size in holders if name.endswith(":want")]
-            if admits(held, waiting, need, memory_budget()):
-                _rewrite(ledger, holders + [(token, need)])
-                break
-            # Mark the request as waiting, so that smaller runs leave it room
-            _rewrite(ledger, holders + [(wanted, need)])
-        if not announced:
-            say(f"waiting for {need:g} GB of memory that other simulations hold")
-            announced = True
-        time.sleep(MEMORY_POLL)
     try:
+        while True:
+            with open(MEMORY_LEDGER, "a+") as ledger:
+                fcntl.flock(ledger, fcntl.LOCK_EX)
+                holders = [holder for holder in _holders(ledger) if holder[0] != wanted]
+                held = sum(size for name, size in holders if not name.endswith(":want"))
+                waiting = [size for name, size in holders if name.endswith(":want")]
+                if admits(held, waiting, need, memory_budget()):
+                    _rewrite(ledger, holders + [(token, need)])
+                    break
+                # Mark the request as waiting, so that smaller runs leave it room
+                _rewrite(ledger, holders + [(wanted, need)])
+            if not announced:
+                say(f"waiting for {need:g} GB of memory that other simulations hold")
+                announced = True
+            time.sleep(MEMORY_POLL)
         yield
     finally:
+        # Drop the reservation, or the request of a wait that was interrupted
         with open(MEMORY_LEDGER, "a+") as ledger:
             fcntl.flock(ledger, fcntl.LOCK_EX)
-            _rewrite(ledger, [holder for holder in _holders(ledger) if holder[0] != token])
+            _rewrite(ledger, [holder for holder in _holders(ledger) if holder[0] not in (token, wanted)])
 
 
 def run_deck(corner, name, text, gigabytes=0):

@@ -465,3 +465,76 @@ this table is mended yet.
      - a mismatch line in the budget, the bias in the mismatch run, the amplifier pair sized for
        3σ under 2 mV
      - listed as ``bias_mismatch`` in the pending list
+
+Review of the selector record, depth and candidate changes
+----------------------------------------------------------
+
+Three selector changes were reviewed on a short text of the change, against the specification
+only, before they were built: the depth held per path (S1), both candidate picks formed ahead
+(S2), and the fired-cell record with a watchdog (S3). The reviewer worked the cases with a
+cycle sketch of the two paths and read no netlist, so several findings came from what the short
+text left out. The changes were built, met the selector bench's rows but for the edge
+placement and the depth-2 stretch at ss, and were taken out again after their clean-clone CI run
+showed a fault at W = 6 (see ``selector_w6_regression.md``); the built change is not in the
+project's history. The answers below are those of the built change and stand for the next
+attempt. The bench cases named in the last column are present and run on the circuits in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A path that rotates only by its own slip stretches once a period, so W = 6 at depth 2 runs
+       8, 6, 8, 6 steps and a release gives a W − d half-period
+     - blocks
+     - none needed: each path's target already adds the other path's kept amount
+     - selector case ``b``, rows ``selector_stretch_depth1`` and ``_depth2`` (present)
+   * - T2
+     - A first path after a load that adds twice the new word leaves a standing duty error
+     - loses function
+     - none needed: the first path after a load adds the old and the new word once
+     - selector case ``d``, row ``selector_word_change`` (present)
+   * - T3
+     - A copy taken 2Δ before the cell leaves 312.5 ps before the close at W = 4
+     - blocks
+     - none needed: the copy is taken 2Δ before the edge that starts the path's half-period,
+       about 1.46 ns before the close at tt
+     - selector cases ``b`` and ``first``, row ``selector_resolution`` (present)
+   * - T4
+     - A record of the lowest armed index gives the wrong cell when cell 7 and cell 0 are armed
+     - loses function
+     - each path records its own pick, taken from its pick lines, not the armed latches
+     - selector case ``record`` (present); the lowest-index encoder was tried and dropped
+   * - T5
+     - A recovery window timed from phase 0 can arm cells 1 to 3 inside the window and give a
+       runt pulse
+     - loses function
+     - the watchdog window is not timed: the latches stay open until the next pulse, so no close
+       cuts a pick off; a pick whose phase rises within the latch delay of the trip fires a
+       revolution later, which only moves the recovery edge
+     - selector case ``record``, row ``selector_fired_record``, and ``pulse_width`` (present)
+   * - T6
+     - A depth latch that is open during its path's own window, or catches the two depth bits
+       mid-change, can rotate by 3 or arm no cell
+     - loses function
+     - the depth latches follow only while the select shows the other path, and both mixed codes
+       00 and 11 decode to no slip
+     - selector case ``e``, row ``selector_depth_change`` (present)
+   * - T7
+     - Both paths taking their record from the armed vector after reset hold the same cell and
+       halve the rate
+     - blocks
+     - none needed: path B starts one word ahead of path A, and the watchdog is held clear in
+       reset
+     - selector case ``a``, row ``selector_start`` (present)
+   * - T8
+     - A record of the armed cell drops the fraction bits, so W = 5.25 would run at 5
+     - blocks
+     - none needed: each path keeps its fraction bits beside the recorded cell
+     - selector cases ``c`` and ``d``, rows ``selector_fraction_*`` and ``frequency_w5p25``
+       (present)

@@ -1,5 +1,6 @@
 """Corner simulation tests"""
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -153,3 +154,19 @@ def test_a_waiting_run_keeps_smaller_ones_out(monkeypatch, tmp_path):
         thread.join(10)
     assert order.index("first out") < order.index("large in")
     assert ledger.read_text() == ""
+
+
+def test_an_interrupted_wait_leaves_no_request(monkeypatch, tmp_path):
+    print("a run that is stopped while it waits for memory takes its waiting mark out of the ledger")
+    ledger = tmp_path / "ledger"
+    use_ledger(monkeypatch, ledger, 2.0)
+    ledger.write_text(f"{os.getpid()}:holder 2\n")
+
+    def interrupt(_seconds):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(simulation.time, "sleep", interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        with simulation.reserve(1):
+            pass
+    assert ledger.read_text() == f"{os.getpid()}:holder 2\n"

@@ -44,7 +44,9 @@ The figures below come from one clean-clone `.ci/run` of commit aa4e2fb with an 
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL |
 | Calibration failure flagged | 1 | 1 | | | model |
 
-The run ended SIGNOFF FAIL for two reasons that the next commit answers without a rerun of the whole CI. The droop bench stopped at ff at both words, because the comparator cores leave the operating point tripped and held the stretch latch through the bench's opening release. The release now comes after the clear, and the ff figures above come from `signoff sim signoff/zamfly.toml droop --corner ff` at W = 4 and 6 with that change (run 2), which also gave the same figures as run 1 at tt (W = 4 and 6) and ss (W = 4). The comparator's swapped-input fault stopped the bench in place of failing its row, and a core that trips before any dip now reports a trip of 0 mV. That change was run at tt with the fault applied to a copy (trip missed at 0 mV) and without it (the same 47.22 mV and 20 samples as above). Everything else that failed stands in `signoff/pending`. The selector misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the older generated selector met. The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff.
+The run ended SIGNOFF FAIL for two reasons that the next commit answers without a rerun of the whole CI. The droop bench stopped at ff at both words, because the comparator cores leave the operating point tripped and held the stretch latch through the bench's opening release. The release now comes after the clear, and the ff figures above come from `signoff sim signoff/zamfly.toml droop --corner ff` at W = 4 and 6 with that change (run 2), which also gave the same figures as run 1 at tt (W = 4 and 6) and ss (W = 4). The comparator's swapped-input fault stopped the bench in place of failing its row, and a core that trips before any dip now reports a trip of 0 mV. That change was run at tt with the fault applied to a copy (trip missed at 0 mV) and without it (the same 47.22 mV and 20 samples as above). Everything else that failed stands in `signoff/pending`. The selector misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the older generated selector met. The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff. The next commit with those two mends, 137d563, passed its own clean-clone CI run in 90 minutes.
+
+A later set of selector and comparator changes met every selector row on the selector bench but the edge placement and the depth-2 stretch at ss, and was taken out again after its clean-clone CI run showed a fault at W = 6 in the droop bench; its figures are in `doc/failures/selector_w6_regression.md`.
 
 ## Set-up
 
@@ -62,7 +64,7 @@ Pass the tests (the measurement code's unit tests, then `signoff run` on every c
 make test
 ```
 
-`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 3.4 GB, because every kit device carries its own model copy. `make test` therefore runs at most six benches at once (`JOBS`), and every large run first reserves its memory in a ledger that all benches on the machine share, waiting while others hold too much. A larger run that waits keeps smaller ones from taking the room it needs, so the whole-IP runs are not held up by a stream of selector and droop runs. The full run takes about 105 minutes on 8 cores, most of it the lock bench at ff.
+`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 3.4 GB, because every kit device carries its own model copy. `make test` therefore runs at most six benches at once (`JOBS`), and every large run first reserves its memory in a ledger that all benches on the machine share, waiting while others hold too much. A larger run that waits keeps smaller ones from taking the room it needs, so the whole-IP runs are not held up by a stream of selector and droop runs. The full run takes 90 to 105 minutes on 8 cores, most of it the lock bench at ff.
 
 ## Commands
 
