@@ -10,4 +10,16 @@ The rotate selects are formed from the selected stretch copy and the depth in fo
 
 ## Fix
 
-None yet. The depth should be held with the target that selects the copy, in the same latch that follows it while the select shows the other path, so that a new depth reaches the rotate selects only before a window opens.
+Each path now holds the depth in two latches of its own, beside its copy select and with the same enable. They follow the depth register's input, the value that the register takes at the next tick, while the mux shows the other path, and they hold it while the path's own window is open. A depth written during a stretch therefore reaches a path only before that path's window opens. Each path decodes its latches into depth 1, depth 2 and no slip, and both codes that can be caught while the two bits change (00 and 11) decode to no slip. The same held depth sets the slip that the path keeps for the other path's next sum.
+
+Latches on the register's output, tried in the change that was taken out after the W = 6 fault, left 5.88Δ at tt.
+
+Case e on the selector bench, longest half-period after the write, at most 4.1Δ (schematic). Each run is `signoff sim signoff/zamfly.toml selector --corner C` and is named by its output folder under `build/`.
+
+| Corner | Before (run sel_base_tt) | With the depth latches | Run |
+|---|---|---|---|
+| tt | 11.93Δ | 4.05Δ | sel_new1_tt |
+| ss | 9.80Δ (CI run of aa4e2fb) | 4.12Δ, and 12.12Δ outside the window | sel_new1_ss |
+| ff | not recorded | 4.02Δ | sel_new1_ff |
+
+The fix holds at tt and ff, where the output runs 6.11Δ and then 3.93Δ, 4.05Δ at tt with no period lost. At ss it does not. There the new depth appears to take effect one half-period sooner than at tt, and that half-period, from 27.5 ns to 31.3 ns, runs 12.12Δ (4Δ and a lost ring period). The row does not show it, because that half-period starts before window e opens at 29 ns, so the row's 4.12Δ at ss understates the miss. The cause at ss has not been traced. A likely candidate is a race at the latches between the depth register's input changing on the tick and the select turning to the path. The row `selector_depth_write` now reads every half-period from the write's load at 23 ns to the end of case e, so the lost capture shows there (12.12Δ at ss, and 6.12Δ at tt and 6.03Δ at ff from the depth-2 stretch before the new depth takes hold, read from the waveforms of runs sel_new2_tt, sel_new2_ss and sel_new2_ff).

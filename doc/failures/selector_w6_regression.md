@@ -54,4 +54,20 @@ The change's own notes were lost with it; these are the attempts they recorded:
 
 ## Fix
 
-None yet. The depth latches and the candidate picks can come back on their own once the selector bench has a W = 6 case with stretches of depth 1 and 2. The pick record and the watchdog need the W = 6 fault traced first, and the direct set path a check of the start with the clear and the release.
+The selector bench now has case w6, which runs W = 6 into and out of a stretch of depth 1 and then, after a depth write, of depth 2, with rows for the longest and the shortest half-period of each. On the circuits of 137d563 at tt (run sel_base_tt, a shorter deck whose depth-2 window ended before the release) it gave 6.99 and 5.97 steps at depth 1 and 8.08 and 5.92 at depth 2.
+
+The depth latches and the candidate picks are back on their own, as described in "Selector: a depth written during a stretch loses a ring period" and "Selector: the stretch sample had about 0.3 ns to resolve". Each run below is `signoff sim signoff/zamfly.toml` at the corner and word given, named by its output folder under `build/` (schematic):
+
+| Run | Bench, corner, word | Result |
+|---|---|---|
+| sel_new2_tt | selector, tt | `selector_depth_change` met (4.05 steps), the depth-2 stretch 6.12 steps against 6.10 on 137d563, the other rows moved by at most 0.01 step, the narrowest pulse 1.222 against 1.228 ns and the placement 52.7 against 53.7 ps; case w6 6.996 and 5.973 steps at depth 1, 8.080 and 5.917 at depth 2 |
+| sel_new2_ss | selector, ss | as on 137d563 but the depth-change row, which prints 4.12 steps and hides a lost capture ("Selector: a depth written during a stretch loses a ring period"); case w6 7.072 and 5.912 steps at depth 1, 8.151 and 5.817 at depth 2, outside the depth-2 rows because a half-period that starts on a rising output edge runs about 0.18 step longer than one on a falling edge at ss |
+| sel_new2_ff | selector, ff | every row met but the resolution (0.922 ns), the placement (116.8 ps) and the fired record; case w6 6.999 and 6.041 steps at depth 1, 8.023 and 5.971 at depth 2 |
+| droop_new1_tt_w6 | droop, tt, W = 6 | stretch latency 8.07 ns, as before; narrowest half-period 1.86 ns |
+| droop_new1_tt_w4 | droop, tt, W = 4 | stretch latency 6.49 ns, as before; narrowest half-period 1.23 ns |
+| droop_new1_ff_w6 | droop, ff, W = 6 | stretch latency 7.63 ns, as with this change alone before; narrowest half-period 1.86 ns |
+| droop_new1_ff_w4 | droop, ff, W = 4 | stretch latency 6.38 ns, as before; narrowest half-period 1.24 ns |
+
+In every droop run the selector runs with stretches of depth 1 gave only half-periods of W and W + 1 steps (the bench stops on any other), and both dip runs were at W before the crossing (the bench stops on a stretch before it). At ss the droop bench gave 7.30 ns at W = 4 and 8.51 ns at W = 6, as before, with narrowest half-periods of 1.19 and 1.83 ns (runs droop_ss_w4 and droop_ss_w6, with case w6's window fix and three selector cases at a time, which change no circuit).
+
+The pick record, the watchdog and the phase loads are not back, and need the W = 6 fault traced first. The direct set path was tried again alone with a clear that empties the cores' hold latches, which traced and closed the start race, but the droop bench then stopped at ff, W = 4, in its odd-phase dip run, so it is not back either ("Stretch latency over 8 ns at the longer words", attempt 3).
