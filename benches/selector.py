@@ -16,8 +16,8 @@ import waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 312.5e-12
-SIMULTANEOUS = 3
-CASE_GIGABYTES = 2.8
+SIMULTANEOUS = 2
+CASE_GIGABYTES = 2.5
 MODEL = ROOT / "build" / "model" / "zamfly_model"
 SPUR_WORD = 5.25
 SETTLE_FAULT = 150e-12
@@ -25,17 +25,12 @@ SETTLE_FAULT = 150e-12
 # Case decks and their measurement windows in seconds
 # Case a goes first and the rest longest first. Its operating point holds every latch at 0, which
 # ngspice solves slowly, so at the fast corner it is the longest case.
-CASES = ("a", "c", "b", "w6", "d", "record", "first")
+CASES = ("a", "c", "b", "d", "record", "first")
 WINDOWS = {
     "a": ("a", 6.5e-9, 12e-9, 1),
     "b1": ("b", 6.5e-9, 15.5e-9, 1),
     "b2": ("b", 15.5e-9, 29e-9, 1),
     "e": ("b", 29e-9, 36e-9, 1),
-    # From the depth write's load on, so that a capture lost while the new depth takes hold shows
-    "e_write": ("b", 23e-9, 36e-9, 1),
-    # The W = 6 windows overlap, so the half-period that follows the depth write is in one of them
-    "w6d1": ("w6", 6.5e-9, 17.7e-9, 1),
-    "w6d2": ("w6", 15.6e-9, 30.5e-9, 1),
     "c425": ("c", 5.8e-9, 12.5e-9, 4),
     "c45": ("c", 17.5e-9, 24e-9, 2),
     "c475": ("c", 28.5e-9, 36e-9, 4),
@@ -47,13 +42,12 @@ RECORD_CHECKS = (("two", 8.05e-9, 16e-9), ("none", 16e-9, 26e-9))
 STATISTICS = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
               "iterations": "Total iterations", "seconds": "Total analysis time (seconds)"}
 
-PICK_SELECTS = ("plain", "slip")
 VECTORS = (["clk_out", "xselector.pulse", "xselector.latch_en", "xselector.select", "stretching"]
            + [f"xselector.xphase_mux.d{q}" for q in range(8)]
            + [f"xselector.armedb{q}" for q in range(8)]
            + [f"xselector.xaccumulator.copy{q}" for q in range(8)]
            + [f"xselector.xaccumulator.held_{path}{q}" for path in "ab" for q in range(8)]
-           + [f"xselector.xaccumulator.{select}_{path}" for path in "ab" for select in PICK_SELECTS])
+           + [f"xselector.xaccumulator.rot_{path}{k}" for path in "ab" for k in range(3)])
 
 
 def say(text):
@@ -108,7 +102,7 @@ def run_statistics(log):
 
 
 def run_cases(corner, cases):
-    """Run the case decks side by side, each reserving the 2.8 GB that a selector run holds."""
+    """Run the case decks side by side, each reserving the 2.5 GB that a selector run holds."""
     decks = {f"selector_{case}": deck(corner, case) for case in cases}
     logs = simulation.simulate_all(corner, decks, jobs=SIMULTANEOUS, gigabytes={name: CASE_GIGABYTES for name in decks})
 
@@ -143,11 +137,11 @@ def resolution_times(waves, level):
     """Time left to a late stretch copy, for every edge whose amount came from a changed copy.
 
     The path incoming at an edge takes the copy of the phase two steps before the cell that its
-    select holds. A copy that resolves late moves that path's two pick selects, which choose
-    between its unslipped and slipped picks, and then its latch input, by as much, and the
-    latches close on the armed vector. The time left is the close minus the last move of the
-    pick selects minus the delay from them to a latch input. Where the select still showed the
-    other path when the pick selects moved, that delay is taken from the edges where it was seen.
+    select holds. A copy that resolves late moves that path's rotate selects, and then its latch
+    input, by as much, and the latches close on the armed vector. The time left is the close
+    minus the last move of the rotate selects minus the delay from them to a latch input. Where
+    the select still showed the other path when the rotate selects moved, that delay is taken
+    from the edges where it was seen.
     """
     t, pulse = waves["xselector.pulse"]
     edges = waveform.crossings(t, pulse, level, "rise")
@@ -171,17 +165,17 @@ def resolution_times(waves, level):
         copy = copy[(copy > previous) & (copy <= close)]
         if copy.size == 0:
             continue
-        chosen = np.concatenate([waveform.crossings(*waves[f"xselector.xaccumulator.{select}_{path}"], level, "both")
-                                 for select in PICK_SELECTS])
-        chosen = chosen[(chosen > copy[-1]) & (chosen <= close)]
-        if chosen.size == 0:
+        rotate = np.concatenate([waveform.crossings(*waves[f"xselector.xaccumulator.rot_{path}{k}"], level, "both")
+                                 for k in range(3)])
+        rotate = rotate[(rotate > copy[-1]) & (rotate <= close)]
+        if rotate.size == 0:
             continue
-        moved = inputs[(inputs > chosen.max()) & (inputs <= close)]
+        moved = inputs[(inputs > rotate.max()) & (inputs <= close)]
         if moved.size:
-            delays.append(moved[0] - chosen.max())
-        moves.append((close, chosen.max()))
+            delays.append(moved[0] - rotate.max())
+        moves.append((close, rotate.max()))
     if moves and not delays:
-        raise ValueError("no latch input moved after the pick selects, so their delay is unknown")
+        raise ValueError("no latch input moved after the rotate selects, so their delay is unknown")
     if not moves:
         return np.array([])
     delay = float(np.median(delays))

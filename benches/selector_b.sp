@@ -78,7 +78,7 @@ Cload clk_out 0 1p
 + v(xselector.armedb0) v(xselector.armedb1) v(xselector.armedb2) v(xselector.armedb3) v(xselector.armedb4) v(xselector.armedb5) v(xselector.armedb6) v(xselector.armedb7)
 + v(xselector.xaccumulator.copy0) v(xselector.xaccumulator.copy1) v(xselector.xaccumulator.copy2) v(xselector.xaccumulator.copy3) v(xselector.xaccumulator.copy4) v(xselector.xaccumulator.copy5) v(xselector.xaccumulator.copy6) v(xselector.xaccumulator.copy7)
 + v(xselector.xaccumulator.held_a0) v(xselector.xaccumulator.held_a1) v(xselector.xaccumulator.held_a2) v(xselector.xaccumulator.held_a3) v(xselector.xaccumulator.held_a4) v(xselector.xaccumulator.held_a5) v(xselector.xaccumulator.held_a6) v(xselector.xaccumulator.held_a7) v(xselector.xaccumulator.held_b0) v(xselector.xaccumulator.held_b1) v(xselector.xaccumulator.held_b2) v(xselector.xaccumulator.held_b3) v(xselector.xaccumulator.held_b4) v(xselector.xaccumulator.held_b5) v(xselector.xaccumulator.held_b6) v(xselector.xaccumulator.held_b7)
-+ v(xselector.select) v(xselector.xaccumulator.plain_a) v(xselector.xaccumulator.slip_a) v(xselector.xaccumulator.plain_b) v(xselector.xaccumulator.slip_b)
++ v(xselector.select) v(xselector.xaccumulator.rot_a0) v(xselector.xaccumulator.rot_a1) v(xselector.xaccumulator.rot_a2) v(xselector.xaccumulator.rot_b0) v(xselector.xaccumulator.rot_b1) v(xselector.xaccumulator.rot_b2)
 .options method=trap klu
 .tran 10p 36n 0 50p
 
@@ -89,6 +89,6 @@ echo selector_b: transient starting
 run
 rusage all
 echo selector_b: transient done
-wrdata selector_b.txt v(clk_out) v(xselector.pulse) v(xselector.latch_en) v(stretching) v(xselector.xphase_mux.d0) v(xselector.xphase_mux.d1) v(xselector.xphase_mux.d2) v(xselector.xphase_mux.d3) v(xselector.xphase_mux.d4) v(xselector.xphase_mux.d5) v(xselector.xphase_mux.d6) v(xselector.xphase_mux.d7) v(xselector.armedb0) v(xselector.armedb1) v(xselector.armedb2) v(xselector.armedb3) v(xselector.armedb4) v(xselector.armedb5) v(xselector.armedb6) v(xselector.armedb7) v(xselector.xaccumulator.copy0) v(xselector.xaccumulator.copy1) v(xselector.xaccumulator.copy2) v(xselector.xaccumulator.copy3) v(xselector.xaccumulator.copy4) v(xselector.xaccumulator.copy5) v(xselector.xaccumulator.copy6) v(xselector.xaccumulator.copy7) v(xselector.xaccumulator.held_a0) v(xselector.xaccumulator.held_a1) v(xselector.xaccumulator.held_a2) v(xselector.xaccumulator.held_a3) v(xselector.xaccumulator.held_a4) v(xselector.xaccumulator.held_a5) v(xselector.xaccumulator.held_a6) v(xselector.xaccumulator.held_a7) v(xselector.xaccumulator.held_b0) v(xselector.xaccumulator.held_b1) v(xselector.xaccumulator.held_b2) v(xselector.xaccumulator.held_b3) v(xselector.xaccumulator.held_b4) v(xselector.xaccumulator.held_b5) v(xselector.xaccumulator.held_b6) v(xselector.xaccumulator.held_b7) v(xselector.select) v(xselector.xaccumulator.plain_a) v(xselector.xaccumulator.slip_a) v(xselector.xaccumulator.plain_b) v(xselector.xaccumulator.slip_b)
+wrdata selector_b.txt v(clk_out) v(xselector.pulse) v(xselector.latch_en) v(stretching) v(xselector.xphase_mux.d0) v(xselector.xphase_mux.d1) v(xselector.xphase_mux.d2) v(xselector.xphase_mux.d3) v(xselector.xphase_mux.d4) v(xselector.xphase_mux.d5) v(xselector.xphase_mux.d6) v(xselector.xphase_mux.d7) v(xselector.armedb0) v(xselector.armedb1) v(xselector.armedb2) v(xselector.armedb3) v(xselector.armedb4) v(xselector.armedb5) v(xselector.armedb6) v(xselector.armedb7) v(xselector.xaccumulator.copy0) v(xselector.xaccumulator.copy1) v(xselector.xaccumulator.copy2) v(xselector.xaccumulator.copy3) v(xselector.xaccumulator.copy4) v(xselector.xaccumulator.copy5) v(xselector.xaccumulator.copy6) v(xselector.xaccumulator.copy7) v(xselector.xaccumulator.held_a0) v(xselector.xaccumulator.held_a1) v(xselector.xaccumulator.held_a2) v(xselector.xaccumulator.held_a3) v(xselector.xaccumulator.held_a4) v(xselector.xaccumulator.held_a5) v(xselector.xaccumulator.held_a6) v(xselector.xaccumulator.held_a7) v(xselector.xaccumulator.held_b0) v(xselector.xaccumulator.held_b1) v(xselector.xaccumulator.held_b2) v(xselector.xaccumulator.held_b3) v(xselector.xaccumulator.held_b4) v(xselector.xaccumulator.held_b5) v(xselector.xaccumulator.held_b6) v(xselector.xaccumulator.held_b7) v(xselector.select) v(xselector.xaccumulator.rot_a0) v(xselector.xaccumulator.rot_a1) v(xselector.xaccumulator.rot_a2) v(xselector.xaccumulator.rot_b0) v(xselector.xaccumulator.rot_b1) v(xselector.xaccumulator.rot_b2)
 .endc
 .end

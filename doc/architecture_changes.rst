@@ -158,13 +158,11 @@ Stretch copies on ring phases and run synchroniser
 
 The stretch latch is sampled by eight copy flip-flops, one on the rising edge of each ring phase.
 Each path selects, through one pass gate, the copy taken two steps before the cell of its coming
-edge. The cell is the other path's target before its own amount, which settles a whole period
-ahead and is held in a latch, so the copy is the last input to arrive. Each path forms its
-unslipped pick and its slipped pick a period ahead, the slipped one rotated by a depth that the
-path holds in latches of its own beside the copy select. The copy then passes one inverter and
-only chooses between the two picks at the pick gates. Each path keeps its amount in a latch for
-the other path's next sum. The bench's resolution figure is 0.65 to 0.92 ns, not the 1 ns that the
-plan asks for, and it is set by the turn of the mux select rather than by the copy's path.
+edge, and that copy drives the path's rotate selects through two gates. The cell is the other
+path's target before its own amount, which settles a whole period ahead and is held in a latch, so
+the copy is the last input to arrive. The depth is decoded into the rotate selects, and each path
+keeps its amount in a latch for the other path's next sum. The copy-to-latch path is 0.6 to 0.9 ns,
+so the copy resolves for 0.68 to 0.91 ns, not the 1 ns that the plan asks for.
 
 ``rstb`` is an asynchronous run request. A synchroniser in the toggle releases the selector in two
 steps: two flip-flops on φ0 release the path select, and a third on the following φ4 releases the

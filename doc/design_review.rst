@@ -477,9 +477,7 @@ text left out. The changes were built, met the selector bench's rows but for the
 placement and the depth-2 stretch at ss, and were taken out again after their clean-clone CI run
 showed a fault at W = 6 (see ``selector_w6_regression.md``); the built change is not in the
 project's history. The answers below are those of the built change and stand for the next
-attempt. The depth held per path and both candidate picks are built again, alone, with the W = 6
-case ``w6`` of the selector bench beside them; the fired-cell record and its watchdog are not. The
-bench cases named in the last column are present and run on the circuits in place.
+attempt. The bench cases named in the last column are present and run on the circuits in place.
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +524,7 @@ bench cases named in the last column are present and run on the circuits in plac
      - loses function
      - the depth latches follow only while the select shows the other path, and both mixed codes
        00 and 11 decode to no slip
-     - selector case ``e``, rows ``selector_depth_change`` and ``selector_depth_write`` (present)
+     - selector case ``e``, row ``selector_depth_change`` (present)
    * - T7
      - Both paths taking their record from the armed vector after reset hold the same cell and
        halve the rate

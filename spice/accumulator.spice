@@ -224,18 +224,22 @@ XM7 y c vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XM8 y d vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends accumulator_nand4
 
-.subckt accumulator_aoi22_x2 a1 a2 b1 b2 y vddd vss
-* drives the pick bus, lvt and wide because the stretch copy's choice is the last to settle
+.subckt accumulator_aoi222_x2 a1 a2 b1 b2 c1 c2 y vddd vss
+* drives the pick bus, lvt and wide because a slip must settle within 4 steps
 XM1 y a1 na vss sky130_fd_pr__nfet_01v8_lvt w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 XM2 na a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 XM3 y b1 nb vss sky130_fd_pr__nfet_01v8_lvt w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 XM4 nb b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-* two pfet levels, the same pull-up strength as the lvt pull-down pair
-XM5 y a1 pm vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XM6 y a2 pm vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XM7 pm b1 vddd vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XM8 pm b2 vddd vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-.ends accumulator_aoi22_x2
+XM5 y c1 nc vss sky130_fd_pr__nfet_01v8_lvt w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+XM6 nc c2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+* three pfet levels, so 2x pull-up width
+XM7 y a1 p1 vddd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XM8 y a2 p1 vddd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XM9 p1 b1 p2 vddd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XM10 p1 b2 p2 vddd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XM11 p2 c1 vddd vddd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XM12 p2 c2 vddd vddd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+.ends accumulator_aoi222_x2
 
 .subckt accumulator_nand2_x3 a b y vddd vss
 * drives three large rotate drivers
@@ -420,47 +424,20 @@ Xcopy5 stretch ph5 copy5 copyb5 vddd vss accumulator_copy_flop
 Xcopy6 stretch ph6 copy6 copyb6 vddd vss accumulator_copy_flop
 Xcopy7 stretch ph7 copy7 copyb7 vddd vss accumulator_copy_flop
 
-* Buffer the copies before the copy selects. The flop's store then carries two small
-* inverters in place of four pass gates and the select node behind them, so it regenerates
-* faster when the stretch changes inside its aperture.
-Xline0 copyb0 copy_line0 vddd vss accumulator_inv_x2
-Xlineb0 copy0 copy_lineb0 vddd vss accumulator_inv_x2
-Xline1 copyb1 copy_line1 vddd vss accumulator_inv_x2
-Xlineb1 copy1 copy_lineb1 vddd vss accumulator_inv_x2
-Xline2 copyb2 copy_line2 vddd vss accumulator_inv_x2
-Xlineb2 copy2 copy_lineb2 vddd vss accumulator_inv_x2
-Xline3 copyb3 copy_line3 vddd vss accumulator_inv_x2
-Xlineb3 copy3 copy_lineb3 vddd vss accumulator_inv_x2
-Xline4 copyb4 copy_line4 vddd vss accumulator_inv_x2
-Xlineb4 copy4 copy_lineb4 vddd vss accumulator_inv_x2
-Xline5 copyb5 copy_line5 vddd vss accumulator_inv_x2
-Xlineb5 copy5 copy_lineb5 vddd vss accumulator_inv_x2
-Xline6 copyb6 copy_line6 vddd vss accumulator_inv_x2
-Xlineb6 copy6 copy_lineb6 vddd vss accumulator_inv_x2
-Xline7 copyb7 copy_line7 vddd vss accumulator_inv_x2
-Xlineb7 copy7 copy_lineb7 vddd vss accumulator_inv_x2
+* depth in force, decoded for the amount
+Xd0b depth_cur0 depth_cur0b vddd vss accumulator_inv
+Xd1b depth_cur1 depth_cur1b vddd vss accumulator_inv
+Xdepth1n depth_cur0 depth_cur1b depth_one_b vddd vss accumulator_nand2
+Xdepth1 depth_one_b depth_one vddd vss accumulator_inv
+Xdepth2n depth_cur1 depth_cur0b depth_two_b vddd vss accumulator_nand2
+Xdepth2 depth_two_b depth_two vddd vss accumulator_inv
+Xdepthz depth_one depth_two depth_any_b vddd vss accumulator_nor2
 
 * Each path's amount comes from the copy taken two steps before its coming edge. That edge's
 * cell is the other path's target before its own amount. A path's select follows it while the
 * mux shows the other path and holds it from the close before that edge to the close after it,
 * so the copy is the last input to arrive. The copy then has until the latches close, about 4
-* steps after the edge. It passes one pass gate and one inverter and then only chooses, at the
-* pick gates, between the path's unslipped and slipped picks, which settle a period ahead.
-
-* path A depth, held with the copy select
-* The latches take the register's input, so a depth that is written during a stretch reaches
-* the path only while the mux shows the other path, before this path's window opens. A mixed
-* code caught mid-change (00 or 11) decodes to no slip.
-Xadepth0 depth_next0 selectb select vss vddd depth_a0b depth_a0 vddd vss accumulator_hold_latch
-Xadepth1 depth_next1 selectb select vss vddd depth_a1b depth_a1 vddd vss accumulator_hold_latch
-* decode off the timed path, x2 drivers for the eight slipped-pick gates
-Xaone_n depth_a0 depth_a1b one_ab vddd vss accumulator_nand2
-Xaone one_ab one_a vddd vss accumulator_inv_x2
-Xatwo_n depth_a1 depth_a0b two_ab vddd vss accumulator_nand2
-Xatwo two_ab two_a vddd vss accumulator_inv_x2
-Xanone one_a two_a none_ab vddd vss accumulator_nor2
-Xanone_i none_ab none_ai vddd vss accumulator_inv
-Xanone_o none_ai none_a vddd vss accumulator_inv_x2
+* steps after the edge, and it drives the pick through one pass gate and two gates.
 
 * path A copy select
 Xahold0 x_b0b selectb select rst rstb held_a0 held_a0b vddd vss accumulator_hold_latch
@@ -471,47 +448,32 @@ Xahold4 x_b4b selectb select rst rstb held_a4 held_a4b vddd vss accumulator_hold
 Xahold5 x_b5b selectb select rst rstb held_a5 held_a5b vddd vss accumulator_hold_latch
 Xahold6 x_b6b selectb select rst rstb held_a6 held_a6b vddd vss accumulator_hold_latch
 Xahold7 x_b7b selectb select rst rstb held_a7 held_a7b vddd vss accumulator_hold_latch
-Xapick_copy0 copy_line6 copied_a held_a0 held_a0b vddd vss accumulator_copy_select
-Xapick_copyb0 copy_lineb6 copiedb_a held_a0 held_a0b vddd vss accumulator_copy_select
-Xapick_copy1 copy_line7 copied_a held_a1 held_a1b vddd vss accumulator_copy_select
-Xapick_copyb1 copy_lineb7 copiedb_a held_a1 held_a1b vddd vss accumulator_copy_select
-Xapick_copy2 copy_line0 copied_a held_a2 held_a2b vddd vss accumulator_copy_select
-Xapick_copyb2 copy_lineb0 copiedb_a held_a2 held_a2b vddd vss accumulator_copy_select
-Xapick_copy3 copy_line1 copied_a held_a3 held_a3b vddd vss accumulator_copy_select
-Xapick_copyb3 copy_lineb1 copiedb_a held_a3 held_a3b vddd vss accumulator_copy_select
-Xapick_copy4 copy_line2 copied_a held_a4 held_a4b vddd vss accumulator_copy_select
-Xapick_copyb4 copy_lineb2 copiedb_a held_a4 held_a4b vddd vss accumulator_copy_select
-Xapick_copy5 copy_line3 copied_a held_a5 held_a5b vddd vss accumulator_copy_select
-Xapick_copyb5 copy_lineb3 copiedb_a held_a5 held_a5b vddd vss accumulator_copy_select
-Xapick_copy6 copy_line4 copied_a held_a6 held_a6b vddd vss accumulator_copy_select
-Xapick_copyb6 copy_lineb4 copiedb_a held_a6 held_a6b vddd vss accumulator_copy_select
-Xapick_copy7 copy_line5 copied_a held_a7 held_a7b vddd vss accumulator_copy_select
-Xapick_copyb7 copy_lineb5 copiedb_a held_a7 held_a7b vddd vss accumulator_copy_select
+Xapick_copy0 copy6 copied_a held_a0 held_a0b vddd vss accumulator_copy_select
+Xapick_copyb0 copyb6 copiedb_a held_a0 held_a0b vddd vss accumulator_copy_select
+Xapick_copy1 copy7 copied_a held_a1 held_a1b vddd vss accumulator_copy_select
+Xapick_copyb1 copyb7 copiedb_a held_a1 held_a1b vddd vss accumulator_copy_select
+Xapick_copy2 copy0 copied_a held_a2 held_a2b vddd vss accumulator_copy_select
+Xapick_copyb2 copyb0 copiedb_a held_a2 held_a2b vddd vss accumulator_copy_select
+Xapick_copy3 copy1 copied_a held_a3 held_a3b vddd vss accumulator_copy_select
+Xapick_copyb3 copyb1 copiedb_a held_a3 held_a3b vddd vss accumulator_copy_select
+Xapick_copy4 copy2 copied_a held_a4 held_a4b vddd vss accumulator_copy_select
+Xapick_copyb4 copyb2 copiedb_a held_a4 held_a4b vddd vss accumulator_copy_select
+Xapick_copy5 copy3 copied_a held_a5 held_a5b vddd vss accumulator_copy_select
+Xapick_copyb5 copyb3 copiedb_a held_a5 held_a5b vddd vss accumulator_copy_select
+Xapick_copy6 copy4 copied_a held_a6 held_a6b vddd vss accumulator_copy_select
+Xapick_copyb6 copyb4 copiedb_a held_a6 held_a6b vddd vss accumulator_copy_select
+Xapick_copy7 copy5 copied_a held_a7 held_a7b vddd vss accumulator_copy_select
+Xapick_copyb7 copyb5 copiedb_a held_a7 held_a7b vddd vss accumulator_copy_select
 * path A select nodes parked in reset, when no copy is selected
 XMapark copied_a rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMaparkb copiedb_a rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* path A pick selects, slipped while the selected copy is set, x8 because each
-* drives eight pick gates a pass gate behind the copy
-Xaplain copied_a plain_a vddd vss accumulator_inv_x8
-Xaslip copiedb_a slip_a vddd vss accumulator_inv_x8
-* path A slip amounts for the keep latches
-Xar1n slip_a one_a r_a1n vddd vss accumulator_nand2
-Xar2n slip_a two_a r_a2n vddd vss accumulator_nand2
-
-* path B depth, held with the copy select
-* The latches take the register's input, so a depth that is written during a stretch reaches
-* the path only while the mux shows the other path, before this path's window opens. A mixed
-* code caught mid-change (00 or 11) decodes to no slip.
-Xbdepth0 depth_next0 select selectb vss vddd depth_b0b depth_b0 vddd vss accumulator_hold_latch
-Xbdepth1 depth_next1 select selectb vss vddd depth_b1b depth_b1 vddd vss accumulator_hold_latch
-* decode off the timed path, x2 drivers for the eight slipped-pick gates
-Xbone_n depth_b0 depth_b1b one_bb vddd vss accumulator_nand2
-Xbone one_bb one_b vddd vss accumulator_inv_x2
-Xbtwo_n depth_b1 depth_b0b two_bb vddd vss accumulator_nand2
-Xbtwo two_bb two_b vddd vss accumulator_inv_x2
-Xbnone one_b two_b none_bb vddd vss accumulator_nor2
-Xbnone_i none_bb none_bi vddd vss accumulator_inv
-Xbnone_o none_bi none_b vddd vss accumulator_inv_x2
+* path A rotate selects, a depth of 3 selects no slip
+Xar1n copied_a depth_one r_a1n vddd vss accumulator_nand2
+Xar1 r_a1n rot_a1 vddd vss accumulator_inv_x8
+Xar2n copied_a depth_two r_a2n vddd vss accumulator_nand2
+Xar2 r_a2n rot_a2 vddd vss accumulator_inv_x8
+Xar0n copiedb_a depth_any_b r_a0n vddd vss accumulator_nor2
+Xar0 r_a0n rot_a0 vddd vss accumulator_inv_x8
 
 * path B copy select
 Xbhold0 x_a0b select selectb rst rstb held_b0 held_b0b vddd vss accumulator_hold_latch
@@ -522,32 +484,32 @@ Xbhold4 x_a4b select selectb rst rstb held_b4 held_b4b vddd vss accumulator_hold
 Xbhold5 x_a5b select selectb rst rstb held_b5 held_b5b vddd vss accumulator_hold_latch
 Xbhold6 x_a6b select selectb rst rstb held_b6 held_b6b vddd vss accumulator_hold_latch
 Xbhold7 x_a7b select selectb rst rstb held_b7 held_b7b vddd vss accumulator_hold_latch
-Xbpick_copy0 copy_line6 copied_b held_b0 held_b0b vddd vss accumulator_copy_select
-Xbpick_copyb0 copy_lineb6 copiedb_b held_b0 held_b0b vddd vss accumulator_copy_select
-Xbpick_copy1 copy_line7 copied_b held_b1 held_b1b vddd vss accumulator_copy_select
-Xbpick_copyb1 copy_lineb7 copiedb_b held_b1 held_b1b vddd vss accumulator_copy_select
-Xbpick_copy2 copy_line0 copied_b held_b2 held_b2b vddd vss accumulator_copy_select
-Xbpick_copyb2 copy_lineb0 copiedb_b held_b2 held_b2b vddd vss accumulator_copy_select
-Xbpick_copy3 copy_line1 copied_b held_b3 held_b3b vddd vss accumulator_copy_select
-Xbpick_copyb3 copy_lineb1 copiedb_b held_b3 held_b3b vddd vss accumulator_copy_select
-Xbpick_copy4 copy_line2 copied_b held_b4 held_b4b vddd vss accumulator_copy_select
-Xbpick_copyb4 copy_lineb2 copiedb_b held_b4 held_b4b vddd vss accumulator_copy_select
-Xbpick_copy5 copy_line3 copied_b held_b5 held_b5b vddd vss accumulator_copy_select
-Xbpick_copyb5 copy_lineb3 copiedb_b held_b5 held_b5b vddd vss accumulator_copy_select
-Xbpick_copy6 copy_line4 copied_b held_b6 held_b6b vddd vss accumulator_copy_select
-Xbpick_copyb6 copy_lineb4 copiedb_b held_b6 held_b6b vddd vss accumulator_copy_select
-Xbpick_copy7 copy_line5 copied_b held_b7 held_b7b vddd vss accumulator_copy_select
-Xbpick_copyb7 copy_lineb5 copiedb_b held_b7 held_b7b vddd vss accumulator_copy_select
+Xbpick_copy0 copy6 copied_b held_b0 held_b0b vddd vss accumulator_copy_select
+Xbpick_copyb0 copyb6 copiedb_b held_b0 held_b0b vddd vss accumulator_copy_select
+Xbpick_copy1 copy7 copied_b held_b1 held_b1b vddd vss accumulator_copy_select
+Xbpick_copyb1 copyb7 copiedb_b held_b1 held_b1b vddd vss accumulator_copy_select
+Xbpick_copy2 copy0 copied_b held_b2 held_b2b vddd vss accumulator_copy_select
+Xbpick_copyb2 copyb0 copiedb_b held_b2 held_b2b vddd vss accumulator_copy_select
+Xbpick_copy3 copy1 copied_b held_b3 held_b3b vddd vss accumulator_copy_select
+Xbpick_copyb3 copyb1 copiedb_b held_b3 held_b3b vddd vss accumulator_copy_select
+Xbpick_copy4 copy2 copied_b held_b4 held_b4b vddd vss accumulator_copy_select
+Xbpick_copyb4 copyb2 copiedb_b held_b4 held_b4b vddd vss accumulator_copy_select
+Xbpick_copy5 copy3 copied_b held_b5 held_b5b vddd vss accumulator_copy_select
+Xbpick_copyb5 copyb3 copiedb_b held_b5 held_b5b vddd vss accumulator_copy_select
+Xbpick_copy6 copy4 copied_b held_b6 held_b6b vddd vss accumulator_copy_select
+Xbpick_copyb6 copyb4 copiedb_b held_b6 held_b6b vddd vss accumulator_copy_select
+Xbpick_copy7 copy5 copied_b held_b7 held_b7b vddd vss accumulator_copy_select
+Xbpick_copyb7 copyb5 copiedb_b held_b7 held_b7b vddd vss accumulator_copy_select
 * path B select nodes parked in reset, when no copy is selected
 XMbpark copied_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMbparkb copiedb_b rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* path B pick selects, slipped while the selected copy is set, x8 because each
-* drives eight pick gates a pass gate behind the copy
-Xbplain copied_b plain_b vddd vss accumulator_inv_x8
-Xbslip copiedb_b slip_b vddd vss accumulator_inv_x8
-* path B slip amounts for the keep latches
-Xbr1n slip_b one_b r_b1n vddd vss accumulator_nand2
-Xbr2n slip_b two_b r_b2n vddd vss accumulator_nand2
+* path B rotate selects, a depth of 3 selects no slip
+Xbr1n copied_b depth_one r_b1n vddd vss accumulator_nand2
+Xbr1 r_b1n rot_b1 vddd vss accumulator_inv_x8
+Xbr2n copied_b depth_two r_b2n vddd vss accumulator_nand2
+Xbr2 r_b2n rot_b2 vddd vss accumulator_inv_x8
+Xbr0n copiedb_b depth_any_b r_b0n vddd vss accumulator_nor2
+Xbr0 r_b0n rot_b0 vddd vss accumulator_inv_x8
 
 * Each path keeps the amount of its own half-period for the other path's next sum. A latch
 * follows the amount while that path's window is open and holds it from the close.
@@ -611,32 +573,15 @@ Xax6 dec_a6 rox_b0 dec_a5 rox_b1 dec_a4 rox_b2 x_a6b vddd vss accumulator_aoi222
 Xaxi6 x_a6b x_a6 vddd vss accumulator_inv
 Xax7 dec_a7 rox_b0 dec_a6 rox_b1 dec_a5 rox_b2 x_a7b vddd vss accumulator_aoi222
 Xaxi7 x_a7b x_a7 vddd vss accumulator_inv
-* path A slipped pick, the target rotated by the held depth
-Xay0 x_a7 one_a x_a6 two_a x_a0 none_a y_a0b vddd vss accumulator_aoi222
-Xayi0 y_a0b y_a0 vddd vss accumulator_inv
-Xay1 x_a0 one_a x_a7 two_a x_a1 none_a y_a1b vddd vss accumulator_aoi222
-Xayi1 y_a1b y_a1 vddd vss accumulator_inv
-Xay2 x_a1 one_a x_a0 two_a x_a2 none_a y_a2b vddd vss accumulator_aoi222
-Xayi2 y_a2b y_a2 vddd vss accumulator_inv
-Xay3 x_a2 one_a x_a1 two_a x_a3 none_a y_a3b vddd vss accumulator_aoi222
-Xayi3 y_a3b y_a3 vddd vss accumulator_inv
-Xay4 x_a3 one_a x_a2 two_a x_a4 none_a y_a4b vddd vss accumulator_aoi222
-Xayi4 y_a4b y_a4 vddd vss accumulator_inv
-Xay5 x_a4 one_a x_a3 two_a x_a5 none_a y_a5b vddd vss accumulator_aoi222
-Xayi5 y_a5b y_a5 vddd vss accumulator_inv
-Xay6 x_a5 one_a x_a4 two_a x_a6 none_a y_a6b vddd vss accumulator_aoi222
-Xayi6 y_a6b y_a6 vddd vss accumulator_inv
-Xay7 x_a6 one_a x_a5 two_a x_a7 none_a y_a7b vddd vss accumulator_aoi222
-Xayi7 y_a7b y_a7 vddd vss accumulator_inv
 * path A pick, active low on the bus
-Xapick0 plain_a x_a0 slip_a y_a0 pick_a0 vddd vss accumulator_aoi22_x2
-Xapick1 plain_a x_a1 slip_a y_a1 pick_a1 vddd vss accumulator_aoi22_x2
-Xapick2 plain_a x_a2 slip_a y_a2 pick_a2 vddd vss accumulator_aoi22_x2
-Xapick3 plain_a x_a3 slip_a y_a3 pick_a3 vddd vss accumulator_aoi22_x2
-Xapick4 plain_a x_a4 slip_a y_a4 pick_a4 vddd vss accumulator_aoi22_x2
-Xapick5 plain_a x_a5 slip_a y_a5 pick_a5 vddd vss accumulator_aoi22_x2
-Xapick6 plain_a x_a6 slip_a y_a6 pick_a6 vddd vss accumulator_aoi22_x2
-Xapick7 plain_a x_a7 slip_a y_a7 pick_a7 vddd vss accumulator_aoi22_x2
+Xapick0 x_a0 rot_a0 x_a7 rot_a1 x_a6 rot_a2 pick_a0 vddd vss accumulator_aoi222_x2
+Xapick1 x_a1 rot_a0 x_a0 rot_a1 x_a7 rot_a2 pick_a1 vddd vss accumulator_aoi222_x2
+Xapick2 x_a2 rot_a0 x_a1 rot_a1 x_a0 rot_a2 pick_a2 vddd vss accumulator_aoi222_x2
+Xapick3 x_a3 rot_a0 x_a2 rot_a1 x_a1 rot_a2 pick_a3 vddd vss accumulator_aoi222_x2
+Xapick4 x_a4 rot_a0 x_a3 rot_a1 x_a2 rot_a2 pick_a4 vddd vss accumulator_aoi222_x2
+Xapick5 x_a5 rot_a0 x_a4 rot_a1 x_a3 rot_a2 pick_a5 vddd vss accumulator_aoi222_x2
+Xapick6 x_a6 rot_a0 x_a5 rot_a1 x_a4 rot_a2 pick_a6 vddd vss accumulator_aoi222_x2
+Xapick7 x_a7 rot_a0 x_a6 rot_a1 x_a5 rot_a2 pick_a7 vddd vss accumulator_aoi222_x2
 
 * path B sum of target and step
 Xbadd0 t_b0 sum_b0 vss bc1 z_b0 vddd vss accumulator_adder
@@ -681,32 +626,15 @@ Xbx6 dec_b6 rox_a0 dec_b5 rox_a1 dec_b4 rox_a2 x_b6b vddd vss accumulator_aoi222
 Xbxi6 x_b6b x_b6 vddd vss accumulator_inv
 Xbx7 dec_b7 rox_a0 dec_b6 rox_a1 dec_b5 rox_a2 x_b7b vddd vss accumulator_aoi222
 Xbxi7 x_b7b x_b7 vddd vss accumulator_inv
-* path B slipped pick, the target rotated by the held depth
-Xby0 x_b7 one_b x_b6 two_b x_b0 none_b y_b0b vddd vss accumulator_aoi222
-Xbyi0 y_b0b y_b0 vddd vss accumulator_inv
-Xby1 x_b0 one_b x_b7 two_b x_b1 none_b y_b1b vddd vss accumulator_aoi222
-Xbyi1 y_b1b y_b1 vddd vss accumulator_inv
-Xby2 x_b1 one_b x_b0 two_b x_b2 none_b y_b2b vddd vss accumulator_aoi222
-Xbyi2 y_b2b y_b2 vddd vss accumulator_inv
-Xby3 x_b2 one_b x_b1 two_b x_b3 none_b y_b3b vddd vss accumulator_aoi222
-Xbyi3 y_b3b y_b3 vddd vss accumulator_inv
-Xby4 x_b3 one_b x_b2 two_b x_b4 none_b y_b4b vddd vss accumulator_aoi222
-Xbyi4 y_b4b y_b4 vddd vss accumulator_inv
-Xby5 x_b4 one_b x_b3 two_b x_b5 none_b y_b5b vddd vss accumulator_aoi222
-Xbyi5 y_b5b y_b5 vddd vss accumulator_inv
-Xby6 x_b5 one_b x_b4 two_b x_b6 none_b y_b6b vddd vss accumulator_aoi222
-Xbyi6 y_b6b y_b6 vddd vss accumulator_inv
-Xby7 x_b6 one_b x_b5 two_b x_b7 none_b y_b7b vddd vss accumulator_aoi222
-Xbyi7 y_b7b y_b7 vddd vss accumulator_inv
 * path B pick, active low on the bus
-Xbpick0 plain_b x_b0 slip_b y_b0 pick_b0 vddd vss accumulator_aoi22_x2
-Xbpick1 plain_b x_b1 slip_b y_b1 pick_b1 vddd vss accumulator_aoi22_x2
-Xbpick2 plain_b x_b2 slip_b y_b2 pick_b2 vddd vss accumulator_aoi22_x2
-Xbpick3 plain_b x_b3 slip_b y_b3 pick_b3 vddd vss accumulator_aoi22_x2
-Xbpick4 plain_b x_b4 slip_b y_b4 pick_b4 vddd vss accumulator_aoi22_x2
-Xbpick5 plain_b x_b5 slip_b y_b5 pick_b5 vddd vss accumulator_aoi22_x2
-Xbpick6 plain_b x_b6 slip_b y_b6 pick_b6 vddd vss accumulator_aoi22_x2
-Xbpick7 plain_b x_b7 slip_b y_b7 pick_b7 vddd vss accumulator_aoi22_x2
+Xbpick0 x_b0 rot_b0 x_b7 rot_b1 x_b6 rot_b2 pick_b0 vddd vss accumulator_aoi222_x2
+Xbpick1 x_b1 rot_b0 x_b0 rot_b1 x_b7 rot_b2 pick_b1 vddd vss accumulator_aoi222_x2
+Xbpick2 x_b2 rot_b0 x_b1 rot_b1 x_b0 rot_b2 pick_b2 vddd vss accumulator_aoi222_x2
+Xbpick3 x_b3 rot_b0 x_b2 rot_b1 x_b1 rot_b2 pick_b3 vddd vss accumulator_aoi222_x2
+Xbpick4 x_b4 rot_b0 x_b3 rot_b1 x_b2 rot_b2 pick_b4 vddd vss accumulator_aoi222_x2
+Xbpick5 x_b5 rot_b0 x_b4 rot_b1 x_b3 rot_b2 pick_b5 vddd vss accumulator_aoi222_x2
+Xbpick6 x_b6 rot_b0 x_b5 rot_b1 x_b4 rot_b2 pick_b6 vddd vss accumulator_aoi222_x2
+Xbpick7 x_b7 rot_b0 x_b6 rot_b1 x_b5 rot_b2 pick_b7 vddd vss accumulator_aoi222_x2
 
 * wire estimates
 Cw_pick_a0 pick_a0 vss 8f
@@ -725,15 +653,17 @@ Cw_pick_b4 pick_b4 vss 8f
 Cw_pick_b5 pick_b5 vss 8f
 Cw_pick_b6 pick_b6 vss 8f
 Cw_pick_b7 pick_b7 vss 8f
-Cw_plain_a plain_a vss 6f
+Cw_rot_a0 rot_a0 vss 6f
 Cw_rox_a0 rox_a0 vss 6f
-Cw_slip_a slip_a vss 6f
+Cw_rot_a1 rot_a1 vss 6f
 Cw_rox_a1 rox_a1 vss 6f
+Cw_rot_a2 rot_a2 vss 6f
 Cw_rox_a2 rox_a2 vss 6f
-Cw_plain_b plain_b vss 6f
+Cw_rot_b0 rot_b0 vss 6f
 Cw_rox_b0 rox_b0 vss 6f
-Cw_slip_b slip_b vss 6f
+Cw_rot_b1 rot_b1 vss 6f
 Cw_rox_b1 rox_b1 vss 6f
+Cw_rot_b2 rot_b2 vss 6f
 Cw_rox_b2 rox_b2 vss 6f
 Cw_fired0 fired0 vss 4f
 Cw_stretch stretch vss 10f

@@ -48,8 +48,8 @@ def edge_waves():
         waves[f"xselector.xaccumulator.held_b{q}"] = levels([], start=float(q == 4))
         waves[f"xselector.xphase_mux.d{q}"] = levels([])
     for path in "ab":
-        waves[f"xselector.xaccumulator.plain_{path}"] = levels([], start=1)
-        waves[f"xselector.xaccumulator.slip_{path}"] = levels([])
+        for k in range(3):
+            waves[f"xselector.xaccumulator.rot_{path}{k}"] = levels([], start=float(k == 0))
     return waves, edges, closes
 
 
@@ -58,9 +58,9 @@ def test_resolution_times_known_answer():
 
     # Edges 2 and 4 fire cell 0 with path A incoming, whose select holds cell 0 and takes copy 6
     waves["xselector.xaccumulator.copy6"] = levels([(3.0e-9, 1), (5.5e-9, 0)])
-    waves["xselector.xaccumulator.slip_a"] = levels([(3.2e-9, 1), (5.7e-9, 0)])
-    waves["xselector.xaccumulator.plain_a"] = levels([(3.15e-9, 0), (5.65e-9, 1)], start=1)
-    # At edge 2 a latch input follows the pick selects 100 ps later; at edge 4 the select had
+    waves["xselector.xaccumulator.rot_a1"] = levels([(3.2e-9, 1), (5.7e-9, 0)])
+    waves["xselector.xaccumulator.rot_a0"] = levels([(3.15e-9, 0), (5.65e-9, 1)], start=1)
+    # At edge 2 a latch input follows the rotate selects 100 ps later; at edge 4 the select had
     # already moved it, so the delay of edge 2 stands in
     waves["xselector.xphase_mux.d4"] = levels([(2.6e-9, 1), (3.3e-9, 0)])
     waves["xselector.xphase_mux.d5"] = levels([(3.3e-9, 1), (5.6e-9, 0)])
@@ -80,7 +80,7 @@ def test_resolution_times_unknown_delay():
     # Rotate selects that move with no latch input after them leave the delay unknown
     waves, _, _ = edge_waves()
     waves["xselector.xaccumulator.copy6"] = levels([(3.0e-9, 1)])
-    waves["xselector.xaccumulator.slip_a"] = levels([(3.2e-9, 1)])
+    waves["xselector.xaccumulator.rot_a1"] = levels([(3.2e-9, 1)])
     with pytest.raises(ValueError):
         selector.resolution_times(waves, 0.5)
 

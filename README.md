@@ -46,7 +46,7 @@ The figures below come from one clean-clone `.ci/run` of commit aa4e2fb with an 
 
 The run ended SIGNOFF FAIL for two reasons that the next commit answers without a rerun of the whole CI. The droop bench stopped at ff at both words, because the comparator cores leave the operating point tripped and held the stretch latch through the bench's opening release. The release now comes after the clear, and the ff figures above come from `signoff sim signoff/zamfly.toml droop --corner ff` at W = 4 and 6 with that change (run 2), which also gave the same figures as run 1 at tt (W = 4 and 6) and ss (W = 4). The comparator's swapped-input fault stopped the bench in place of failing its row, and a core that trips before any dip now reports a trip of 0 mV. That change was run at tt with the fault applied to a copy (trip missed at 0 mV) and without it (the same 47.22 mV and 20 samples as above). Everything else that failed stands in `signoff/pending`. The selector misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the older generated selector met. The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff. The next commit with those two mends, 137d563, passed its own clean-clone CI run in 90 minutes.
 
-A later set of selector and comparator changes met every selector row on the selector bench but the edge placement and the depth-2 stretch at ss, and was taken out again after its clean-clone CI run showed a fault at W = 6 in the droop bench; its figures are in `doc/failures/selector_w6_regression.md`. Two of those changes are back on their own, each path holding the depth in latches of its own and forming both of its candidate picks a period ahead, with a W = 6 stretch case in the selector bench. With them the depth change during a stretch no longer loses a ring period at tt and ff, but still does at ss (`signoff sim` runs of the selector bench, schematic, recorded in `doc/failures/selector_depth_change.md`).
+A later set of selector and comparator changes met every selector row on the selector bench but the edge placement and the depth-2 stretch at ss, and was taken out again after its clean-clone CI run showed a fault at W = 6 in the droop bench; its figures are in `doc/failures/selector_w6_regression.md`. Two of them, the depth held in each path and both candidate picks formed ahead, were then built again alone and taken out again, because the lock bench's whole-IP run at W = 5.25 at ss slipped a step at every half-period with them (-16.0% in the clean-clone CI run of 6db8033). A comparator whose cores set the stretch latch directly met the stretch latency at W = 6 at tt and ss but stopped the droop bench at ff, W = 4, and was not kept (`doc/failures/droop_stretch_latency.md`).
 
 ## Set-up
 

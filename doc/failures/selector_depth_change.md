@@ -8,9 +8,9 @@ In case e of the selector bench (W = 4, the stretch on, the depth written from 2
 
 The rotate selects are formed from the selected stretch copy and the depth in force. The depth register loads on the pulse of the load edge, so at that edge the depth changes while the latches are open, about 0.3 ns after the pulse, and the pick moves from the cell two steps on back to the cell four steps after the edge. At W = 4 that cell's phase comes 1.25 ns after the edge, and the late move armed it too late. The plan's rule that a new depth changes only the amounts captured after the load edge no longer holds in this arrangement, because the amount is not captured at an edge.
 
-## Fix
+## Attempt 4: depth held per path
 
-Each path now holds the depth in two latches of its own, beside its copy select and with the same enable. They follow the depth register's input, the value that the register takes at the next tick, while the mux shows the other path, and they hold it while the path's own window is open. A depth written during a stretch therefore reaches a path only before that path's window opens. Each path decodes its latches into depth 1, depth 2 and no slip, and both codes that can be caught while the two bits change (00 and 11) decode to no slip. The same held depth sets the slip that the path keeps for the other path's next sum.
+Each path held the depth in two latches of its own, beside its copy select and with the same enable. They followed the depth register's input, the value that the register takes at the next tick, while the mux shows the other path, and they held it while the path's own window was open. A depth written during a stretch therefore reached a path only before that path's window opens. Each path decoded its latches into depth 1, depth 2 and no slip, and both codes that can be caught while the two bits change (00 and 11) decode to no slip. The same held depth set the slip that the path keeps for the other path's next sum.
 
 Latches on the register's output, tried in the change that was taken out after the W = 6 fault, left 5.88Δ at tt.
 
@@ -22,4 +22,10 @@ Case e on the selector bench, longest half-period after the write, at most 4.1Δ
 | ss | 9.80Δ (CI run of aa4e2fb) | 4.12Δ, and 12.12Δ outside the window | sel_new1_ss |
 | ff | not recorded | 4.02Δ | sel_new1_ff |
 
-The fix holds at tt and ff, where the output runs 6.11Δ and then 3.93Δ, 4.05Δ at tt with no period lost. At ss it does not. There the new depth appears to take effect one half-period sooner than at tt, and that half-period, from 27.5 ns to 31.3 ns, runs 12.12Δ (4Δ and a lost ring period). The row does not show it, because that half-period starts before window e opens at 29 ns, so the row's 4.12Δ at ss understates the miss. The cause at ss has not been traced. A likely candidate is a race at the latches between the depth register's input changing on the tick and the select turning to the path. The row `selector_depth_write` now reads every half-period from the write's load at 23 ns to the end of case e, so the lost capture shows there (12.12Δ at ss, and 6.12Δ at tt and 6.03Δ at ff from the depth-2 stretch before the new depth takes hold, read from the waveforms of runs sel_new2_tt, sel_new2_ss and sel_new2_ff).
+The change held at tt and ff, where the output runs 6.11Δ and then 3.93Δ, 4.05Δ at tt with no period lost. At ss it does not. There the new depth appears to take effect one half-period sooner than at tt, and that half-period, from 27.5 ns to 31.3 ns, runs 12.12Δ (4Δ and a lost ring period). The row does not show it, because that half-period starts before window e opens at 29 ns, so the row's 4.12Δ at ss understates the miss. The cause at ss has not been traced. A likely candidate is a race at the latches between the depth register's input changing on the tick and the select turning to the path. A row `selector_depth_write` read every half-period from the write's load at 23 ns to the end of case e, so the lost capture shows there (12.12Δ at ss, and 6.12Δ at tt and 6.03Δ at ff from the depth-2 stretch before the new depth takes hold, read from the waveforms of runs sel_new2_tt, sel_new2_ss and sel_new2_ff).
+
+In the clean-clone CI run of 6db8033, which held the change, the lock bench's whole-IP run at W = 5.25 at ss gave a frequency error of -16.0% over 8 output cycles, where 137d563 gave 0.025%, and the correction fell from 0.95 to 0.79. -16.0% is exactly 5.25 against 6.25 steps, so the selector slipped by one step at every half-period there. In that run the deck holds `clear` and `release` low and the depth inputs at 00, and the comparator's stretch latch leaves the operating point set ("Droop bench: no stretch from the first dip at ff"), so `stretching` is likely high throughout and only the depth keeps the slip off; the run saves no `stretching` waveform, so this was read from the deck and not seen. At W = 4 at ss (-0.026%) and at tt and ff at both words the frequency rows were met. The cause was not traced. The change was taken out again, with its W = 6 case and the row `selector_depth_write`, and the selector is that of 137d563.
+
+## Fix
+
+None yet. The next attempt must show the whole IP at W = 5.25 at ss with `stretching` high and depth 0, as the lock bench runs it, before the selector bench's cases.

@@ -54,9 +54,9 @@ The change's own notes were lost with it; these are the attempts they recorded:
 
 ## Fix
 
-The selector bench now has case w6, which runs W = 6 into and out of a stretch of depth 1 and then, after a depth write, of depth 2, with rows for the longest and the shortest half-period of each. On the circuits of 137d563 at tt (run sel_base_tt, a shorter deck whose depth-2 window ended before the release) it gave 6.99 and 5.97 steps at depth 1 and 8.08 and 5.92 at depth 2.
+A selector bench case w6 was written, which ran W = 6 into and out of a stretch of depth 1 and then, after a depth write, of depth 2, with rows for the longest and the shortest half-period of each. On the circuits of 137d563 at tt (run sel_base_tt, a shorter deck whose depth-2 window ended before the release) it gave 6.99 and 5.97 steps at depth 1 and 8.08 and 5.92 at depth 2.
 
-The depth latches and the candidate picks are back on their own, as described in "Selector: a depth written during a stretch loses a ring period" and "Selector: the stretch sample had about 0.3 ns to resolve". Each run below is `signoff sim signoff/zamfly.toml` at the corner and word given, named by its output folder under `build/` (schematic):
+The depth latches and the candidate picks were then built again on their own, as described in "Selector: a depth written during a stretch loses a ring period" and "Selector: the stretch sample had about 0.3 ns to resolve". Each run below is `signoff sim signoff/zamfly.toml` at the corner and word given, named by its output folder under `build/` (schematic):
 
 | Run | Bench, corner, word | Result |
 |---|---|---|
@@ -70,4 +70,6 @@ The depth latches and the candidate picks are back on their own, as described in
 
 In every droop run the selector runs with stretches of depth 1 gave only half-periods of W and W + 1 steps (the bench stops on any other), and both dip runs were at W before the crossing (the bench stops on a stretch before it). At ss the droop bench gave 7.30 ns at W = 4 and 8.51 ns at W = 6, as before, with narrowest half-periods of 1.19 and 1.83 ns (runs droop_ss_w4 and droop_ss_w6, with case w6's window fix and three selector cases at a time, which change no circuit).
 
-The pick record, the watchdog and the phase loads are not back, and need the W = 6 fault traced first. The direct set path was tried again alone with a clear that empties the cores' hold latches, which traced and closed the start race, but the droop bench then stopped at ff, W = 4, in its odd-phase dip run, so it is not back either ("Stretch latency over 8 ns at the longer words", attempt 3).
+The pick record, the watchdog and the phase loads were not built again, and need the W = 6 fault traced first. The direct set path was tried again alone with a clear that empties the cores' hold latches, which traced and closed the start race, but the droop bench then stopped at ff, W = 4, in its odd-phase dip run, so it was not kept either ("Stretch latency over 8 ns at the longer words", attempt 3).
+
+In the clean-clone CI run of 6db8033, which held the change, the lock bench's whole-IP run at W = 5.25 at ss gave a frequency error of -16.0% over 8 output cycles, where 137d563 gave 0.025%, and the correction fell from 0.95 to 0.79. -16.0% is exactly 5.25 against 6.25 steps, so the selector slipped by one step at every half-period there. In that run the deck holds `clear` and `release` low and the depth inputs at 00, and the comparator's stretch latch leaves the operating point set ("Droop bench: no stretch from the first dip at ff"), so `stretching` is likely high throughout and only the depth keeps the slip off; the run saves no `stretching` waveform, so this was read from the deck and not seen. At W = 4 at ss (-0.026%) and at tt and ff at both words the frequency rows were met. The cause was not traced. The depth latches and candidate picks were taken out again, with case w6 and the row `selector_depth_write`, and the selector is that of 137d563.
