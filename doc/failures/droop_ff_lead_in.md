@@ -13,7 +13,7 @@ Dip run 1 reaches odd phases through a lead-in stretch of depth 1 that must slip
 | first cut | 0.445 ns | 0.175 to -0.450 ns | 0.487 to -0.138 ns | 18.18 ns |
 | wider reset stack | 0.463 ns | 0.157 to -0.469 ns | 0.467 to -0.158 ns | 18.07 ns |
 
-The wider reset stack, tried and not kept, cut the time from the release to the fall of `stretching` at ff from 0.44 to 0.48 ns down to 0.30 to 0.33 ns, and the run stopped the same way, so the release delay is not the cause. The selector runs place their stretch tests from the decision delay, which the new latch shortened, and the crossed bounds have not been traced further. No stretch came before a crossing in either dip run, and the opening release reset the latch at 1.91 and 1.88 ns (runs 1 and 2, kept cut) and 1.74 and 1.54 ns (wider stack).
+The wider reset stack, tried and not kept, cut the time from the release to the fall of `stretching` at ff from 0.44 to 0.48 ns down to 0.30 to 0.33 ns, and the run stopped the same way, so the release delay is not the cause. The selector runs place their stretch tests from the decision delay, which the new latch shortened, and the crossed bounds have not been traced further. No stretch came before a crossing in either dip run, and the opening release reset the latch at 1.91 and 1.88 ns (runs 1 and 2, first cut) and 1.74 and 1.54 ns (wider stack).
 
 ## Fix
 

@@ -24,11 +24,11 @@ At ss and W = 6 the transistor runs at the sweep's two worst crossing times gave
 
 Attempt 2 left the row open at W = 6. The comparator's share, from the crossing to `stretching`, was up to 2.0 ns against the 1.1 ns that the plan gives it with four cores, and the selector's clock-to-pulse delay is the largest single term outside the comparator.
 
-Attempt 3, not kept: the stretch latch was set straight from each core's buffered decision (`y_b`), ahead of the core's hold latch. A set pulls the latch's set node low through two nmos in series (the decision and `trim_mode_b`), and `stretching` is one inverter from that node. The path from a core's regeneration to `stretching` is three gates, where it had been seven (the hold latch, the four-input NAND, the set gate, the two latch gates and two inverters). The held decisions still form `trip`, and a core that holds a trip keeps `release` from reaching the latch, so a trip still wins over release. The latch is held reset during trim as before. The decision buffers on `x` and `y` are equal and a little wider, and `x_b` carries a copy of the latch's set input as a load, so both sides of each core stay loaded alike. The preamplifier runs at twice its current on loads of half the value and an input pair of twice the width, so its gain is unchanged and its outputs settle twice as fast. This adds about 70 µW. A clear also emptied the cores' hold latches (see "Droop bench: no stretch from the first dip at ff", section "Start with the direct set path").
+Attempt 3, not kept: the stretch latch was set straight from each core's buffered decision (`y_b`), ahead of the core's hold latch. A set pulled the latch's set node low through two nmos in series (the decision and `trim_mode_b`), and `stretching` was one inverter from that node. The path from a core's regeneration to `stretching` was three gates, where it had been seven (the hold latch, the four-input NAND, the set gate, the two latch gates and two inverters). The held decisions still formed `trip`, and a core that held a trip kept `release` from reaching the latch, so a trip still won over release. The latch is held reset during trim as before. The decision buffers on `x` and `y` are equal and a little wider, and `x_b` carries a copy of the latch's set input as a load, so both sides of each core stay loaded alike. The preamplifier runs at twice its current on loads of half the value and an input pair of twice the width, so its gain is unchanged and its outputs settle twice as fast. This adds about 70 µW. A clear also emptied the cores' hold latches (see "Droop bench: no stretch from the first dip at ff", section "Start with the direct set path").
 
 The sweep is a staircase in the decision delay. At W = 6 the first late edge moves a whole two phase steps earlier only when the decision plus the resolution time crosses a sample step, so a cut in the decision delay that does not cross one gives nothing. With the resolution bounds that the bench found on the circuit of 137d563 at ss, W = 6 (even phases 0.733 to 1.356 ns, odd 0.420 to 1.044 ns), the sweep falls from 8.64 ns to 8.02 ns once the decision delay is 0.83 ns or less, and it stays at 8.02 ns down to 0.3 ns.
 
-The latch's reset goes through a stack of four pmos of 1.26 µm and one of 1.68 µm. From the middle of the release's rise to the fall of `stretching` it takes 0.44 to 0.48 ns at ff, 0.61 to 0.64 ns at tt and 0.85 to 0.99 ns at ss, against 0.37 to 0.41 ns at ss on the circuit of 137d563. A second cut with that stack and the devices above it at 2.52 µm, and the release's nmos at 1.26 µm, gave 0.30 to 0.33 ns at ff, but its wider set pmos load every decision, and it missed the row at ss, W = 6 (8.05 ns), so it was not kept. Both cuts stop at ff, W = 4, in the odd-phase dip run, for a cause that is not the release (see "Droop bench: odd-phase dip run stopped at ff, W = 4").
+The latch's reset went through a stack of four pmos of 1.26 µm and one of 1.68 µm. From the middle of the release's rise to the fall of `stretching` it took 0.44 to 0.48 ns at ff, 0.61 to 0.64 ns at tt and 0.85 to 0.99 ns at ss, against 0.37 to 0.41 ns at ss on the circuit of 137d563. A second cut with that stack and the devices above it at 2.52 µm, and the release's nmos at 1.26 µm, gave 0.30 to 0.33 ns at ff, but its wider set pmos load every decision, and it missed the row at ss, W = 6 (8.05 ns), so it was not kept. Both cuts stop at ff, W = 4, in the odd-phase dip run, for a cause that is not the release (see "Droop bench: odd-phase dip run stopped at ff, W = 4").
 
 Figures from `signoff sim signoff/zamfly.toml droop` (schematic). The figures in brackets come from the circuit of 137d563, at tt from attempt 1 and at ss from a run at W = 6 that was stopped after its sweep.
 

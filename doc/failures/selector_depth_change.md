@@ -24,7 +24,7 @@ Case e on the selector bench, longest half-period after the write, at most 4.1Δ
 
 The change held at tt and ff, where the output runs 6.11Δ and then 3.93Δ, 4.05Δ at tt with no period lost. At ss it does not. There the new depth appears to take effect one half-period sooner than at tt, and that half-period, from 27.5 ns to 31.3 ns, runs 12.12Δ (4Δ and a lost ring period). The row does not show it, because that half-period starts before window e opens at 29 ns, so the row's 4.12Δ at ss understates the miss. The cause at ss has not been traced. A likely candidate is a race at the latches between the depth register's input changing on the tick and the select turning to the path. A row `selector_depth_write` read every half-period from the write's load at 23 ns to the end of case e, so the lost capture shows there (12.12Δ at ss, and 6.12Δ at tt and 6.03Δ at ff from the depth-2 stretch before the new depth takes hold, read from the waveforms of runs sel_new2_tt, sel_new2_ss and sel_new2_ff).
 
-In the clean-clone CI run of 6db8033, which held the change, the lock bench's whole-IP run at W = 5.25 at ss gave a frequency error of -16.0% over 8 output cycles, where 137d563 gave 0.025%, and the correction fell from 0.95 to 0.79. -16.0% is exactly 5.25 against 6.25 steps, so the selector slipped by one step at every half-period there. In that run the deck holds `clear` and `release` low and the depth inputs at 00, and the comparator's stretch latch leaves the operating point set ("Droop bench: no stretch from the first dip at ff"), so `stretching` is likely high throughout and only the depth keeps the slip off; the run saves no `stretching` waveform, so this was read from the deck and not seen. At W = 4 at ss (-0.026%) and at tt and ff at both words the frequency rows were met. The cause was not traced. The change was taken out again, with its W = 6 case and the row `selector_depth_write`, and the selector is that of 137d563.
+In the clean-clone CI run of 6db8033, which held the change, the lock bench's whole-IP run at W = 5.25 at ss gave a frequency error of -16.0% over 8 output cycles, against 0.025% and a correction of 0.95 in the clean-clone CI run of aa4e2fb, which has the same selector, and the correction was 0.79. -16.0% is exactly 5.25 against 6.25 steps, so the selector slipped by one step at every half-period there. In that run the deck holds `clear` and `release` low and the depth inputs at 00, and the comparator's stretch latch leaves the operating point set ("Droop bench: no stretch from the first dip at ff"), so `stretching` is likely high throughout and only the depth keeps the slip off; the run saves no `stretching` waveform, so this was read from the deck and not seen. At W = 4 at ss (-0.026%) and at tt and ff at both words the frequency rows were met. The cause was not traced. The change was taken out again, with its W = 6 case and the row `selector_depth_write`, and the selector is that of 137d563.
 
 ## Fix
 

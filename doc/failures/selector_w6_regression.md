@@ -72,4 +72,4 @@ In every droop run the selector runs with stretches of depth 1 gave only half-pe
 
 The pick record, the watchdog and the phase loads were not built again, and need the W = 6 fault traced first. The direct set path was tried again alone with a clear that empties the cores' hold latches, which traced and closed the start race, but the droop bench then stopped at ff, W = 4, in its odd-phase dip run, so it was not kept either ("Stretch latency over 8 ns at the longer words", attempt 3).
 
-In the clean-clone CI run of 6db8033, which held the change, the lock bench's whole-IP run at W = 5.25 at ss gave a frequency error of -16.0% over 8 output cycles, where 137d563 gave 0.025%, and the correction fell from 0.95 to 0.79. -16.0% is exactly 5.25 against 6.25 steps, so the selector slipped by one step at every half-period there. In that run the deck holds `clear` and `release` low and the depth inputs at 00, and the comparator's stretch latch leaves the operating point set ("Droop bench: no stretch from the first dip at ff"), so `stretching` is likely high throughout and only the depth keeps the slip off; the run saves no `stretching` waveform, so this was read from the deck and not seen. At W = 4 at ss (-0.026%) and at tt and ff at both words the frequency rows were met. The cause was not traced. The depth latches and candidate picks were taken out again, with case w6 and the row `selector_depth_write`, and the selector is that of 137d563.
+In the clean-clone CI run of 6db8033, which held the change, the lock bench's whole-IP run at W = 5.25 at ss gave a frequency error of -16.0% over 8 output cycles, against 0.025% and a correction of 0.95 in the clean-clone CI run of aa4e2fb, which has the same selector, and the correction was 0.79. -16.0% is exactly 5.25 against 6.25 steps, so the selector slipped by one step at every half-period there. In that run the deck holds `clear` and `release` low and the depth inputs at 00, and the comparator's stretch latch leaves the operating point set ("Droop bench: no stretch from the first dip at ff"), so `stretching` is likely high throughout and only the depth keeps the slip off; the run saves no `stretching` waveform, so this was read from the deck and not seen. At W = 4 at ss (-0.026%) and at tt and ff at both words the frequency rows were met. The cause was not traced. The depth latches and candidate picks were taken out again, with case w6 and the row `selector_depth_write`, and the selector is that of 137d563.
