@@ -26,6 +26,31 @@ The change held at tt and ff, where the output runs 6.11Δ and then 3.93Δ, 4.05
 
 In the clean-clone CI run of 6db8033, which held the change, the lock bench's whole-IP run at W = 5.25 at ss gave a frequency error of -16.0% over 8 output cycles, against 0.025% and a correction of 0.95 in the clean-clone CI run of aa4e2fb, which has the same selector, and the correction was 0.79. -16.0% is exactly 5.25 against 6.25 steps, so the selector slipped by one step at every half-period there. In that run the deck holds `clear` and `release` low and the depth inputs at 00, and the comparator's stretch latch leaves the operating point set ("Droop bench: no stretch from the first dip at ff"), so `stretching` is likely high throughout and only the depth keeps the slip off; the run saves no `stretching` waveform, so this was read from the deck and not seen. At W = 4 at ss (-0.026%) and at tt and ff at both words the frequency rows were met. The cause was not traced. The change was taken out again, with its W = 6 case and the row `selector_depth_write`, and the selector is that of 137d563.
 
+## Attempt 4 traced on the selector alone at W = 5.25
+
+The depth latches were put back and run on the selector alone, started as the lock bench starts its whole-IP run in lock. The case deck held W = 5.25 and depth 0 on the inputs from the start, with no word load, and `stretching` high from the start through 1 kohm. It started from the operating point with no `.ic` on the selector, released `rstb` on a rising edge of phase 4 at 9.25 ns, and ran to 45 ns. The selector left reset at 15.94 ns, when the path select first rose. Each run is `signoff sim` of the selector bench at ss with `--case` on that deck (schematic), named by its output folder under `build/`.
+
+| Circuit and start | Half-periods after the release | Mean half-period | Run |
+|---|---|---|---|
+| With the depth latches | 5.08, 4.87, 5.12, 5.88, 5.12, 4.87, 5.18, 5.83 and on | 5.248Δ over the first 16, 5.24Δ over the first 4 | fs_new45_ss |
+| Without them (137d563) | 5.08, 4.87, 5.12, 5.87, 5.12, 4.86, 5.18 (a 30 ns run) | 5.24Δ over the first 4 | fs_head_ss |
+| With them, path A's depth latches forced to depth 1 by an `.ic` | the same within 3 mΔ | 5.248Δ | fs_ic_ss |
+| With them, device bypass off as in the lock bench's deck | the same as fs_new45_ss | 5.248Δ | fs_bypass_ss |
+| With them, `stretching` low until 21.3 ns and then high | the same within 20 mΔ | 5.248Δ | fs_late_ss |
+| With them, `stretching` held at half the supply (the copies read it as low) | the same within 15 mΔ | 5.248Δ | fs_midstretch_ss |
+| With them, ring phases with 300 ps edges in place of 100 ps | within 50 mΔ of fs_new45_ss | 5.248Δ | fs_slowphase_ss |
+
+No step slipped and no capture was lost, with either circuit, so this start does not reproduce the -16.0% of the whole IP. The saved nodes show why the depth latches cannot slip here:
+
+- Path A's depth latches open only while the select shows path B. The select is held on path A through reset, so they kept their operating-point value (11 in this deck, which decodes to no slip) until the release. They opened at 15.94 ns and took the register's input (00) before path A's pick select `slip_a` rose at about 16.5 ns. Forced to 01 by the `.ic`, `one_a` had fallen to 0.11 V by 16.5 ns, and the first pick was not slipped either.
+- Path B's depth latches are open in reset and read 00 throughout.
+- Through reset `take` is high and the depth register loads 00 on every tick, so `depth_next` and `depth_cur` stay at 0 after the release.
+- The decode gives `none_a` and `none_b` high and `one` and `two` low, the keep latches `s_a0`, `s_a1`, `s_b0` and `s_b1` stay at 0, and the rotate selects `rox_a0` and `rox_b0` stay high, so neither path adds a slip to the other.
+
+With the stretch on, the pick goes through the slipped pick (`y`), two gates behind the target. Over the first seven edges after the release the latest latch input settled at least 508 ps ahead of the close with the latches (fs_new_ss) and 762 ps without them (fs_head_ss), and at least 392 ps with the latches over the whole 45 ns run (fs_new45_ss). The pick therefore does not miss the close at ss on this deck either.
+
+Note that a frequency error of -16.0% over 8 output cycles does not tell a slip of one step at every half-period from a ring period (8Δ) lost at every eighth half-period, which is the fault seen at ss in case e. The lock bench saves only `fb`, `clk_c` and `clk_out` in that run and reports the mean frequency, so `stretching` and the selector's nodes are not known, and the half-periods of that run were not read.
+
 ## Fix
 
-None yet. The next attempt must show the whole IP at W = 5.25 at ss with `stretching` high and depth 0, as the lock bench runs it, before the selector bench's cases.
+None yet. The cause of the whole-IP slip has not been found, because the selector alone does not show it. The next whole-IP run at W = 5.25 at ss with the depth latches should save `stretching`, the path select and the depth latch outputs and print the half-periods of `clk_out`, so that the fault is seen before the circuit is changed again.
