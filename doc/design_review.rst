@@ -150,7 +150,7 @@ Review of the changes
      - blocks
      - both amounts held at 0 in reset and at the first edge
      - selector case ``first``, rows ``selector_first_edge_stretch`` and
-       ``selector_first_edge_stretch_max`` (present)
+       ``selector_first_edge_stretch_max`` (present, the second not met at ss)
    * - C2
      - One capture flop read by two paths at different times: a late resolution makes them
        disagree, giving 2Δ and 6Δ for good
@@ -346,7 +346,7 @@ answer L1 to L7, made before they were built.
        cell armed late fires late
      - loses function
      - arming settles with margin, so the cell's delay no longer depends on the pick
-     - selector bench, row ``selector_edge_placement`` (present, not met: 14 to 30 ps)
+     - selector bench, row ``selector_edge_placement`` (present, not met: 14 to 34 ps)
 
 Review of the logic, ladder and comparator changes
 --------------------------------------------------
@@ -443,7 +443,7 @@ this table is mended yet.
        always the last input; the cell path has about 0.2 ns of slack at ss
      - minor
      - a holding latch that closes with the other path's window, and a budget for the cell path
-     - selector rows at ss (present, the depth-2 stretch, depth change, resolution, placement and record rows not met)
+     - selector rows at ss (present, several not met)
    * - Q4
      - The specification names a beta-multiplier bias, and a block choice is not a row that can
        stand as out of reach

@@ -34,7 +34,7 @@ The figures below come from one clean-clone `.ci/run` of commit aa4e2fb with an 
 | Narrowest pulse, selector bench | at least 1.1 ns | 1.23 ns | 1.18 ns | 1.24 ns | schematic |
 | Spur offset against the first-order spur law | at most 1% | 0.11% | 0.04% | 0.02% | schematic and model |
 | Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic |
-| Edge placement error (project row) | at most 8 ps | 20.8 ps | 30.3 ps | 14.4 ps | schematic (run 3) |
+| Edge placement error (project row) | at most 8 ps | 14.5 ps | 33.8 ps | 16.8 ps | schematic (run 3) |
 | Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 47.2 mV | 44.1 mV | 49.2 mV | schematic |
 | Trip with mismatch, 20 samples at tt | 35 to 65 mV | 46.4 to 50.9 mV | | | schematic |
 | First stretched edge after the crossing, W = 4 | at most 8 ns | 6.49 ns | 7.30 ns | 6.38 ns | schematic (ff: run 2) |
@@ -48,7 +48,7 @@ The run ended SIGNOFF FAIL for two reasons that the next commit answers without 
 
 A later set of selector and comparator changes met every selector row on the selector bench but the edge placement and the depth-2 stretch at ss, and was taken out again after its clean-clone CI run showed a fault at W = 6 in the droop bench; its figures are in `doc/failures/selector_w6_regression.md`. Two of them, the depth held in each path and both candidate picks formed ahead, were then built again alone and taken out again, because the lock bench's whole-IP run at W = 5.25 at ss slipped a step at every half-period with them (-16.0% in the clean-clone CI run of 6db8033). A comparator whose cores set the stretch latch directly met the stretch latency at W = 6 at tt and ss but stopped the droop bench at ff, W = 4, and was not kept (`doc/failures/droop_stretch_latency.md`).
 
-The toggle flip-flop's slave and the tile clock buffer were then changed so that the tile clock rises and falls alike at every corner (`doc/failures/toggle_output_skew.md`), and the placement is now counted from each case's first rising edge. On the selector bench (`signoff sim signoff/zamfly.toml selector` at each corner, run 3) the depth-1 stretch and the first-edge stretch then meet their rows at every corner (5.017, 5.030 and 5.011 steps, and 5.029, 5.038 and 4.994 steps at tt, ss and ff), the depth-2 stretch meets its row at tt (6.049) and ff (6.039) but not at ss (6.135), and the duty cycle at W = 4 is 49.6% at tt, 49.6% at ss and 49.9% at ff. With these circuits `signoff sim` gave a stretch latency of 8.01 ns at tt, 8.47 ns at ss and 7.59 ns at ff at W = 6, and 6.34 ns at ff at W = 4, of the droop bench (run 4), and the lock bench at ss met every row, with a phase error of 96.4 ps, a model error of 15.1% and frequency errors of 0.011% at W = 4 and 0.0001% at W = 5.25 (run 5).
+A change to the toggle flip-flop's slave and the tile clock buffer made the tile clock rise and fall alike at every corner and met the depth-1 and first-edge stretch rows at every corner on the selector bench, but its clean-clone CI run (d046521) gave a frequency error of 0.106% at W = 5.25 at ff in the lock bench, so it was taken out again (`doc/failures/toggle_output_skew.md`). The edge placement is now counted from each case's first rising edge, because the falling edge before it comes from the deck's starting state. The placement figures in the table were measured again that way from the waveforms of `signoff sim signoff/zamfly.toml selector` at each corner on the circuits of 6acfbeb, which are this commit's (run 3).
 
 ## Set-up
 
