@@ -204,8 +204,8 @@ def recovered(edges, stop, step=STEP):
     return bool(np.all(np.abs(steps - 4) < 0.1))
 
 
-def placement_edges(rising, edges):
-    """Rising and falling output edges from the first rising one.
+def falling_after_start(rising, edges):
+    """Falling output edges after the first rising one.
 
     Reset holds the tile clock low, so a falling edge before the first rising one comes from the
     deck's starting state and not from a phase cell.
@@ -213,7 +213,7 @@ def placement_edges(rising, edges):
     if rising.size == 0:
         raise ValueError("the case has no rising output edge")
     falling = np.setdiff1d(edges, rising)
-    return rising, falling[falling > rising[0]]
+    return falling[falling > rising[0]]
 
 
 def model_spur_offset(word):
@@ -256,9 +256,8 @@ def measure(corner, waves):
         figures[f"duty_{word}_pct"] = 100 * waveform.duty_cycle(*waves[case]["clk_out"], level, start, stop)
 
     # Placement of every edge, each toggle edge's own mean delay removed
-    kept = [placement_edges(rising[case], edges[case]) for case in CASES if case != "record"]
-    all_rising = np.concatenate([up for up, _ in kept])
-    all_falling = np.concatenate([down for _, down in kept])
+    all_rising = np.concatenate([rising[case] for case in CASES if case != "record"])
+    all_falling = np.concatenate([falling_after_start(rising[case], edges[case]) for case in CASES if case != "record"])
     errors = waveform.placement_errors(np.sort(all_rising), np.sort(all_falling), STEP)
     figures["placement_error_ps"] = float(np.max(np.abs(errors))) * 1e12
 

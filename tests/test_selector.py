@@ -168,20 +168,18 @@ def test_run_statistics_garbled_number():
         selector.run_statistics(RUSAGE.replace("= 526", "= five"))
 
 
-def test_placement_edges_drop_start_fall():
+def test_falling_after_start_drops_start_fall():
     edges = np.array([0.4e-9, 1.0e-9, 2.25e-9, 3.5e-9, 4.75e-9])
-    rising = np.array([1.0e-9, 3.5e-9])
-    up, down = selector.placement_edges(rising, edges)
-    assert np.array_equal(up, rising)
+    down = selector.falling_after_start(np.array([1.0e-9, 3.5e-9]), edges)
     assert np.array_equal(down, [2.25e-9, 4.75e-9])
 
 
-def test_placement_edges_keep_falls_after_first_rise():
+def test_falling_after_start_keeps_falls_after_first_rise():
     edges = np.array([1.0e-9, 2.25e-9, 3.5e-9])
-    up, down = selector.placement_edges(np.array([1.0e-9, 3.5e-9]), edges)
+    down = selector.falling_after_start(np.array([1.0e-9, 3.5e-9]), edges)
     assert down.size == 1 and down[0] == 2.25e-9
 
 
-def test_placement_edges_no_rise():
+def test_falling_after_start_no_rise():
     with pytest.raises(ValueError):
-        selector.placement_edges(np.array([]), np.array([0.4e-9]))
+        selector.falling_after_start(np.array([]), np.array([0.4e-9]))
