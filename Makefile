@@ -34,21 +34,23 @@ ifneq ($(filter loop word,$(GOALS)),)
   endif
 endif
 
-# Run the whole IP on transistors for the full settling time
+FOLLOW := $(PYTHON) benches/follow.py
+
+# Run the whole IP on transistors until it has settled, showing its progress
 loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at word=$(W) --out build/loop/$(CORNER)
+	@$(FOLLOW) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at word=$(W) --out build/loop/$(CORNER)
 
 # Show the mean frequency and narrowest pulse of one word
 word:
-	$(SIGNOFF) sim $(CONFIG) word --corner $(CORNER) --at word=$(W) --out build/word/$(CORNER)
+	@$(FOLLOW) $(SIGNOFF) sim $(CONFIG) word --corner $(CORNER) --at word=$(W) --out build/word/$(CORNER)
 
 # Run the comparator and selector under a supply dip
 droop:
-	$(SIGNOFF) sim $(CONFIG) droop --corner $(CORNER) --out build/droop/$(CORNER)
+	@$(FOLLOW) $(SIGNOFF) sim $(CONFIG) droop --corner $(CORNER) --out build/droop/$(CORNER)
 
 # Run one block bench at one corner
 lock selector comparator vco pump:
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/$@/$(CORNER)
+	@$(FOLLOW) $(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/$@/$(CORNER)
 
 # Run the logic bench around the model and the reset test
 logic:
@@ -70,7 +72,7 @@ test: unit
 
 # Measure the blocks at the corner, then step the model's loop
 model:
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	@$(FOLLOW) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	build/model/zamfly_model step $(STEP) build/model/$(CORNER)/spec/model/$(CORNER)/blocks.txt
 
 # Build the model and run its own tests

@@ -802,4 +802,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(simulation.timed(main))

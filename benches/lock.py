@@ -6,13 +6,14 @@ import concurrent.futures
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import model as model_bench  # noqa: E402
 import waveform  # noqa: E402
-from simulation import Corner, bench_body, deck, fail, figures, problems, reserve, say, simulate_all  # noqa: E402
+from simulation import Corner, bench_body, deck, fail, figures, problems, reserve, say, simulate_all, timed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 20e-9
@@ -32,9 +33,13 @@ MODEL_CYCLES = 40
 LOCK_BOUND = 200e-12
 SETTLED = LOCK_BOUND / 2
 CHECK_CYCLES = 10
+PROGRESS_CYCLES = 5
 LAST_CYCLES = 20
 WHOLE_GIGABYTES = 3.5
 PLL_GIGABYTES = 1.0
+# Converged step cap of every loop transient: at -40 C a 50 ps cap left the ring's edges to steps
+# that Newton needed 9 to 11 iterations for and a fifth of which were rejected.
+STEP_CAP = 20e-12
 
 
 def control(name, vectors):
@@ -128,6 +133,8 @@ def calibrate(corner):
 class Loop:
     """One transient of the loop: the PLL loaded by the phase mux, or the whole IP."""
 
+    step_cap = STEP_CAP
+
     def __init__(self, corner, calibration, whole, mux_loads=None):
         self.corner, self.whole = corner, whole
         band, code, preset_code = (calibration[name] for name in ("band", "code", "preset_code"))
@@ -209,7 +216,7 @@ class Loop:
         lines.append(f".ic v(vctrl)={vctrl:.6f} {self.net('xfilter.vz')}={vctrl:.6f} "
                      f"{self.net('xpfd.qu')}=0 {self.net('xpfd.qd')}=0 {self.net('p0')}=0 {self.net('n0')}={vdd:g}")
         # Keep device bypass off: it lets the slow bias nodes drift by a millivolt a cycle and the loop wander.
-        lines += [".options method=trap klu bypass=0", f".tran 10p {stop:.6g} 0 50p"]
+        lines += [".options method=trap klu bypass=0", f".tran 10p {stop:.6g} 0 {self.step_cap:.6g}"]
         return "\n".join(lines)
 
 
@@ -474,25 +481,55 @@ def settle(corner, calibration, start, mux_loads):
     return result, vctrl
 
 
-def settle_whole(corner, calibration, word, stop=SETTLE_TIME):
-    """Close the whole IP from the preset tap for the full settling time, and measure the last 20 cycles."""
+def settle_whole(corner, calibration, mux_loads, word):
+    """Close the whole IP from the preset tap, run it until the settling run's rule holds, and measure the last 20 cycles.
+
+    The run pauses every 5 reference cycles to print its progress, and stops at the first pause
+    from cycle 20 where the worst phase error of the last 20 cycles is under half the lock rows'
+    bound, or at 4 us.
+    """
     preset = calibration["preset"]
+    pll = Loop(corner, calibration, False, mux_loads)
+    first, release, _ = first_edges(corner, pll, "settle_start", preset)
     loop = Loop(corner, calibration, True)
     loop.set_word(word)
-    first, release, _ = first_edges(corner, loop, "settle", preset)
     release_selector(loop, release)
 
-    edges = [first + START_ERROR + cycle * REFERENCE_PERIOD for cycle in range(int(stop / REFERENCE_PERIOD) + 1)]
-    say(f"settling the whole IP for {stop * 1e6:g} us from vctrl {preset:.3f} V with the reference {START_ERROR * 1e9:g} ns behind")
+    edges = [first + START_ERROR + cycle * REFERENCE_PERIOD for cycle in range(int(SETTLE_TIME / REFERENCE_PERIOD) + 1)]
+    say(f"settling the whole IP at W = {word:g} from vctrl {preset:.3f} V with the reference {START_ERROR * 1e9:g} ns behind, "
+        f"stopped once the worst phase error of the last {LAST_CYCLES} cycles is under {SETTLED * 1e12:g} ps, or at {SETTLE_TIME * 1e6:g} us")
     probes = [loop.net("ref"), loop.net("fb"), "v(vctrl)", "v(clk_out)", "i(vvdda)", "i(vvddd)"]
-    data = run_waveforms(corner, {"settle": (loop.body(reference(corner, edges), stop, preset), probes)}, loop.gigabytes())["settle"]
-
+    text = deck(corner, "loop settle", loop.body(reference(corner, edges), SETTLE_TIME, preset) + "\n" + pipe_control(probes))
+    say(f"settle started, whole IP from 0 to at most {SETTLE_TIME * 1e6:g} us")
+    started = time.monotonic()
+    with Session(corner, "settle", text, probes, WHOLE_GIGABYTES) as session:
+        for cycle in range(PROGRESS_CYCLES, len(edges), PROGRESS_CYCLES):
+            pause = edges[cycle] + REFERENCE_PERIOD / 2
+            if pause >= SETTLE_TIME:
+                break
+            data = session.run_to(pause)
+            ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
+            errors = waveform.phase_errors(ref_edges, fb_edges)
+            spent = time.monotonic() - started
+            left = spent / pause * (SETTLE_TIME - pause)
+            line = f"settle reached {pause * 1e6:.3f} us (cycle {cycle}) after {spent / 60:.1f} min, phase error {errors[-1] * 1e12:+.1f} ps in the last cycle"
+            done = False
+            if cycle >= LAST_CYCLES:
+                worst, done = settled(ref_edges, fb_edges)
+                line += f", worst {worst * 1e12:.1f} ps over the last {LAST_CYCLES}"
+            say(line + ("" if done else f", at most {left / 60:.0f} min left"))
+            if done:
+                break
+        else:
+            data = session.run_to()
     ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
-    worst = waveform.worst_phase_error(ref_edges, fb_edges, last=LAST_CYCLES)
+    worst, done = settled(ref_edges, fb_edges)
+    say(f"settle finished at {data[probes[0]][0][-1] * 1e6:.3f} us{'' if done else ' without settling'} after {(time.monotonic() - started) / 60:.1f} min")
+
     vctrl = float(data["v(vctrl)"][1][-1])
     say(f"settled at vctrl {vctrl:.4f} V, phase error {worst * 1e12:.1f} ps worst over the last {LAST_CYCLES} cycles")
-    window = (ref_edges[-21], ref_edges[-1])
-    result = {"phase_error_ps": worst * 1e12}
+    window = (ref_edges[-LAST_CYCLES - 1], ref_edges[-1])
+    result = {"phase_error_ps": worst * 1e12, "settle_us": data[probes[0]][0][-1] * 1e6}
     result |= output_figures(corner, data, window, word)
     result["min_pulse_ns"] = narrowest(corner, data, window)
     result["power_mw"] = supply_power(corner, data, window)
@@ -615,7 +652,7 @@ def main():
 
     calibration, loads = calibrate(corner)
     if options.whole:
-        result = settle_whole(corner, calibration, corner.word)
+        result = settle_whole(corner, calibration, loads, corner.word)
     else:
         start = trim_start(corner, calibration, loads)
 
@@ -634,4 +671,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(timed(main))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-from simulation import ROOT, Corner, fail, figures, say  # noqa: E402
+from simulation import ROOT, Corner, fail, figures, say, timed  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "zamfly_model"
 FIGURES = ("band", "pump_code", "preset_code", "lock_vctrl", "kvco_mhz_per_v", "icp_ua",
@@ -52,4 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(timed(main))

@@ -5,6 +5,7 @@ import contextlib
 import fcntl
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -26,6 +27,17 @@ def say(text):
 
 def fail(text):
     raise SystemExit(f"{BENCH}: {text}")
+
+
+def timed(main):
+    """Run a bench's main and print its wall time and the CPU time of the simulations and tools it ran."""
+    started = time.monotonic()
+    try:
+        return main()
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        say(f"took {(time.monotonic() - started) / 60:.1f} min of wall time and "
+            f"{(used.ru_utime + used.ru_stime) / 60:.1f} min of CPU in its simulations and tools")
 
 
 class Corner:
