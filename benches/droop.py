@@ -51,9 +51,9 @@ TEST_GAP = 0.3
 # the previous request late was credited to the next one once tests sat closer together.
 EARLIEST_TAKE = 0.5
 
-# Two simulations at once, since a selector run holds about 2.3 GB
+# Two simulations at once, since a dip run of the comparator and selector holds about 3.1 GB
 WORKERS = 2
-RUN_GIGABYTES = 2.5
+RUN_GIGABYTES = 3.2
 
 
 def say(text):

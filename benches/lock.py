@@ -12,8 +12,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import model as model_bench  # noqa: E402
+import simulation  # noqa: E402
 import waveform  # noqa: E402
-from simulation import Corner, bench_body, deck, fail, figures, problems, reserve, say, simulate_all, timed  # noqa: E402
+from simulation import Corner, Stream, bench_body, deck, fail, figures, say, simulate_all, stream_control, timed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 20e-9
@@ -28,7 +29,7 @@ START_TOLERANCE = 1e-3
 THRESHOLD_50MV = 8
 TRIM_MID = 16
 WORD_CYCLES = 10
-FRACTION_CYCLES = 2
+FRACTION_CYCLES = 3
 MODEL_CYCLES = 40
 LOCK_BOUND = 200e-12
 SETTLED = LOCK_BOUND / 2
@@ -174,7 +175,7 @@ class Loop:
     def filter_caps(self):
         return [f"@c.{self.prefix}.xfilter.{name}.c1[i]" for name in ("xc1a", "xc1b", "xc1c", "xc1d", "xc2")]
 
-    def body(self, reference, stop, vctrl):
+    def body(self, reference, stop, vctrl, vz=None):
         vdd = self.corner.vdd
         lines = [
             "vvdda vdda 0 {vdd}",
@@ -213,7 +214,7 @@ class Loop:
             ]
 
         # Start from the preset filter voltages with both PFD flip-flops clear and the ring kicked
-        lines.append(f".ic v(vctrl)={vctrl:.6f} {self.net('xfilter.vz')}={vctrl:.6f} "
+        lines.append(f".ic v(vctrl)={vctrl:.6f} {self.net('xfilter.vz')}={vctrl if vz is None else vz:.6f} "
                      f"{self.net('xpfd.qu')}=0 {self.net('xpfd.qd')}=0 {self.net('p0')}=0 {self.net('n0')}={vdd:g}")
         # Keep device bypass off: it lets the slow bias nodes drift by a millivolt a cycle and the loop wander.
         lines += [".options method=trap klu bypass=0", f".tran 10p {stop:.6g} 0 {self.step_cap:.6g}"]
@@ -314,82 +315,9 @@ def release_selector(loop, release):
     loop.drive("rstb", [(0, 0), (release - 50e-12, 0), (release + 50e-12, 1)])
 
 
-# Pieces of a transient
-
-def pipe_control(vectors):
-    return "\n".join([".control", "set num_threads=1", "set wr_vecnames", "save " + " ".join(vectors), ".endc"])
-
-
-class Session:
-    """One transient in ngspice's pipe mode, paused at chosen times so that the bench can look at it.
-
-    The whole session goes to NAME.log, which is checked for ngspice's errors after every piece,
-    and the run holds its memory in the ledger until ngspice has quit.
-    """
-
-    def __init__(self, corner, name, text, vectors, gigabytes):
-        self.corner, self.name, self.vectors, self.gigabytes = corner, name, list(vectors), gigabytes
-        self.path = corner.folder / f"{name}.sp"
-        self.path.write_text(text)
-        self.pieces = 0
-        self.started = False
-
-    def __enter__(self):
-        self.memory = reserve(self.gigabytes)
-        self.memory.__enter__()
-        self.log = open(self.corner.folder / f"{self.name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.corner.folder, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        return self
-
-    def __exit__(self, kind, value, traceback):
-        try:
-            if self.process.poll() is None:
-                try:
-                    self.process.stdin.write("quit\n")
-                    self.process.stdin.close()
-                except BrokenPipeError:
-                    pass
-            self.log.write(self.process.stdout.read())
-            code = self.process.wait()
-            self.log.close()
-        finally:
-            self.memory.__exit__(kind, value, traceback)
-        if kind is None and code != 0:
-            fail(f"{self.name} ended with exit {code}; see {self.corner.folder / self.name}.log")
-
-    def command(self, *lines):
-        """Send commands and read ngspice's answer up to a mark echoed after them."""
-        self.pieces += 1
-        mark = f"{self.name}_piece_{self.pieces}_done"
-        try:
-            self.process.stdin.write("\n".join([*lines, f"echo {mark}", ""]))
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            fail(f"{self.name}: ngspice quit before {lines[-1]!r}; see {self.corner.folder / self.name}.log")
-        answer = []
-        for line in self.process.stdout:
-            answer.append(line)
-            self.log.write(line)
-            self.log.flush()
-            if line.strip() == mark:
-                break
-        else:
-            fail(f"{self.name}: ngspice quit during {lines[-1]!r}; see {self.corner.folder / self.name}.log")
-        bad = problems("".join(answer))
-        if bad:
-            fail(f"{self.name} did not run ({bad[0]}); see {self.corner.folder / self.name}.log")
-
-    def run_to(self, stop=None):
-        """Run on to the first time point past stop, or to the end of the transient, and read the vectors."""
-        pause = [] if stop is None else [f"stop when time > {stop:.12g}"]
-        self.command("delete all", *pause, "resume" if self.started else "run")
-        self.started = True
-        self.command(f"wrdata {self.name}.txt " + " ".join(self.vectors))
-        data = waveform.read_wrdata(self.corner.folder / f"{self.name}.txt", self.vectors)
-        if stop is not None and data[self.vectors[0]][0][-1] < stop:
-            fail(f"{self.name} stopped at {data[self.vectors[0]][0][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
-        return data
+def until(data, stop):
+    """The vectors up to a time, so that a figure does not depend on how far the run had gone when it was read."""
+    return {name: (t[t <= stop], v[t <= stop]) for name, (t, v) in data.items()}
 
 
 def check_times(edges, stop):
@@ -413,20 +341,19 @@ def settled(ref_edges, fb_edges):
 
 # Runs
 
-def trim_start(corner, calibration, mux_loads):
-    """Move vctrl until the PLL's ring runs at 400 MHz, and time its first edges there.
+def trim_start(corner, calibration, mux_loads, opening):
+    """Move vctrl until the ring runs at 400 MHz, and time the first edges of the whole IP there.
 
-    The start runs use the PLL loaded by the measured mux charge, since a whole-IP start costs ten
-    times as long and its ring runs within 0.05% of this one. The first run, at the preset voltage,
-    also places the settling run's reference.
+    The PLL's start runs, loaded by the measured mux charge, trim vctrl to 0.1%, beginning with the
+    opening run at the preset voltage. One start run of the whole IP with its selector running then
+    gives the whole IP's own first divider and phase 4 edges, which come up to 0.4 ns away from the
+    PLL's, and its ring's error, which sets the in-lock runs' vctrl.
     """
     loop = Loop(corner, calibration, False, mux_loads)
     vctrl = calibration["preset"]
     # Step vctrl by the ring's error over Kvco
     for attempt in range(START_ATTEMPTS):
-        first, phase4, frequency = first_edges(corner, loop, f"start{attempt}", vctrl)
-        if attempt == 0:
-            preset_first = first
+        first, phase4, frequency = opening if attempt == 0 else first_edges(corner, loop, f"start{attempt}", vctrl)
         error = frequency / RING_FREQUENCY - 1
         say(f"the PLL's ring runs at {frequency * 1e-6:.3f} MHz ({error * 100:+.4f}%) at vctrl {vctrl:.4f} V")
         vctrl -= error * RING_FREQUENCY / (calibration["kvco"] * 1e6)
@@ -434,10 +361,21 @@ def trim_start(corner, calibration, mux_loads):
             break
     else:
         fail(f"the PLL's ring is still {error * 100:+.4f}% off 400 MHz after {START_ATTEMPTS} start runs")
-    return {"preset_first": preset_first, "first": first, "phase4": phase4, "vctrl": vctrl}
+
+    # Time the whole IP with its selector released on the PLL's phase 4 edge
+    whole = Loop(corner, calibration, True)
+    whole.set_word(4)
+    release_selector(whole, phase4)
+    whole_first, whole_phase4, frequency = first_edges(corner, whole, "whole", vctrl)
+    error = frequency / RING_FREQUENCY - 1
+    shift = -error * RING_FREQUENCY / (calibration["kvco"] * 1e6)
+    say(f"the whole IP's ring runs at {frequency * 1e-6:.3f} MHz ({error * 100:+.4f}%) at vctrl {vctrl:.4f} V, "
+        f"its divider's first edge {(whole_first - first) * 1e12:+.0f} ps and its phase 4 edge "
+        f"{(whole_phase4 - phase4) * 1e12:+.0f} ps from the PLL's")
+    return {"first": whole_first, "phase4": whole_phase4, "vctrl": vctrl + shift, "shift": shift}
 
 
-def settle(corner, calibration, start, mux_loads):
+def settle(corner, calibration, first, mux_loads):
     """Close the PLL from the preset tap with the reference 2 ns behind the divider, and run it until it has settled.
 
     The run pauses every 10 reference cycles from cycle 40, which the model comparison needs, and
@@ -446,20 +384,19 @@ def settle(corner, calibration, start, mux_loads):
     """
     preset = calibration["preset"]
     loop = Loop(corner, calibration, False, mux_loads)
-    first = start["preset_first"]
 
     # Let the reference follow the divider's first edge, so that the detector's first comparison is the whole error.
     edges = [first + START_ERROR + cycle * REFERENCE_PERIOD for cycle in range(int(SETTLE_TIME / REFERENCE_PERIOD) + 1)]
     say(f"settling from vctrl {preset:.3f} V with the reference {START_ERROR * 1e9:g} ns behind, checked every "
         f"{CHECK_CYCLES} reference cycles from cycle {MODEL_CYCLES} and stopped once the worst phase error of the "
         f"last {LAST_CYCLES} cycles is under {SETTLED * 1e12:g} ps, or at {SETTLE_TIME * 1e6:g} us")
-    probes = [loop.net("ref"), loop.net("fb"), "v(vctrl)"]
-    text = deck(corner, "lock settle", loop.body(reference(corner, edges), SETTLE_TIME, preset) + "\n" + pipe_control(probes))
-    # Pause at each check until the last 20 cycles have settled
+    probes = [loop.net("ref"), loop.net("fb"), "v(vctrl)", loop.net("xfilter.vz")]
+    text = deck(corner, "lock settle", loop.body(reference(corner, edges), SETTLE_TIME, preset) + "\n" + stream_control(probes))
+    # Look at each check until the last 20 cycles have settled
     say(f"settle started, PLL from 0 to at most {SETTLE_TIME * 1e6:g} us")
-    with Session(corner, "settle", text, probes, PLL_GIGABYTES) as session:
+    with Stream(corner, "settle", text, probes, PLL_GIGABYTES) as session:
         for cycle, time in check_times(edges, SETTLE_TIME):
-            data = session.run_to(time)
+            data = until(session.run_to(time), time)
             ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
             worst, done = settled(ref_edges, fb_edges)
             say(f"settle reached {time * 1e6:.3f} us (cycle {cycle}), worst phase error {worst * 1e12:.1f} ps over the last {LAST_CYCLES} cycles")
@@ -474,11 +411,12 @@ def settle(corner, calibration, start, mux_loads):
 
     # Report the settled state and compare the first 40 cycles with the model
     offset = float(waveform.phase_errors(ref_edges, fb_edges)[-LAST_CYCLES:].mean())
-    vctrl = float(data["v(vctrl)"][1][-1])
-    say(f"settled at vctrl {vctrl:.4f} V, phase error {offset * 1e12:.1f} ps mean and {worst * 1e12:.1f} ps worst over the last {LAST_CYCLES} cycles")
+    vctrl, vz = (float(data[name][1][-1]) for name in ("v(vctrl)", probes[3]))
+    say(f"settled at vctrl {vctrl:.4f} V and C1 {vz:.4f} V, phase error {offset * 1e12:.1f} ps mean and {worst * 1e12:.1f} ps worst "
+        f"over the last {LAST_CYCLES} cycles")
     result = {"phase_error_ps": worst * 1e12,
               "model_error_pct": model_error(calibration, ref_edges, fb_edges[fb_edges >= first - REFERENCE_PERIOD / 4])}
-    return result, vctrl
+    return result, {"vctrl": vctrl, "vz": vz}
 
 
 def settle_whole(corner, calibration, mux_loads, word):
@@ -490,28 +428,34 @@ def settle_whole(corner, calibration, mux_loads, word):
     """
     preset = calibration["preset"]
     pll = Loop(corner, calibration, False, mux_loads)
-    first, release, _ = first_edges(corner, pll, "settle_start", preset)
+    _, release, _ = first_edges(corner, pll, "settle_start", preset)
     loop = Loop(corner, calibration, True)
     loop.set_word(word)
+    release_selector(loop, release)
+    first, release, _ = first_edges(corner, loop, "settle_whole", preset)
     release_selector(loop, release)
 
     edges = [first + START_ERROR + cycle * REFERENCE_PERIOD for cycle in range(int(SETTLE_TIME / REFERENCE_PERIOD) + 1)]
     say(f"settling the whole IP at W = {word:g} from vctrl {preset:.3f} V with the reference {START_ERROR * 1e9:g} ns behind, "
         f"stopped once the worst phase error of the last {LAST_CYCLES} cycles is under {SETTLED * 1e12:g} ps, or at {SETTLE_TIME * 1e6:g} us")
     probes = [loop.net("ref"), loop.net("fb"), "v(vctrl)", "v(clk_out)", "i(vvdda)", "i(vvddd)"]
-    text = deck(corner, "loop settle", loop.body(reference(corner, edges), SETTLE_TIME, preset) + "\n" + pipe_control(probes))
+    text = deck(corner, "loop settle", loop.body(reference(corner, edges), SETTLE_TIME, preset) + "\n" + stream_control(probes))
     say(f"settle started, whole IP from 0 to at most {SETTLE_TIME * 1e6:g} us")
     started = time.monotonic()
-    with Session(corner, "settle", text, probes, WHOLE_GIGABYTES) as session:
+    with Stream(corner, "settle", text, probes, WHOLE_GIGABYTES) as session:
+        # Estimate the time left from the pace since the last pause
+        last = (time.monotonic(), 0.0)
         for cycle in range(PROGRESS_CYCLES, len(edges), PROGRESS_CYCLES):
             pause = edges[cycle] + REFERENCE_PERIOD / 2
             if pause >= SETTLE_TIME:
                 break
-            data = session.run_to(pause)
+            data = until(session.run_to(pause), pause)
             ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
             errors = waveform.phase_errors(ref_edges, fb_edges)
-            spent = time.monotonic() - started
-            left = spent / pause * (SETTLE_TIME - pause)
+            now = time.monotonic()
+            spent = now - started
+            left = (now - last[0]) / (pause - last[1]) * (SETTLE_TIME - pause)
+            last = (now, pause)
             line = f"settle reached {pause * 1e6:.3f} us (cycle {cycle}) after {spent / 60:.1f} min, phase error {errors[-1] * 1e12:+.1f} ps in the last cycle"
             done = False
             if cycle >= LAST_CYCLES:
@@ -561,7 +505,7 @@ def output_figures(corner, data, window, word, suffix=""):
     """Frequency error of the tile clock over whole fractional patterns inside the window."""
     edges = rising(corner, data, "v(clk_out)")
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
-    whole = waveform.whole_pattern_edges(edges, word)
+    whole = waveform.whole_cycle_edges(edges, word)
     error = waveform.frequency_error_pct(waveform.mean_frequency(whole), word)
     say(f"W = {word:g}: {len(whole) - 1} output cycles, frequency error {error:+.4f}%")
     return {f"frequency_error{suffix}_pct": abs(error)}
@@ -584,7 +528,7 @@ def in_lock(corner, calibration, start, word):
     """Run the whole IP in lock at one word and measure its count, frequency and pulses.
 
     At W = 4 the run holds ten reference cycles, then steps the reference 200 ps later and ends
-    after the next cycle's charge. At W = 5.25 it holds two reference cycles, which are six whole
+    after the next cycle's charge. At W = 5.25 it holds three reference cycles, which are nine whole
     fractional patterns.
     """
     name = f"in_lock_w{word:g}".replace(".", "p")
@@ -607,10 +551,17 @@ def in_lock(corner, calibration, start, word):
         probes += ["i(vvdda)", "i(vvddd)", *loop.filter_caps()]
     else:
         stop = window[1] + 2e-9
-    say(f"{name}: whole IP at W = {word:g} from vctrl {start['vctrl']:.4f} V, selector released at {start['phase4'] * 1e9:.2f} ns")
-    data = run_waveforms(corner, {name: (loop.body(reference(corner, edges), stop, start["vctrl"]), probes)}, loop.gigabytes())[name]
+    vz = start.get("vz")
+    say(f"{name}: whole IP at W = {word:g} from vctrl {start['vctrl']:.4f} V"
+        f"{'' if vz is None else f' and C1 {vz:.4f} V'}, selector released at {start['phase4'] * 1e9:.2f} ns")
+    data = run_waveforms(corner, {name: (loop.body(reference(corner, edges), stop, start["vctrl"], vz), probes)}, loop.gigabytes())[name]
 
     ring_edges, fb_edges = rising(corner, data, probes[1]), rising(corner, data, probes[0])
+    opening = ring_edges[(ring_edges >= window[0]) & (ring_edges <= window[0] + REFERENCE_PERIOD)]
+    if len(opening) < 2:
+        fail(f"{name} gave too few ring edges in the first reference cycle of its window")
+    say(f"{name}: the ring runs {(waveform.mean_frequency(opening) / RING_FREQUENCY - 1) * 100:+.4f}% off 400 MHz "
+        f"over the first reference cycle of the window")
     fb_edges = fb_edges[fb_edges >= window[0] - REFERENCE_PERIOD / 2]
     suffix = f"_w{word:g}".replace(".", "p")
     result = {"count_error": waveform.count_error(ring_edges, fb_edges, 8), "min_pulse_ns": narrowest(corner, data, window)}
@@ -633,17 +584,20 @@ def in_lock(corner, calibration, start, word):
     return result
 
 
-def settle_then_fraction(corner, calibration, start, mux_loads):
-    """Settle the PLL, then run W = 5.25 from the settled vctrl.
+def settle_then_fraction(corner, calibration, first, mux_loads, started):
+    """Settle the PLL, then run W = 5.25 from its settled C1 and C2 voltages.
 
-    The trim of the start runs lands 0.6 to 1.2 mV under the settled vctrl (up to 0.07% of ring
-    frequency), and two reference cycles are too short for the loop to pull that out.
+    Both voltages move by the difference between the whole IP's ring and the PLL's that the start
+    runs found, since three reference cycles are too short for the loop to pull in a frequency error.
     """
-    settling, vctrl = settle(corner, calibration, start, mux_loads)
-    return settling, in_lock(corner, calibration, start | {"vctrl": vctrl}, 5.25)
+    settling, filter_voltages = settle(corner, calibration, first, mux_loads)
+    start = started.result()
+    whole = {name: voltage + start["shift"] for name, voltage in filter_voltages.items()}
+    return settling, in_lock(corner, calibration, start | whole, 5.25)
 
 
 def main():
+    simulation.NICENESS = 0
     parser = argparse.ArgumentParser(description="Lock bench")
     parser.add_argument("--whole", action="store_true", help="run the whole IP for the full settling time")
     options = parser.parse_args()
@@ -654,14 +608,15 @@ def main():
     if options.whole:
         result = settle_whole(corner, calibration, loads, corner.word)
     else:
-        start = trim_start(corner, calibration, loads)
+        opening = first_edges(corner, Loop(corner, calibration, False, loads), "start0", calibration["preset"])
 
-        # Run the W = 4 run beside the settling run and the W = 5.25 run after it, so that two simulations run at once.
+        # Settle from the opening run while the start runs trim vctrl, then run W = 4 beside the
+        # settling run and W = 5.25 after it, so that two simulations run at once.
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            locked = pool.submit(in_lock, corner, calibration, start, 4)
-            settling = pool.submit(settle_then_fraction, corner, calibration, start, loads)
+            started = pool.submit(trim_start, corner, calibration, loads, opening)
+            settling = pool.submit(settle_then_fraction, corner, calibration, opening[0], loads, started)
+            whole = in_lock(corner, calibration, started.result(), 4)
             settled_figures, fraction = settling.result()
-            whole = locked.result()
         result = settled_figures | whole | fraction
         result["count_error"] = max(whole["count_error"], fraction["count_error"])
         result["min_pulse_ns"] = min(whole["min_pulse_ns"], fraction["min_pulse_ns"])

@@ -13,12 +13,18 @@ import time
 import uuid
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waveform  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = Path(sys.argv[0]).stem or "bench"
 MEMORY_LEDGER = Path(tempfile.gettempdir()) / "zamfly-memory.ledger"
 MEMORY_RESERVE = 4.0  # GB left to signoff, Python and the small decks
 MEMORY_FLOOR = 4.0
 MEMORY_POLL = 2.0
+# Run the simulations of every bench but the lock bench at a lower priority, since the lock
+# bench's chain of runs sets the time of the whole sign-off run.
+NICENESS = 10
 
 
 def say(text):
@@ -157,6 +163,11 @@ def reserve(gigabytes):
             _rewrite(ledger, [holder for holder in _holders(ledger) if holder[0] not in (token, wanted)])
 
 
+def ngspice(*arguments):
+    """The command line of one ngspice run at the bench's priority."""
+    return ["nice", "-n", str(NICENESS), "ngspice", *arguments]
+
+
 def run_deck(corner, name, text, gigabytes=0):
     """Run one deck in the corner's folder, holding its memory, and return ngspice's exit code."""
     path = corner.folder / f"{name}.sp"
@@ -164,7 +175,7 @@ def run_deck(corner, name, text, gigabytes=0):
     with reserve(gigabytes) if gigabytes else contextlib.nullcontext():
         say(f"running {name}")
         with open(corner.folder / f"{name}.log", "w") as log:
-            return subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT).returncode
+            return subprocess.run(ngspice("-b", path.name), cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT).returncode
 
 
 def simulate_all(corner, decks, jobs=None, gigabytes=None):
@@ -195,3 +206,88 @@ def bench_body(name):
     """A block bench deck without its title and end, to run here on the corner's netlist."""
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]
     return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
+# Streamed transients
+
+def stream_control(vectors):
+    """Save lines and the batch control of a streamed run."""
+    return "\n".join([".save " + " ".join(vectors), ".control", "set num_threads=1", ".endc"])
+
+
+class Stream:
+    """One transient in batch mode, whose saved vectors ngspice writes to a raw file while it runs.
+
+    The bench reads the file as it grows, and may stop the run once it has seen enough. A run that
+    pauses in ngspice's pipe mode gains about 50 MB of memory at every pause on the PLL alone,
+    which a long run of the whole IP cannot afford.
+    """
+
+    def __init__(self, corner, name, text, vectors, gigabytes):
+        self.corner, self.name, self.vectors, self.gigabytes = corner, name, list(vectors), gigabytes
+        self.path = corner.folder / f"{name}.sp"
+        self.raw = corner.folder / f"{name}.raw"
+        self.path.write_text(text)
+        self.stopped = False
+
+    def __enter__(self):
+        self.memory = reserve(self.gigabytes)
+        self.memory.__enter__()
+        self.raw.unlink(missing_ok=True)
+        self.log = open(self.corner.folder / f"{self.name}.log", "w")
+        self.process = subprocess.Popen(ngspice("-b", "-r", self.raw.name, self.path.name), cwd=self.corner.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        try:
+            if self.process.poll() is None:
+                self.stopped = True
+                self.process.kill()
+            code = self.process.wait()
+            self.log.close()
+        finally:
+            self.memory.__exit__(kind, value, traceback)
+        if kind is None:
+            self.check(0 if self.stopped else code)
+
+    def check(self, code):
+        bad = problems((self.corner.folder / f"{self.name}.log").read_text(errors="replace"))
+        if code != 0 or bad:
+            fail(f"{self.name} did not run ({bad[0] if bad else 'exit ' + str(code)}); see {self.corner.folder / self.name}.log")
+
+    def read(self):
+        """The vectors written so far, or None before the first two records."""
+        try:
+            content = self.raw.read_bytes()
+        except FileNotFoundError:
+            return None
+        split = content.find(waveform.RAW_DATA)
+        if split < 0:
+            return None
+        count = re.search(rb"(?m)^No\. Variables:\s*(\d+)", content[:split])
+        if not count:
+            fail(f"{self.name}: the raw file's header gives no number of variables")
+        if len(content) - split - len(waveform.RAW_DATA) < 2 * 8 * int(count[1]):
+            return None
+        try:
+            return waveform.read_raw(self.raw, self.vectors)
+        except ValueError as err:
+            fail(f"{self.name}: {err}")
+
+    def run_to(self, stop=None, poll=MEMORY_POLL):
+        """Wait until the run has passed stop, or has ended, and return the vectors written so far."""
+        while True:
+            ended = self.process.poll() is not None
+            data = self.read()
+            if data is not None and stop is not None and data[self.vectors[0]][0][-1] > stop:
+                return data
+            if ended:
+                self.check(self.process.returncode)
+                data = self.read()
+                if data is None:
+                    fail(f"{self.name} wrote no records; see {self.corner.folder / self.name}.log")
+                if stop is not None and data[self.vectors[0]][0][-1] < stop:
+                    fail(f"{self.name} ended at {data[self.vectors[0]][0][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+                return data
+            time.sleep(poll)

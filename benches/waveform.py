@@ -1,11 +1,13 @@
 """Waveform measurements"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
 REFERENCE_FREQUENCY_HZ = 1600e6
 FRACTION_STEPS = 4
+PHASES = 8
 
 
 # Input checks
@@ -118,6 +120,60 @@ def read_wrdata(path, names):
     return result
 
 
+# ngspice raw files
+
+RAW_DATA = b"Binary:\n"
+
+
+def read_raw(path, names):
+    """Vectors of a real, binary ngspice raw file, from the records written so far.
+
+    ngspice writes the records while a batch run goes on, so a record cut short at the end of
+    the file is left out.
+    """
+    names = list(names)
+    if not names:
+        raise ValueError("no vector names given")
+    try:
+        content = Path(path).read_bytes()
+    except OSError as err:
+        raise ValueError(f"cannot read {path}: {err}") from err
+    split = content.find(RAW_DATA)
+    if split < 0:
+        raise ValueError(f"{path} has no binary data section")
+
+    # Read the variables of the header
+    header = content[:split].decode(errors="replace").splitlines()
+    if not any(line.strip() == "Flags: real" for line in header):
+        raise ValueError(f"{path} is not a real transient raw file")
+    try:
+        start = next(i for i, line in enumerate(header) if line.strip() == "Variables:") + 1
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+    except (StopIteration, ValueError) as err:
+        raise ValueError(f"{path} has no readable variable list") from err
+    variables = [line.split() for line in header[start:start + count]]
+    if len(variables) != count or any(len(fields) < 3 for fields in variables):
+        raise ValueError(f"{path} lists fewer than its {count} variables")
+    columns = {fields[1].lower(): int(fields[0]) for fields in variables}
+    if variables[0][1].lower() != "time":
+        raise ValueError(f"{path} does not start with time")
+
+    # Keep the complete records
+    body = content[split + len(RAW_DATA):]
+    records = len(body) // (8 * count)
+    data = np.frombuffer(body[:records * 8 * count], dtype="<f8").reshape(records, count)
+    result = {}
+    for name in names:
+        key = name.lower()
+        if key not in columns:
+            raise ValueError(f"vector {name!r} is not in {path}")
+        try:
+            result[name] = _series(data[:, 0], data[:, columns[key]])
+        except ValueError as err:
+            raise ValueError(f"{path}, {name}: {err}") from err
+    return result
+
+
 # Threshold crossings
 
 def _crossings(t, v, level):
@@ -197,6 +253,31 @@ def whole_pattern_edges(edges, word):
     if patterns < 1:
         raise ValueError(f"{edges.size} edges do not span one pattern of {periods} periods")
     return edges[: patterns * periods + 1]
+
+
+def cycle_periods(word):
+    """Output periods after which the selector is back on the same phase, path and fraction."""
+    word = _number(word, "word")
+    steps = word * FRACTION_STEPS
+    if word <= 0 or abs(steps - round(steps)) > 1e-9:
+        raise ValueError(f"word {word} is not a positive multiple of 1/{FRACTION_STEPS}")
+    cycle = PHASES * FRACTION_STEPS
+    half_periods = cycle // math.gcd(int(round(steps)), cycle)
+    return half_periods * 2 // math.gcd(half_periods, 2) // 2
+
+
+def whole_cycle_edges(edges, word):
+    """The rising edges that span whole cycles of phases, paths and fraction.
+
+    Each phase cell and path adds its own fixed delay to an edge, so a window that starts and
+    ends on different phases carries their difference into the mean frequency.
+    """
+    edges = _edges(edges)
+    periods = cycle_periods(word)
+    cycles = (edges.size - 1) // periods if edges.size else 0
+    if cycles < 1:
+        raise ValueError(f"{edges.size} edges do not span one cycle of {periods} periods")
+    return edges[: cycles * periods + 1]
 
 
 def frequency_error_pct(frequency_hz, word):

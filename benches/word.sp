@@ -72,7 +72,7 @@ Cload clk_out 0 1p
 
 .save v(clk_out)
 .options method=trap klu
-.tran 10p 80n 0 50p
+.tran 10p 90n 0 50p
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 """Lock bench settling rule and paused runs"""
 
-import shutil
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -10,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lock  # noqa: E402
+import simulation  # noqa: E402
 
 PERIOD = lock.REFERENCE_PERIOD
 
@@ -86,50 +86,55 @@ def test_settled_needs_twenty_divider_edges():
         lock.settled(*edges_with_errors([0.0] * 19))
 
 
-# Paused runs in ngspice
+# Streamed runs in ngspice
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
-def session(tmp_path, vectors, saved=None):
+def stream(tmp_path, vectors, saved=None, stop="100n"):
     corner = SimpleNamespace(folder=tmp_path)
-    control = lock.pipe_control(saved or vectors)
-    return lock.Session(corner, "pause", RC_DECK.format(control=control), vectors, 0.1)
+    control = simulation.stream_control(saved or vectors)
+    text = RC_DECK.format(control=control).replace(".tran 1p 100n 0 50p", f".tran 1p {stop} 0 50p")
+    return simulation.Stream(corner, "stream", text, vectors, 0.1)
 
 
-@needs_ngspice
-def test_runs_in_pieces_to_the_end(tmp_path):
+def test_streams_to_the_end(tmp_path):
     vectors = ["v(in)", "v(out)"]
-    with session(tmp_path, vectors) as run:
-        reached = []
-        for stop in (20e-9, 50e-9):
-            data = run.run_to(stop)
-            reached.append(data["v(out)"][0][-1])
-        data = run.run_to()
-    print(f"pieces reached {[f'{time * 1e9:.3f}' for time in reached]} ns and {data['v(out)'][0][-1] * 1e9:g} ns")
-    assert 20e-9 < reached[0] < 20.1e-9
-    assert 50e-9 < reached[1] < 50.1e-9
+    with stream(tmp_path, vectors) as run:
+        early = run.run_to(20e-9, poll=0.05)
+        data = run.run_to(poll=0.05)
+    print(f"first look reached {early['v(out)'][0][-1] * 1e9:.3f} ns, the end {data['v(out)'][0][-1] * 1e9:g} ns")
+    assert early["v(out)"][0][-1] > 20e-9
     assert data["v(out)"][0][-1] == pytest.approx(100e-9)
 
-    # Compare the resumed run with the RC answer 4 ns into the fourth pulse
+    # Compare with the RC answer 4 ns into the fourth pulse
     t, v = data["v(out)"]
     assert np.interp(35e-9, t, v) == pytest.approx(1 - np.exp(-4), abs=0.01)
-    log = (tmp_path / "pause.log").read_text()
-    assert log.count("condition met") == 2
-    assert "pause_piece_6_done" in log
+    t, v = lock.until(data, 35e-9)["v(in)"]
+    assert t[-1] <= 35e-9
 
 
-@needs_ngspice
+def test_stopped_once_seen(tmp_path):
+    with stream(tmp_path, ["v(out)"], stop="200u") as run:
+        data = run.run_to(50e-9, poll=0.05)
+    reached = data["v(out)"][0][-1]
+    print(f"stopped after {reached * 1e9:.1f} ns of 200 us")
+    assert 50e-9 < reached < 200e-6
+    assert run.stopped
+
+
 def test_missing_vector_fails(tmp_path):
     with pytest.raises(SystemExit):
-        with session(tmp_path, ["v(in)", "v(nowhere)"], saved=["v(in)", "v(out)"]) as run:
-            run.run_to(20e-9)
+        with stream(tmp_path, ["v(in)", "v(nowhere)"], saved=["v(in)", "v(out)"]) as run:
+            run.run_to(20e-9, poll=0.05)
 
 
-@needs_ngspice
 def test_broken_deck_fails(tmp_path):
     corner = SimpleNamespace(folder=tmp_path)
-    text = RC_DECK.format(control=lock.pipe_control(["v(out)"])).replace("c1 out 0 1p", "x1 out 0 nokit_cap")
+    text = RC_DECK.format(control=simulation.stream_control(["v(out)"])).replace("c1 out 0 1p", "x1 out 0 nokit_cap")
     with pytest.raises(SystemExit):
-        with lock.Session(corner, "broken", text, ["v(out)"], 0.1) as run:
-            run.run_to(20e-9)
+        with simulation.Stream(corner, "broken", text, ["v(out)"], 0.1) as run:
+            run.run_to(20e-9, poll=0.05)
+
+
+def test_run_that_ends_early_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        with stream(tmp_path, ["v(out)"], stop="10n") as run:
+            run.run_to(20e-9, poll=0.05)

@@ -316,6 +316,57 @@ def test_whole_pattern_edges_too_short():
     assert waveform.whole_pattern_edges([1e-9, 4e-9, 7e-9], 5.25).size == 3
 
 
+@pytest.mark.parametrize("word, periods", [
+    (4, 1), (4.25, 16), (4.5, 8), (5, 4), (5.25, 16), (6, 2), (8, 1),
+])
+def test_cycle_periods(word, periods):
+    assert waveform.cycle_periods(word) == periods
+
+
+@pytest.mark.parametrize("word", [4.1, 0, -4, math.nan])
+def test_cycle_periods_bad_word(word):
+    with pytest.raises(ValueError):
+        waveform.cycle_periods(word)
+
+
+def phase_delayed_edges(word, periods, delays):
+    """Flying-adder rising edges, each late by the fixed delay of the phase it fires on."""
+    edges = flying_adder_edges(word, periods)
+    steps = np.round((edges - edges[0]) / DELTA).astype(int)
+    return edges + np.asarray(delays)[steps % 8]
+
+
+@pytest.mark.parametrize("delays", [
+    [20e-12, 0, 0, 0, 0, 0, 0, 0],
+    [0, 0, 0, 0, 0, -15e-12, 0, 30e-12],
+])
+def test_whole_cycle_frequency_cancels_phase_delays(delays):
+    edges = phase_delayed_edges(5.25, 20, delays)
+    whole = waveform.whole_cycle_edges(edges, 5.25)
+    assert whole.size == 17
+    error = waveform.frequency_error_pct(waveform.mean_frequency(whole), 5.25)
+    print(f"whole cycle {error:.2e}%, whole patterns "
+          f"{waveform.frequency_error_pct(waveform.mean_frequency(waveform.whole_pattern_edges(edges, 5.25)), 5.25):.2e}%")
+    assert abs(error) < 1e-9
+
+
+def test_whole_patterns_keep_a_phase_delay():
+    edges = phase_delayed_edges(5.25, 20, [phase * 5e-12 for phase in range(8)])
+    partial = waveform.whole_pattern_edges(edges, 5.25)
+    error = waveform.frequency_error_pct(waveform.mean_frequency(partial), 5.25)
+    assert abs(error) > 0.01
+
+
+def test_whole_cycle_edges_too_short():
+    edges = flying_adder_edges(5.25, 15)
+    with pytest.raises(ValueError):
+        waveform.whole_cycle_edges(edges, 5.25)
+    with pytest.raises(ValueError):
+        waveform.whole_cycle_edges([], 4)
+    assert waveform.whole_cycle_edges(flying_adder_edges(5.25, 16), 5.25).size == 17
+    assert waveform.whole_cycle_edges([1e-9, 3.5e-9, 6e-9], 4).size == 3
+
+
 def test_frequency_error_pct():
     assert waveform.frequency_error_pct(400e6, 4) == pytest.approx(0.0, abs=1e-12)
     assert waveform.frequency_error_pct(404e6, 4) == pytest.approx(1.0)
@@ -557,3 +608,51 @@ def test_strongest_spur_single_repeat():
     carrier = 1 / (2 * 5.25 * DELTA)
     offset = waveform.strongest_spur(t, v, 0.5, carrier, 1e-9, edges[-1])
     assert offset == pytest.approx(carrier / 2, rel=0.05)
+
+
+# ngspice raw files
+
+def raw_file(path, names, records, flags="real", cut=0):
+    """A binary raw file of the given records, less `cut` bytes at the end."""
+    header = [f"Title: raw test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", "No. Points: 0", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    body = np.asarray(records, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - cut])
+    return path
+
+
+def test_read_raw_known_answer(tmp_path):
+    records = [[0.0, 0.0, 1.8], [1e-9, 0.5, 1.7], [2e-9, 0.9, 1.6]]
+    path = raw_file(tmp_path / "a.raw", ["time", "v(ref)", "v(fb)"], records)
+    data = waveform.read_raw(path, ["v(fb)", "V(REF)"])
+    assert np.array_equal(data["v(fb)"][1], [1.8, 1.7, 1.6])
+    assert np.array_equal(data["V(REF)"][1], [0.0, 0.5, 0.9])
+    assert np.array_equal(data["v(fb)"][0], [0.0, 1e-9, 2e-9])
+
+
+def test_read_raw_leaves_a_cut_record_out(tmp_path):
+    records = [[0.0, 0.0], [1e-9, 0.5], [2e-9, 0.9]]
+    path = raw_file(tmp_path / "a.raw", ["time", "v(out)"], records, cut=3)
+    t, v = waveform.read_raw(path, ["v(out)"])["v(out)"]
+    assert np.array_equal(t, [0.0, 1e-9])
+
+
+@pytest.mark.parametrize("change", ["missing vector", "no data", "complex", "short list", "no time"])
+def test_read_raw_bad_input_fails(tmp_path, change):
+    names, records, flags, wanted = ["time", "v(out)"], [[0.0, 0.0], [1e-9, 0.5]], "real", ["v(out)"]
+    if change == "missing vector":
+        wanted = ["v(nowhere)"]
+    if change == "complex":
+        flags = "complex"
+    if change == "no time":
+        names = ["v(out)", "time"]
+    path = raw_file(tmp_path / "a.raw", names, records, flags)
+    if change == "no data":
+        path.write_bytes(path.read_bytes().replace(b"Binary:\n", b""))
+    if change == "short list":
+        path.write_bytes(path.read_bytes().replace(b"No. Variables: 2", b"No. Variables: 3"))
+    with pytest.raises(ValueError):
+        waveform.read_raw(path, wanted)
+    with pytest.raises(ValueError):
+        waveform.read_raw(tmp_path / "missing.raw", ["v(out)"])
