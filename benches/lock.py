@@ -213,9 +213,12 @@ class Loop:
                 *(f"cmux{phase} ph{phase} 0 {load:.4g}" for phase, load in enumerate(self.mux_loads)),
             ]
 
-        # Start from the preset filter voltages with both PFD flip-flops clear and the ring kicked
+        # Start from the preset filter voltages with both PFD flip-flops clear and every ring node set
+        # Hold all eight ring nodes: with two held, the whole IP's operating point started its ring
+        # 0.45 ns apart with the pump enabled and disabled, so a start run could not time the real one.
+        ring = " ".join(f"{self.net(f'{side}{stage}')}={(stage + (side == 'n')) % 2 * vdd:g}" for stage in range(4) for side in "pn")
         lines.append(f".ic v(vctrl)={vctrl:.6f} {self.net('xfilter.vz')}={vctrl if vz is None else vz:.6f} "
-                     f"{self.net('xpfd.qu')}=0 {self.net('xpfd.qd')}=0 {self.net('p0')}=0 {self.net('n0')}={vdd:g}")
+                     f"{self.net('xpfd.qu')}=0 {self.net('xpfd.qd')}=0 {ring}")
         # Keep device bypass off: it lets the slow bias nodes drift by a millivolt a cycle and the loop wander.
         lines += [".options method=trap klu bypass=0", f".tran 10p {stop:.6g} 0 {self.step_cap:.6g}"]
         return "\n".join(lines)
@@ -346,7 +349,7 @@ def trim_start(corner, calibration, mux_loads, opening):
 
     The PLL's start runs, loaded by the measured mux charge, trim vctrl to 0.1%, beginning with the
     opening run at the preset voltage. One start run of the whole IP with its selector running then
-    gives the whole IP's own first divider and phase 4 edges, which come up to 0.4 ns away from the
+    gives the whole IP's own first divider and phase 4 edges, a few tens of ps away from the
     PLL's, and its ring's error, which sets the in-lock runs' vctrl.
     """
     loop = Loop(corner, calibration, False, mux_loads)
@@ -600,9 +603,11 @@ def main():
     simulation.NICENESS = 0
     parser = argparse.ArgumentParser(description="Lock bench")
     parser.add_argument("--whole", action="store_true", help="run the whole IP for the full settling time")
+    parser.add_argument("--step-cap", type=float, default=STEP_CAP, help="largest time step of the loop runs, in seconds")
     options = parser.parse_args()
+    Loop.step_cap = options.step_cap
     corner = Corner()
-    say(f"corner {corner.name}, {corner.vdd:g} V")
+    say(f"corner {corner.name}, {corner.vdd:g} V, loop runs capped at {Loop.step_cap * 1e12:g} ps steps")
 
     calibration, loads = calibrate(corner)
     if options.whole:
