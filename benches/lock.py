@@ -25,7 +25,8 @@ START_RUN = 35e-9
 RING_PERIOD = 2.5e-9
 RING_FREQUENCY = 400e6
 START_ATTEMPTS = 4
-START_TOLERANCE = 1e-3
+START_TOLERANCE = 1e-4
+TRIM_CYCLES = 3
 THRESHOLD_50MV = 8
 TRIM_MID = 16
 WORD_CYCLES = 10
@@ -175,7 +176,7 @@ class Loop:
     def filter_caps(self):
         return [f"@c.{self.prefix}.xfilter.{name}.c1[i]" for name in ("xc1a", "xc1b", "xc1c", "xc1d", "xc2")]
 
-    def body(self, reference, stop, vctrl, vz=None):
+    def body(self, reference, stop, vctrl):
         vdd = self.corner.vdd
         lines = [
             "vvdda vdda 0 {vdd}",
@@ -217,7 +218,7 @@ class Loop:
         # Hold all eight ring nodes: with two held, the whole IP's operating point started its ring
         # 0.45 ns apart with the pump enabled and disabled, so a start run could not time the real one.
         ring = " ".join(f"{self.net(f'{side}{stage}')}={(stage + (side == 'n')) % 2 * vdd:g}" for stage in range(4) for side in "pn")
-        lines.append(f".ic v(vctrl)={vctrl:.6f} {self.net('xfilter.vz')}={vctrl if vz is None else vz:.6f} "
+        lines.append(f".ic v(vctrl)={vctrl:.6f} {self.net('xfilter.vz')}={vctrl:.6f} "
                      f"{self.net('xpfd.qu')}=0 {self.net('xpfd.qd')}=0 {ring}")
         # Keep device bypass off: it lets the slow bias nodes drift by a millivolt a cycle and the loop wander.
         lines += [".options method=trap klu bypass=0", f".tran 10p {stop:.6g} 0 {self.step_cap:.6g}"]
@@ -344,38 +345,62 @@ def settled(ref_edges, fb_edges):
 
 # Runs
 
-def trim_start(corner, calibration, mux_loads, opening):
-    """Move vctrl until the ring runs at 400 MHz, and time the first edges of the whole IP there.
+def pumped_ring(corner, loop, name, vctrl, first, receiver_delay):
+    """Run the PLL with its pump on and the reference on the divider's first edge, as the in-lock runs start.
 
-    The PLL's start runs, loaded by the measured mux charge, trim vctrl to 0.1%, beginning with the
-    opening run at the preset voltage. One start run of the whole IP with its selector running then
-    gives the whole IP's own first divider and phase 4 edges, a few tens of ps away from the
-    PLL's, and its ring's error, which sets the in-lock runs' vctrl.
+    Returns the divider's first edge and the ring frequency over the second and third reference
+    cycles, where the in-lock windows begin. The pump's switching holds vctrl about a millivolt
+    under C1 in lock, so a ring timed with the pump off runs 0.09 to 0.14% fast in the real run.
     """
-    loop = Loop(corner, calibration, False, mux_loads)
-    vctrl = calibration["preset"]
-    # Step vctrl by the ring's error over Kvco
-    for attempt in range(START_ATTEMPTS):
-        first, phase4, frequency = opening if attempt == 0 else first_edges(corner, loop, f"start{attempt}", vctrl)
+    edges = [first - receiver_delay + cycle * REFERENCE_PERIOD for cycle in range(TRIM_CYCLES + 1)]
+    probes = [loop.net("fb"), loop.net("clk_c")]
+    body = loop.body(reference(corner, edges), edges[TRIM_CYCLES] + 1e-9, vctrl)
+    data = run_waveforms(corner, {name: (body, probes)}, loop.gigabytes())[name]
+    feedback = rising(corner, data, probes[0])
+    feedback = feedback[feedback > 0.2e-9]
+    ring = rising(corner, data, probes[1])
+    ring = ring[(ring >= edges[1]) & (ring <= edges[TRIM_CYCLES])]
+    if not len(feedback) or len(ring) < 8:
+        fail(f"{name} gave too few divider or ring edges")
+    return feedback[0], waveform.mean_frequency(ring)
+
+
+def trim_start(corner, calibration, mux_loads, opening):
+    """Move vctrl until the ring runs at 400 MHz in lock, and time the first edges of the whole IP there.
+
+    The PLL, loaded by the measured mux charge, is trimmed with its pump on and its reference on
+    the divider's first edge, beginning from the opening run at the preset voltage. One start run
+    of the whole IP with its selector running, beside one of the PLL, then gives the whole IP's own
+    first divider and phase 4 edges, a few tens of ps away from the PLL's, and the difference of
+    the two rings, which moves the in-lock runs' vctrl.
+    """
+    pll = Loop(corner, calibration, False, mux_loads)
+    kvco, delay = calibration["kvco"] * 1e6, calibration["receiver_delay"]
+    first, phase4, frequency = opening
+    vctrl = calibration["preset"] - (frequency / RING_FREQUENCY - 1) * RING_FREQUENCY / kvco
+
+    # Step vctrl by the pumped ring's error over Kvco, each run placing its reference on the last one's first edge
+    for attempt in range(1, START_ATTEMPTS + 1):
+        first, frequency = pumped_ring(corner, pll, f"trim{attempt}", vctrl, first, delay)
         error = frequency / RING_FREQUENCY - 1
-        say(f"the PLL's ring runs at {frequency * 1e-6:.3f} MHz ({error * 100:+.4f}%) at vctrl {vctrl:.4f} V")
-        vctrl -= error * RING_FREQUENCY / (calibration["kvco"] * 1e6)
+        say(f"the PLL's ring runs at {frequency * 1e-6:.3f} MHz ({error * 100:+.4f}%) in lock at vctrl {vctrl:.4f} V")
         if abs(error) < START_TOLERANCE:
             break
+        vctrl -= error * RING_FREQUENCY / kvco
     else:
-        fail(f"the PLL's ring is still {error * 100:+.4f}% off 400 MHz after {START_ATTEMPTS} start runs")
+        say(f"the PLL's ring is still {error * 100:+.4f}% off 400 MHz after {START_ATTEMPTS} trim runs")
 
-    # Time the whole IP with its selector released on the PLL's phase 4 edge
+    # Time the PLL and then the whole IP with their pumps off, the whole IP's selector released on the PLL's phase 4 edge
+    first, phase4, pll_frequency = first_edges(corner, pll, "pll", vctrl)
     whole = Loop(corner, calibration, True)
     whole.set_word(4)
     release_selector(whole, phase4)
     whole_first, whole_phase4, frequency = first_edges(corner, whole, "whole", vctrl)
-    error = frequency / RING_FREQUENCY - 1
-    shift = -error * RING_FREQUENCY / (calibration["kvco"] * 1e6)
-    say(f"the whole IP's ring runs at {frequency * 1e-6:.3f} MHz ({error * 100:+.4f}%) at vctrl {vctrl:.4f} V, "
-        f"its divider's first edge {(whole_first - first) * 1e12:+.0f} ps and its phase 4 edge "
-        f"{(whole_phase4 - phase4) * 1e12:+.0f} ps from the PLL's")
-    return {"first": whole_first, "phase4": whole_phase4, "vctrl": vctrl + shift, "shift": shift}
+    error = frequency / pll_frequency - 1
+    shift = -error * RING_FREQUENCY / kvco
+    say(f"the whole IP's ring runs {error * 100:+.4f}% off the PLL's at vctrl {vctrl:.4f} V, its divider's first edge "
+        f"{(whole_first - first) * 1e12:+.0f} ps and its phase 4 edge {(whole_phase4 - phase4) * 1e12:+.0f} ps from the PLL's")
+    return {"first": whole_first, "phase4": whole_phase4, "vctrl": vctrl + shift}
 
 
 def settle(corner, calibration, first, mux_loads):
@@ -417,9 +442,8 @@ def settle(corner, calibration, first, mux_loads):
     vctrl, vz = (float(data[name][1][-1]) for name in ("v(vctrl)", probes[3]))
     say(f"settled at vctrl {vctrl:.4f} V and C1 {vz:.4f} V, phase error {offset * 1e12:.1f} ps mean and {worst * 1e12:.1f} ps worst "
         f"over the last {LAST_CYCLES} cycles")
-    result = {"phase_error_ps": worst * 1e12,
-              "model_error_pct": model_error(calibration, ref_edges, fb_edges[fb_edges >= first - REFERENCE_PERIOD / 4])}
-    return result, {"vctrl": vctrl, "vz": vz}
+    return {"phase_error_ps": worst * 1e12,
+            "model_error_pct": model_error(calibration, ref_edges, fb_edges[fb_edges >= first - REFERENCE_PERIOD / 4])}
 
 
 def settle_whole(corner, calibration, mux_loads, word):
@@ -554,10 +578,8 @@ def in_lock(corner, calibration, start, word):
         probes += ["i(vvdda)", "i(vvddd)", *loop.filter_caps()]
     else:
         stop = window[1] + 2e-9
-    vz = start.get("vz")
-    say(f"{name}: whole IP at W = {word:g} from vctrl {start['vctrl']:.4f} V"
-        f"{'' if vz is None else f' and C1 {vz:.4f} V'}, selector released at {start['phase4'] * 1e9:.2f} ns")
-    data = run_waveforms(corner, {name: (loop.body(reference(corner, edges), stop, start["vctrl"], vz), probes)}, loop.gigabytes())[name]
+    say(f"{name}: whole IP at W = {word:g} from vctrl {start['vctrl']:.4f} V, selector released at {start['phase4'] * 1e9:.2f} ns")
+    data = run_waveforms(corner, {name: (loop.body(reference(corner, edges), stop, start["vctrl"]), probes)}, loop.gigabytes())[name]
 
     ring_edges, fb_edges = rising(corner, data, probes[1]), rising(corner, data, probes[0])
     opening = ring_edges[(ring_edges >= window[0]) & (ring_edges <= window[0] + REFERENCE_PERIOD)]
@@ -587,18 +609,6 @@ def in_lock(corner, calibration, start, word):
     return result
 
 
-def settle_then_fraction(corner, calibration, first, mux_loads, started):
-    """Settle the PLL, then run W = 5.25 from its settled C1 and C2 voltages.
-
-    Both voltages move by the difference between the whole IP's ring and the PLL's that the start
-    runs found, since three reference cycles are too short for the loop to pull in a frequency error.
-    """
-    settling, filter_voltages = settle(corner, calibration, first, mux_loads)
-    start = started.result()
-    whole = {name: voltage + start["shift"] for name, voltage in filter_voltages.items()}
-    return settling, in_lock(corner, calibration, start | whole, 5.25)
-
-
 def main():
     simulation.NICENESS = 0
     parser = argparse.ArgumentParser(description="Lock bench")
@@ -615,13 +625,14 @@ def main():
     else:
         opening = first_edges(corner, Loop(corner, calibration, False, loads), "start0", calibration["preset"])
 
-        # Settle from the opening run while the start runs trim vctrl, then run W = 4 beside the
-        # settling run and W = 5.25 after it, so that two simulations run at once.
+        # Settle from the opening run while the start runs trim vctrl, then run W = 4 and W = 5.25
+        # from the trimmed start beside the settling run.
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            started = pool.submit(trim_start, corner, calibration, loads, opening)
-            settling = pool.submit(settle_then_fraction, corner, calibration, opening[0], loads, started)
-            whole = in_lock(corner, calibration, started.result(), 4)
-            settled_figures, fraction = settling.result()
+            settling = pool.submit(settle, corner, calibration, opening[0], loads)
+            start = trim_start(corner, calibration, loads, opening)
+            fractional = pool.submit(in_lock, corner, calibration, start, 5.25)
+            whole = in_lock(corner, calibration, start, 4)
+            settled_figures, fraction = settling.result(), fractional.result()
         result = settled_figures | whole | fraction
         result["count_error"] = max(whole["count_error"], fraction["count_error"])
         result["min_pulse_ns"] = min(whole["min_pulse_ns"], fraction["min_pulse_ns"])

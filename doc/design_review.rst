@@ -538,3 +538,108 @@ attempt. The bench cases named in the last column are present and run on the cir
      - none needed: each path keeps its fraction bits beside the recorded cell
      - selector cases ``c`` and ``d``, rows ``selector_fraction_*`` and ``frequency_w5p25``
        (present)
+
+Review after the logic and corner repairs
+-----------------------------------------
+
+A review of the logic, the ladder, the bandgap bias and the stretch copies as built, with the
+waveforms of one clean-clone CI run and a longer selector run at ss, gave rows L14 to L21, and a
+review of their planned fixes gave rows L22 to L26. The rows whose last column says "to come" are
+open and stand in ``signoff/pending`` under the key given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L14
+     - Calibrate cold at ss, warm the die in lock, stop the reference: closing the preset on the
+       stored tap runs the ring about 19% fast in holdover
+     - tape-out risk
+     - the pump stops and the preset stays open, so C1 holds the last lock point
+     - logic bench case of a drifted ring and an outage, with a project row on the narrowest
+       half-period (to come, ``review_L14``)
+   * - L15
+     - The run synchroniser's flip-flops load φ0 and φ4 by 6 to 11 fF more than the other phase
+       lines, 7 to 20 ps of step error
+     - blocks
+     - the synchroniser is clocked from the comparator cores' buffers on φ0 and φ4
+     - selector bench edge placement before and after (to come, ``review_L15``)
+   * - L16
+     - The trim ends with a core holding a trip, which sets the stretch latch for about 1 µs of
+       most starts
+     - loses function
+     - the release is pulsed with the clear that ends the trim
+     - comparator case with a held trip at the end of the trim (to come, ``review_L16``)
+   * - L17
+     - A holdover return or a short gap recloses the loop at an arbitrary phase, and the
+       proportional kick gives a 1.07 ns half-period at ss
+     - blocks
+     - stretch from the loss of the reference until ``locked``, and a missed-reference detector
+       at the PFD
+     - model cases of a return at the worst phase and a short gap (to come, ``review_L17``)
+   * - L18
+     - Two output edges are committed before a stretch is known, so the latency at W = 6 reaches
+       8.07 ns at tt and 8.51 ns at ss
+     - blocks
+     - a late rotate of the armed cell, with its own review first
+     - droop bench, row ``stretch_latency`` (present, not met, pending)
+   * - L19
+     - The reference spur taken from the pump's net charge reads 30 dB better than the settling
+       run's vctrl ripple
+     - margin
+     - the spur from the pump current's 50 MHz component through the filter, with the ripple
+       printed beside it
+     - model bench ``reference_spur_dbc`` and the lock bench's ripple (to come, ``review_L19``)
+   * - L20
+     - φ0 and φ4 of the real ring are about 24 ps off half a period, so the tile clock's
+       alternate half-periods differ by 29 ps at tt
+     - blocks
+     - the vco bench prints the phase spacing, and the ring and its buffers are balanced
+     - vco bench phase spacing and the lock bench's duty cycle (to come, ``review_L20``)
+   * - L21
+     - W = 4.25 held at ss loses an edge about every 13 ns, and the word bench reads -25% there
+     - loses function
+     - the arming closes with margin in every state of the fraction and of both paths
+     - fractional cases over eight whole patterns, word bench row at W = 4.25 (to come,
+       ``review_L21``)
+   * - L22
+     - No run of ten reference cycles had every analog block on transistors, and the W = 5.25
+       window was too short and started away from lock
+     - blocks
+     - the whole IP runs ten cycles at W = 4 with the 200 ps step beside the settling run, and
+       W = 5.25 runs three cycles from the settled filter; the runs are capped at 20 ps steps, the
+       whole IP's own start run times them, and the ring is held at every node at the start
+     - lock bench rows ``lock_count``, ``lock_correction``, ``frequency_w4``,
+       ``frequency_w5p25`` and ``pulse_in_lock`` at every corner, with the ring's error at the
+       start of the W = 5.25 window printed; the bench with a 25 ps cap (``lock_cap``) beside it
+       (present)
+   * - L23
+     - A warm-up during an outage at ss runs the ring about 11% fast on a held vctrl, and the
+       return closes the preset on the stored tap
+     - tape-out
+     - the preset stays open through the holdover and its return, and the clock is stretched
+       until ``locked``
+     - logic bench case of a warm-up and an outage (to come, ``review_L23``)
+   * - L24
+     - A 0.3 µs gap is never flagged, and the proportional kick after it runs the ring 12.7% fast
+     - tape-out
+     - a missed-reference detector and the watchdog set the stretch, and the release waits for
+       ``locked``
+     - model cases of a return and a short gap (to come, ``review_L24``)
+   * - L25
+     - A buffer of the synchroniser's own on φ0 and φ4 still loads those lines by 3 to 10 ps
+     - blocks
+     - the synchroniser uses the comparator cores' buffers, and any single-phase load leaves the
+       same device on every line
+     - selector bench edge placement, mux bench (to come, ``review_L25``)
+   * - L26
+     - The late rotate's select, copied 4Δ before the armed cell, resolves for only 0.25 to
+       0.55 ns
+     - tape-out
+     - the copy is taken about 6.5Δ ahead
+     - the late rotate's own review before it is built (to come, with L18)

@@ -83,4 +83,15 @@ With the cap, `signoff sim signoff/zamfly.toml lock --corner ff` ran at a load o
 
 The W = 5.25 run then took 18 minutes. The W = 4 run of the whole IP had not finished after 50 minutes, and the run was stopped there, so the bench's wall time at ff with the cap and its count, correction, W = 4 frequency, pulse and power figures are not known. The bench was not run at tt or ss with the cap, which raises the ring's count at tt by 17%. The limit stays open. Even halved, the W = 4 run at ff is the longest part of the bench, because it needs ten reference cycles of the whole IP in lock and the selector holds two thirds of the work of each iteration.
 
-The bench keeps its 50 ps cap, which gives the 50 steps a ring cycle that a frequency figure needs, until a whole run with the finer cap has been made at every corner. The move of the ff figures between the two caps is listed as `lock_step_convergence` in the pending list.
+The bench kept its 50 ps cap at first, until a whole run with a finer cap had been made at every corner. The move of the ff figures between the two caps was listed as `lock_step_convergence` in the pending list.
+
+Attempt 5, kept: a step cap of 20 ps in every loop run (125 steps a ring cycle). Probes of the whole IP over its first 30 ns at W = 4 with the selector running, and of the PLL over 100 ns, each alone on the machine, gave these CPU times for one simulated nanosecond:
+
+| Step cap | whole IP tt | whole IP ss | whole IP ff | PLL tt | PLL ss | PLL ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| 50 ps | 2.65 s | 1.79 s | 5.93 s | 0.14 s | 0.12 s | 0.34 s |
+| 30 ps | | | 4.61 s | | | |
+| 25 ps | 2.82 s | 2.54 s | 3.54 s | 0.19 s | 0.17 s | 0.19 s |
+| 20 ps | 3.02 s | 2.83 s | 3.08 s | 0.20 s | 0.19 s | 0.21 s |
+
+At 20 ps the three corners cost about the same, and the sum over the corners is lower than at 50 ps. The whole IP's operating point takes a further 1 to 2.5 minutes a run, most at ff. The clean-clone CI run of 936a04d, the first with the cap, took 39 minutes (see `ci_time.md`), with the lock bench at 20, 19 and 36 minutes at tt, ss and ff. Its settling runs needed 1.415 µs (tt) and 2.215 µs (ff) to settle, against 1.22 and 2.02 µs at 50 ps, and at tt the worst phase error at cycle 60 moved from 89.0 to 107.2 ps, so the 50 ps figures had not converged. The convergence of the 20 ps figures against a 25 ps cap is recorded in `ci_time.md`.
