@@ -38,7 +38,7 @@ CHECK_CYCLES = 10
 PROGRESS_CYCLES = 5
 LAST_CYCLES = 20
 WHOLE_GIGABYTES = 3.5
-PLL_GIGABYTES = 1.0
+PLL_GIGABYTES = 0.5
 # Converged step cap of every loop transient: at -40 C a 50 ps cap left the ring's edges to steps
 # that Newton needed 9 to 11 iterations for and a fifth of which were rejected.
 STEP_CAP = 20e-12
@@ -349,8 +349,8 @@ def pumped_ring(corner, loop, name, vctrl, first, receiver_delay):
     """Run the PLL with its pump on and the reference on the divider's first edge, as the in-lock runs start.
 
     Returns the divider's first edge and the ring frequency over the second and third reference
-    cycles, where the in-lock windows begin. The pump's switching holds vctrl about a millivolt
-    under C1 in lock, so a ring timed with the pump off runs 0.09 to 0.14% fast in the real run.
+    cycles, where the in-lock windows begin. The pump's switching ripples vctrl every cycle and
+    slows the ring's average, so a ring timed with the pump off runs up to 0.14% slow in the real run.
     """
     edges = [first - receiver_delay + cycle * REFERENCE_PERIOD for cycle in range(TRIM_CYCLES + 1)]
     probes = [loop.net("fb"), loop.net("clk_c")]
@@ -610,7 +610,7 @@ def in_lock(corner, calibration, start, word):
 
 
 def main():
-    simulation.NICENESS = 0
+    simulation.CRITICAL = True
     parser = argparse.ArgumentParser(description="Lock bench")
     parser.add_argument("--whole", action="store_true", help="run the whole IP for the full settling time")
     parser.add_argument("--step-cap", type=float, default=STEP_CAP, help="largest time step of the loop runs, in seconds")

@@ -22,8 +22,10 @@ MEMORY_LEDGER = Path(tempfile.gettempdir()) / "zamfly-memory.ledger"
 MEMORY_RESERVE = 4.0  # GB left to signoff, Python and the small decks
 MEMORY_FLOOR = 4.0
 MEMORY_POLL = 2.0
-# Run the simulations of every bench but the lock bench at a lower priority, since the lock
-# bench's chain of runs sets the time of the whole sign-off run.
+# The lock bench's chain of runs sets the time of the whole sign-off run, so it marks itself
+# critical: its simulations take memory ahead of the others and run at normal priority, while
+# every other bench's run at nice 10.
+CRITICAL = False
 NICENESS = 10
 
 
@@ -111,6 +113,12 @@ def _holders(ledger):
     return holders
 
 
+def rank(token):
+    """The priority that a ledger token carries, 0 for a token without one."""
+    fields = token.removesuffix(":want").split(":")
+    return int(fields[2]) if len(fields) > 2 and fields[2].isdigit() else 0
+
+
 def _rewrite(ledger, holders):
     ledger.seek(0)
     ledger.truncate()
@@ -118,13 +126,16 @@ def _rewrite(ledger, holders):
     ledger.flush()
 
 
-def admits(held, waiting, need, budget):
-    """Whether a request fits beside what is held, leaving room for every larger request still waiting.
+def admits(held, waiting, need, budget, priority=0):
+    """Whether a request fits beside what is held, leaving room for every request still waiting ahead of it.
 
-    The larger requests are the whole-IP runs, which would otherwise wait behind a stream of
-    smaller runs that each fit on their own.
+    A waiting request (gigabytes, priority) is ahead when its priority is higher, or equal and its
+    size larger. The larger requests are the whole-IP runs, which would otherwise wait behind a
+    stream of smaller runs that each fit on their own, and the lock bench's runs set the time of
+    the whole sign-off run.
     """
-    return held + need + sum(want for want in waiting if want > need) <= budget
+    ahead = sum(size for size, rank in waiting if (rank, size) > (priority, need))
+    return held + need + ahead <= budget
 
 
 @contextlib.contextmanager
@@ -136,7 +147,8 @@ def reserve(gigabytes):
     the machine out of memory. A run waits here until the others leave it room.
     """
     need = min(gigabytes, memory_budget())
-    token = f"{os.getpid()}:{uuid.uuid4().hex}"
+    priority = int(CRITICAL)
+    token = f"{os.getpid()}:{uuid.uuid4().hex}:{priority}"
     wanted = f"{token}:want"
     announced = False
     try:
@@ -145,8 +157,8 @@ def reserve(gigabytes):
                 fcntl.flock(ledger, fcntl.LOCK_EX)
                 holders = [holder for holder in _holders(ledger) if holder[0] != wanted]
                 held = sum(size for name, size in holders if not name.endswith(":want"))
-                waiting = [size for name, size in holders if name.endswith(":want")]
-                if admits(held, waiting, need, memory_budget()):
+                waiting = [(size, rank(name)) for name, size in holders if name.endswith(":want")]
+                if admits(held, waiting, need, memory_budget(), priority):
                     _rewrite(ledger, holders + [(token, need)])
                     break
                 # Mark the request as waiting, so that smaller runs leave it room
@@ -165,7 +177,7 @@ def reserve(gigabytes):
 
 def ngspice(*arguments):
     """The command line of one ngspice run at the bench's priority."""
-    return ["nice", "-n", str(NICENESS), "ngspice", *arguments]
+    return ["nice", "-n", str(0 if CRITICAL else NICENESS), "ngspice", *arguments]
 
 
 def run_deck(corner, name, text, gigabytes=0):

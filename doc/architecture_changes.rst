@@ -6,8 +6,9 @@ three were reviewed against the specification before they were built. The next t
 the blocks were built and were reviewed afterwards, on their text alone. The next four came with
 the logic, the ladder and the four comparator cores, and were reviewed on their text against the
 specification and the plan, then mended as the sections below describe. The stretch copies and the
-bandgap bias answer the review of the first loop and have not yet had a review of their own. Every
-review is in the review table in ``design_review.rst``.
+bandgap bias answer the review of the first loop and have not yet had a review of their own. The
+lock bench runs were reviewed on their text against the specification. Every review is in the
+review table in ``design_review.rst``.
 
 Slip amounts in place of slip bits
 ----------------------------------
@@ -177,6 +178,52 @@ res_generic_nd, an error amplifier and one nfet whose copies give ipump and itai
 within -9.5% and +11.6% of 10.06 µA and 20.53 µA over the corners and the crossings. The
 specification names a beta-multiplier bias, so this change stands in the pending list until it is
 settled.
+
+Lock bench runs
+---------------
+
+The lock rows come from three kinds of run at each corner, every one capped at 20 ps steps. At
+-40 °C a 50 ps cap left the ring's contended edges to steps that Newton needed 9 to 11 iterations
+for, and the figures moved by more than a tenth of their distance to the limits between 50 and
+30 ps.
+
+1. The settling run closes the PLL, loaded by the measured charge of the phase mux on every
+   phase line, from the logic's preset tap with the reference 2 ns behind the divider's first
+   edge. ngspice writes its vectors to a raw file while it runs, and the bench stops it at the
+   first check, every 10 reference cycles from cycle 40, where the worst phase error of the last
+   20 cycles is under 100 ps. It gives ``lock_every_corner`` and ``model_agreement``.
+2. The start runs find the exact in-lock start. The PLL is trimmed with its pump on and its
+   reference on the divider's first edge, until its ring runs within 0.01% of 400 MHz over the
+   second and third reference cycles. The pump's switching ripples vctrl every cycle, and the
+   ring's average over that ripple is lower than at the mean voltage, so the lock point of C1
+   lies 0.5 to 2.5 mV above the vctrl at which the ring runs at 400 MHz with the pump off. One
+   start run of the whole IP and one of the PLL, both with the pump off and the whole IP's
+   selector running, then give the whole IP's own first divider and phase 4 edges and the
+   difference of its ring from the PLL's (about 0.012%), which moves vctrl.
+3. Two runs of the whole IP, every analog block on transistors, start from that vctrl with C1
+   and C2 equal, the reference on the divider's first edge and the selector released on phase 4.
+   One holds W = 4 for ten reference cycles, measured from the second reference edge to the
+   eleventh, and then steps the reference 200 ps later at that last edge of the window, for
+   ``lock_count``, ``lock_correction``, ``frequency_w4``, ``pulse_in_lock`` and ``power``. The
+   other holds W = 5.25 for three reference cycles, nine whole fractional patterns, for
+   ``frequency_w5p25``. Both run beside the settling run.
+
+Every loop run starts with all eight ring nodes held in a differential pattern. With only two
+held, the whole IP's operating point started its ring 0.45 ns apart with the pump enabled and
+disabled, so no start run could time the real one. The tile clock's frequency is taken over
+whole cycles of phases, paths and fraction (one output period at W = 4, sixteen at W = 5.25),
+because each phase cell adds its own delay to an edge. The bench prints the ring's error over the
+first reference cycle of each window.
+
+The settling run is the specification's two-run fallback. The whole IP costs 2.8 to 3.1 s of CPU a
+simulated nanosecond, so its settling time of 1.4 to 2.2 µs would take 65 to 115 minutes a
+corner, against the PLL's 5 to 8 minutes. ``lock_every_corner`` and ``model_agreement`` name the
+PLL run with the mux as a measured load, and the other lock rows the whole-IP runs.
+
+The plan started the W = 5.25 run from the C1 and C2 voltages at the end of the settling run. The
+settling run stops while C1 is still up to 1 mV from the lock point, and at ss the ring then ran
+-0.063% off 400 MHz at the start of the window. The trimmed start puts the ring within 0.011% at
+every corner, so W = 5.25 starts from it.
 
 Still open
 ----------

@@ -643,3 +643,58 @@ open and stand in ``signoff/pending`` under the key given there.
      - tape-out
      - the copy is taken about 6.5Δ ahead
      - the late rotate's own review before it is built (to come, with L18)
+
+Review of the lock bench runs
+-----------------------------
+
+The lock bench's runs, as the section "Lock bench runs" of ``architecture_changes.rst`` describes
+them, were reviewed on that text against the specification alone, with nothing simulated. The
+review checked and found sound the W = 4 and W = 5.25 windows over whole cycles of phases and
+paths, the trimmed start, the eight held ring nodes and the count, correction, pulse, model and
+power rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - ``lock_every_corner`` comes from the PLL with the mux as a measured load, which is neither
+       the whole IP nor the specification's behavioural fallback, and no CPU time shows that the
+       whole IP's settling run would take over 30 minutes a corner
+     - blocks
+     - the section gives the whole IP's CPU time (2.8 to 3.1 s a simulated nanosecond, 65 to 115
+       minutes a corner for 1.4 to 2.2 µs) and names the run of each lock row; the PLL on
+       transistors stands closer to the circuit than a behavioural ring
+     - lock bench, settling run and whole-IP runs at every corner; CPU probes in
+       ``lock_bench_time.md`` (present)
+   * - B2
+     - A 100 ps settling bound passes while C1 is still about 1 mV from its lock point, and no stop
+       time with a verdict is stated
+     - minor
+     - none to the row, which bounds the phase error; the run stops at 4 µs, where the row's 200 ps
+       judges it, and no in-lock run starts from the settled state any more
+     - lock bench, row ``lock_every_corner`` (present)
+   * - B3
+     - The 20 ps cap is asserted, with no run at a finer or coarser cap to show that the figures
+       have converged
+     - minor
+     - the lock bench runs once outside CI at 25 ps (``lock_cap``) at every corner, and the figures
+       are compared with the CI run's
+     - ``ci_time.md``, section "Step cap" (present); a 10 ps run was not made
+   * - B4
+     - A W = 4 window that contained the 200 ps step would carry 0.1% of error by itself
+     - minor
+     - the section states that the window ends on the edge where the reference steps
+     - lock bench, row ``frequency_w4`` (present)
+   * - B5
+     - With no DC path at vctrl its mean equals C1's, so a pump that "holds vctrl under C1" cannot
+       be the cause; and the whole IP's ring difference must be taken against a pump-off PLL run
+     - minor
+     - the text now gives the ring's average over the pump's ripple as the cause, and names the
+       pump-off PLL start run that the difference is taken against
+     - lock bench start runs, printed at every corner (present)

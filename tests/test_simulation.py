@@ -111,7 +111,26 @@ def test_memory_reservation_is_capped_at_the_budget(monkeypatch, tmp_path):
 ])
 def test_larger_waiting_runs_go_first(held, waiting, need, admitted):
     print(f"holding {held} of 20 GB, {waiting} waiting, asking for {need}")
-    assert simulation.admits(held, waiting, need, 20.0) is admitted
+    assert simulation.admits(held, [(size, 0) for size in waiting], need, 20.0) is admitted
+
+
+@pytest.mark.parametrize("waiting, need, priority, admitted", [
+    ([(1.0, 1)], 3.5, 0, False),
+    ([(1.0, 1)], 1.0, 1, True),
+    ([(3.5, 0)], 1.0, 1, True),
+    ([(3.5, 1)], 1.0, 1, False),
+    ([(3.5, 0), (1.0, 1)], 2.5, 0, False),
+])
+def test_critical_waiting_runs_go_first(waiting, need, priority, admitted):
+    print(f"holding 16 of 20 GB, {waiting} waiting, asking for {need} at priority {priority}")
+    assert simulation.admits(16.0, waiting, need, 20.0, priority) is admitted
+
+
+def test_rank_of_a_token():
+    assert simulation.rank("123:abc:1") == 1
+    assert simulation.rank("123:abc:1:want") == 1
+    assert simulation.rank("123:abc:0:want") == 0
+    assert simulation.rank("123:holder") == 0
 
 
 def test_a_waiting_run_keeps_smaller_ones_out(monkeypatch, tmp_path):

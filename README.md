@@ -54,11 +54,13 @@ A change to the toggle flip-flop's slave and the tile clock buffer made the tile
 
 You need the `signoff` command, ngspice, Verilator, Icarus Verilog, g++, Python 3 with NumPy and the SKY130 kit under `PDK_ROOT`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands on the list in `signoff/pending`, which also names every part of the specification that is not built yet.
 
-Run the main job, the whole IP on transistors for the full settling time, at a corner and word of your choice (the defaults are `CORNER=tt W=4`):
+Run the main job, the whole IP on transistors from the logic's preset codes with a 2 ns phase error until it has settled, at a corner and word of your choice (the defaults are `CORNER=tt W=4`):
 
 ```
 make loop
 ```
+
+It prints every simulation as it starts and ends, then every 5 reference cycles the simulated time, the phase error of the last cycle, the worst of the last 20 and the time left at most. It ends once the worst phase error of the last 20 reference cycles is under 100 ps, half the lock rows' 200 ps, or at 4 µs, and prints its figures and its run time. `make word`, `make droop`, `make model` and the one-bench targets follow their bench's log in the same way.
 
 Pass the tests (the measurement code's unit tests, then `signoff run` on every configuration in `signoff/`):
 
@@ -66,16 +68,17 @@ Pass the tests (the measurement code's unit tests, then `signoff run` on every c
 make test
 ```
 
-`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 3.4 GB, because every kit device carries its own model copy. `make test` therefore runs at most six benches at once (`JOBS`), and every large run first reserves its memory in a ledger that all benches on the machine share, waiting while others hold too much. A larger run that waits keeps smaller ones from taking the room it needs, so the whole-IP runs are not held up by a stream of selector and droop runs. The full run takes 90 to 105 minutes on 8 cores, most of it the lock bench at ff.
+`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 3.4 GB, because every kit device carries its own model copy. `make test` therefore runs at most six benches at once (`JOBS`), and every large run first reserves its memory in a ledger that all benches on the machine share, waiting while others hold too much. A larger run that waits keeps smaller ones from taking the room it needs. The lock bench's chain of runs sets the time of the whole run, so its simulations run at normal priority and those of the other command benches at `nice 10`.
 
 ## Commands
 
 | Command | What it runs |
 |---|---|
-| `make loop CORNER=ss W=4` | whole IP on transistors for the full settling time |
+| `make loop CORNER=ss W=4` | whole IP on transistors from the preset codes until it has settled |
 | `make word W=5.25` | selector at one word, mean frequency and narrowest pulse |
 | `make droop` | comparator and selector under a supply dip |
 | `make lock`, `make selector`, `make comparator`, `make vco`, `make pump` | one bench at `CORNER` |
+| `make lock_cap` | the lock bench with its runs capped at 25 ps steps in place of 20 ps, to compare |
 | `make model CORNER=tt STEP=phase` | measures the blocks at the corner, runs the logic's cold start in the model, then prints the model's phase or frequency step response |
 | `make logic` | the logic bench around the model, and the reset test in Icarus |
 | `make model-test` | builds the model and runs its own tests |

@@ -14,6 +14,6 @@ Neither the PLL nor the ring differs that much. The whole IP left free at the tr
 
 Every loop run now starts with all eight ring nodes held in the differential pattern of the vco bench. With that start the whole IP gave its first divider edge at 3.4724 ns and its phase 4 edges at the same times (within 1 ps up to 6.8 ns) with the pump enabled and disabled. The in-lock runs take their reference and the selector's release from one start run of the whole IP itself, and move vctrl by the difference between its ring and the PLL's. The bench prints the ring's error over the first reference cycle of each window.
 
-With the start timed that way, the W = 4 run's ring still ran -0.088% (tt) and -0.140% (ss) off 400 MHz over the first cycle of its window, and the row read -0.047% and -0.081%. The start runs had trimmed vctrl with the pump off. With the pump on, its switching holds vctrl under C1 in lock, and the lock point of C1 lies 0.9 mV (tt), 2.5 mV (ss) and 0.5 mV (ff) above the pump-off trim. The PLL is now trimmed with its pump on and its reference on the divider's first edge, over the second and third reference cycles, where the windows begin. Three such runs of 64 ns brought the PLL's ring within 0.0002% (tt), 0.0011% (ss) and 0.0002% (ff).
+With the start timed that way, the W = 4 run's ring still ran -0.088% (tt) and -0.140% (ss) off 400 MHz over the first cycle of its window, and the row read -0.047% and -0.081%. The start runs had trimmed vctrl with the pump off. With the pump on, its switching ripples vctrl every cycle, the ring's average over that ripple is lower than at the mean voltage, and the lock point of C1 lies 0.9 mV (tt), 2.5 mV (ss) and 0.5 mV (ff) above the pump-off trim. The PLL is now trimmed with its pump on and its reference on the divider's first edge, over the second and third reference cycles, where the windows begin. Three such runs of 64 ns brought the PLL's ring within 0.0002% (tt), 0.0011% (ss) and 0.0002% (ff).
 
 The W = 5.25 run was first started from the C1 and C2 voltages at the end of the settling run, moved by the same amount. At ss its ring ran -0.0634% off 400 MHz over the first reference cycle of the window, and the row read -0.0676%. The settling run stops once its phase error is under 100 ps, while its C1 is still about 1 mV above the lock point (0.8756 V against 0.8746 V), and the pull-in of that millivolt fills the three-cycle window. The W = 5.25 run therefore starts from the trimmed start of the W = 4 run, with C1 and C2 at the lock point, and runs beside it. The frequency of the tile clock is measured over whole cycles of phases, paths and fraction (16 output periods at W = 5.25), because each phase cell adds its own delay to an edge and a window that ends on another phase carries the difference.
