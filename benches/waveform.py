@@ -234,27 +234,6 @@ def mean_frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def pattern_periods(word):
-    word = _number(word, "word")
-    steps = word * FRACTION_STEPS
-    if word <= 0 or abs(steps - round(steps)) > 1e-9:
-        raise ValueError(f"word {word} is not a positive multiple of 1/{FRACTION_STEPS}")
-    fraction = int(round(steps)) % FRACTION_STEPS
-    half_periods = FRACTION_STEPS // math.gcd(fraction, FRACTION_STEPS)
-
-    # Round an odd half-period pattern up to whole output periods
-    return half_periods // math.gcd(half_periods, 2)
-
-
-def whole_pattern_edges(edges, word):
-    edges = _edges(edges)
-    periods = pattern_periods(word)
-    patterns = (edges.size - 1) // periods if edges.size else 0
-    if patterns < 1:
-        raise ValueError(f"{edges.size} edges do not span one pattern of {periods} periods")
-    return edges[: patterns * periods + 1]
-
-
 def cycle_periods(word):
     """Output periods after which the selector is back on the same phase, path and fraction."""
     word = _number(word, "word")

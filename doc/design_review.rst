@@ -611,9 +611,10 @@ open and stand in ``signoff/pending`` under the key given there.
      - No run of ten reference cycles had every analog block on transistors, and the W = 5.25
        window was too short and started away from lock
      - blocks
-     - the whole IP runs ten cycles at W = 4 with the 200 ps step beside the settling run, and
-       W = 5.25 runs three cycles from the settled filter; the runs are capped at 20 ps steps, the
-       whole IP's own start run times them, and the ring is held at every node at the start
+     - the whole IP runs ten cycles at W = 4 with the 200 ps step and three cycles at W = 5.25
+       beside the settling run, both from a start trimmed with the pump on and timed by the whole
+       IP's own start run; the runs are capped at 20 ps steps and the ring is held at every node at
+       the start
      - lock bench rows ``lock_count``, ``lock_correction``, ``frequency_w4``,
        ``frequency_w5p25`` and ``pulse_in_lock`` at every corner, with the ring's error at the
        start of the W = 5.25 window printed; the bench with a 25 ps cap (``lock_cap``) beside it

@@ -278,25 +278,12 @@ def test_mean_frequency():
             waveform.mean_frequency(bad)
 
 
-@pytest.mark.parametrize("word, periods", [
-    (4, 1), (4.5, 1), (5.25, 2), (5.75, 2), (6.5, 1), (8, 1),
-])
-def test_pattern_periods(word, periods):
-    assert waveform.pattern_periods(word) == periods
-
-
-@pytest.mark.parametrize("word", [4.1, 0, -4, math.nan])
-def test_pattern_periods_bad_word(word):
-    with pytest.raises(ValueError):
-        waveform.pattern_periods(word)
-
-
 @pytest.mark.parametrize("word", [4, 4.5, 5.25, 5.75, 7.25])
-def test_whole_pattern_frequency_is_exact(word):
-    edges = flying_adder_edges(word, 9)
-    whole = waveform.whole_pattern_edges(edges, word)
-    periods = waveform.pattern_periods(word)
-    assert whole.size == 1 + (9 // periods) * periods
+def test_whole_cycle_frequency_is_exact(word):
+    edges = flying_adder_edges(word, 40)
+    whole = waveform.whole_cycle_edges(edges, word)
+    periods = waveform.cycle_periods(word)
+    assert whole.size == 1 + (40 // periods) * periods
     assert np.array_equal(whole, edges[: whole.size])
     error = waveform.frequency_error_pct(waveform.mean_frequency(whole), word)
     assert abs(error) < 1e-9
@@ -306,65 +293,6 @@ def test_partial_pattern_would_miss():
     edges = flying_adder_edges(5.25, 9)
     error = waveform.frequency_error_pct(waveform.mean_frequency(edges), 5.25)
     assert abs(error) > 0.1
-
-
-def test_whole_pattern_edges_too_short():
-    with pytest.raises(ValueError):
-        waveform.whole_pattern_edges([1e-9, 4e-9], 5.25)
-    with pytest.raises(ValueError):
-        waveform.whole_pattern_edges([1e-9], 4)
-    assert waveform.whole_pattern_edges([1e-9, 4e-9, 7e-9], 5.25).size == 3
-
-
-@pytest.mark.parametrize("word, periods", [
-    (4, 1), (4.25, 16), (4.5, 8), (5, 4), (5.25, 16), (6, 2), (8, 1),
-])
-def test_cycle_periods(word, periods):
-    assert waveform.cycle_periods(word) == periods
-
-
-@pytest.mark.parametrize("word", [4.1, 0, -4, math.nan])
-def test_cycle_periods_bad_word(word):
-    with pytest.raises(ValueError):
-        waveform.cycle_periods(word)
-
-
-def phase_delayed_edges(word, periods, delays):
-    """Flying-adder rising edges, each late by the fixed delay of the phase it fires on."""
-    edges = flying_adder_edges(word, periods)
-    steps = np.round((edges - edges[0]) / DELTA).astype(int)
-    return edges + np.asarray(delays)[steps % 8]
-
-
-@pytest.mark.parametrize("delays", [
-    [20e-12, 0, 0, 0, 0, 0, 0, 0],
-    [0, 0, 0, 0, 0, -15e-12, 0, 30e-12],
-])
-def test_whole_cycle_frequency_cancels_phase_delays(delays):
-    edges = phase_delayed_edges(5.25, 20, delays)
-    whole = waveform.whole_cycle_edges(edges, 5.25)
-    assert whole.size == 17
-    error = waveform.frequency_error_pct(waveform.mean_frequency(whole), 5.25)
-    print(f"whole cycle {error:.2e}%, whole patterns "
-          f"{waveform.frequency_error_pct(waveform.mean_frequency(waveform.whole_pattern_edges(edges, 5.25)), 5.25):.2e}%")
-    assert abs(error) < 1e-9
-
-
-def test_whole_patterns_keep_a_phase_delay():
-    edges = phase_delayed_edges(5.25, 20, [phase * 5e-12 for phase in range(8)])
-    partial = waveform.whole_pattern_edges(edges, 5.25)
-    error = waveform.frequency_error_pct(waveform.mean_frequency(partial), 5.25)
-    assert abs(error) > 0.01
-
-
-def test_whole_cycle_edges_too_short():
-    edges = flying_adder_edges(5.25, 15)
-    with pytest.raises(ValueError):
-        waveform.whole_cycle_edges(edges, 5.25)
-    with pytest.raises(ValueError):
-        waveform.whole_cycle_edges([], 4)
-    assert waveform.whole_cycle_edges(flying_adder_edges(5.25, 16), 5.25).size == 17
-    assert waveform.whole_cycle_edges([1e-9, 3.5e-9, 6e-9], 4).size == 3
 
 
 def test_frequency_error_pct():

@@ -14,41 +14,43 @@ zamfly is a per-tile clock generator IP for a many-core SoC on SKY130 at 1.8 V, 
 
 ## Results
 
-The figures below come from one clean-clone `.ci/run` of commit aa4e2fb with an empty HOME on 8 cores (run 1), which took 105 minutes. Every transistor figure comes from the schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. A dash means not measured, and the reason stands in `signoff/pending`.
+The figures below come from the clean-clone `.ci/run` of commit 73a0e6a on 2026-12-22 with an empty HOME on 8 cores and nothing else on the machine (run 3), which ended `SIGNOFF OPEN`. The run of 460006c before it (run 2) gave the same figures in every row. Every transistor figure comes from the schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The lock rows come from three runs a corner, capped at 20 ps steps: the settling run of the PLL with the phase mux as a measured load (lock and model agreement), and two runs of the whole IP with every analog block on transistors, started exactly in lock (W = 4 with the 200 ps reference step, and W = 5.25). A dash means not measured, and the reason stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock, worst phase error over the last 20 cycles of the settling run | at most 200 ps | 89.0 ps | 96.4 ps | 84.1 ps | schematic |
-| Settling run length, until the last 20 cycles stay under 100 ps | | 1.22 µs | 1.22 µs | 2.02 µs | schematic |
-| Model against the transistors after the 2 ns start error | at most 20% | 11.6% | 15.1% | 7.5% | model and schematic |
+| Lock, worst phase error over the last 20 cycles of the settling run | at most 200 ps | 82.5 ps | 98.1 ps | 90.5 ps | schematic, PLL |
+| Model against the transistors after the 2 ns start error | at most 20% | 12.5% | 15.1% | 12.8% | model and schematic |
+| Ring cycles per divider cycle, error | 0 | 0 | 0 | 0 | schematic, whole IP |
+| Correction after a 200 ps reference step | 0.5 to 2 | 0.97 | 1.00 | 0.99 | schematic, whole IP |
+| Frequency error at W = 4, in lock | at most 0.1% | 0.011% | 0.023% | 0.003% | schematic, whole IP |
+| Frequency error at W = 5.25, in lock | at most 0.1% | 0.001% | 0.001% | 0.003% | schematic, whole IP |
+| Narrowest pulse in lock | at least 1.1 ns | 1.24 ns | 1.21 ns | 1.25 ns | schematic, whole IP |
+| Power at W = 4 in lock | at most 24 mW | 6.22 mW | | | schematic, whole IP |
 | Loop bandwidth | 1 to 4 MHz | 1.97 MHz | 2.53 MHz | 1.40 MHz | model |
 | Jitter peaking | at most 1.5 dB | 0.67 dB | 0.47 dB | 1.04 dB | model |
-| Reference spur at the ring (stretch) | at most -35 dBc | -96.0 dBc | -62.9 dBc | -71.0 dBc | model |
-| Logic's codes (band, pump code, preset tap) | | 4, 2, 13 | 4, 3, 15 | 3, 1, 14 | model |
-| Ring cycles per divider cycle, error | 0 | 0 | 0 | 0 | schematic |
-| Correction after a 200 ps reference step | 0.5 to 2 | 1.10 | 0.95 | 1.01 | schematic |
-| Frequency error at W = 4, in lock | at most 0.1% | 0.016% | 0.034% | 0.064% | schematic |
-| Frequency error at W = 5.25, in lock | at most 0.1% | 0.003% | 0.025% | 0.067% | schematic |
-| Narrowest pulse in lock | at least 1.1 ns | 1.22 ns | 1.20 ns | 1.24 ns | schematic |
-| Power at W = 4 in lock | at most 24 mW | 6.23 mW | 5.67 mW | 6.92 mW | schematic |
+| Reference spur at the ring (stretch) | at most -35 dBc | -96.0 dBc | -62.9 dBc | -71.0 dBc | model, from the pump's net charge |
 | Narrowest pulse, selector bench | at least 1.1 ns | 1.23 ns | 1.18 ns | 1.24 ns | schematic |
 | Spur offset against the first-order spur law | at most 1% | 0.11% | 0.04% | 0.02% | schematic and model |
-| Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic |
-| Edge placement error (project row) | at most 8 ps | 14.5 ps | 33.8 ps | 16.8 ps | schematic (run 3) |
 | Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 47.2 mV | 44.1 mV | 49.2 mV | schematic |
 | Trip with mismatch, 20 samples at tt | 35 to 65 mV | 46.4 to 50.9 mV | | | schematic |
-| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.49 ns | 7.30 ns | 6.38 ns | schematic (ff: run 2) |
-| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.07 ns | 8.51 ns | 7.63 ns | schematic (ff: run 2) |
-| Narrowest pulse while a stretch starts and is released | at least 1.1 ns | 1.23 ns | 1.19 ns | 1.24 ns | schematic (ff: run 2) |
+| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.49 ns | 7.30 ns | 6.38 ns | schematic |
+| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.07 ns | 8.51 ns | 7.63 ns | schematic, not met |
+| Narrowest pulse while a stretch starts and is released | at least 1.1 ns | 1.23 ns | 1.19 ns | 1.24 ns | schematic |
 | Failed checks of the logic bench | 0 | 0 | | | model |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL |
 | Calibration failure flagged | 1 | 1 | | | model |
+| Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic, not met |
+| Edge placement error (project row) | at most 8 ps | 14.5 ps | 33.8 ps | 16.8 ps | schematic, not met |
 
-The run ended SIGNOFF FAIL for two reasons that the next commit answers without a rerun of the whole CI. The droop bench stopped at ff at both words, because the comparator cores leave the operating point tripped and held the stretch latch through the bench's opening release. The release now comes after the clear, and the ff figures above come from `signoff sim signoff/zamfly.toml droop --corner ff` at W = 4 and 6 with that change (run 2), which also gave the same figures as run 1 at tt (W = 4 and 6) and ss (W = 4). The comparator's swapped-input fault stopped the bench in place of failing its row, and a core that trips before any dip now reports a trip of 0 mV. That change was run at tt with the fault applied to a copy (trip missed at 0 mV) and without it (the same 47.22 mV and 20 samples as above). Everything else that failed stands in `signoff/pending`. The selector misses its depth-change row at tt and ss and its depth-2 stretch row by 0.004 steps at tt, both of which the older generated selector met. The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff. The next commit with those two mends, 137d563, passed its own clean-clone CI run in 90 minutes.
+The random jitter, the figure of merit, the phase step of the drawn multiplexer and the logic's flow are not built. The selector's project rows on the stretch depth, the depth change, the first edge, the resolution, the edge placement and the fired-cell record, and the stretch latency at W = 6, stay unmet with their recorded attempts (see `signoff/pending` and `doc/failures/`). The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff (selector bench).
 
-A later set of selector and comparator changes met every selector row on the selector bench but the edge placement and the depth-2 stretch at ss, and was taken out again after its clean-clone CI run showed a fault at W = 6 in the droop bench; its figures are in `doc/failures/selector_w6_regression.md`. Two of them, the depth held in each path and both candidate picks formed ahead, were then built again alone and taken out again, because the lock bench's whole-IP run at W = 5.25 at ss slipped a step at every half-period with them (-16.0% in the clean-clone CI run of 6db8033). A comparator whose cores set the stretch latch directly met the stretch latency at W = 6 at tt and ss but stopped the droop bench at ff, W = 4, and was not kept (`doc/failures/droop_stretch_latency.md`).
+### CI time
 
-A change to the toggle flip-flop's slave and the tile clock buffer made the tile clock rise and fall alike at every corner and met the depth-1 and first-edge stretch rows at every corner on the selector bench, but its clean-clone CI run (d046521) gave a frequency error of 0.106% at W = 5.25 at ff in the lock bench, so it was taken out again (`doc/failures/toggle_output_skew.md`). The edge placement is now counted from each case's first rising edge, because the falling edge before it comes from the deck's starting state. The placement figures in the table were measured again that way from the waveforms of `signoff sim signoff/zamfly.toml selector` at each corner on the circuits of 6acfbeb, which are this commit's (run 3).
+Run 3 took 36.8 minutes of wall time and 3.84 core-hours of CPU (13,696 s user, 112 s system), within the 45 minutes that a run must end in, but not within the 30 that the specification aims at. The lock bench at ff set that time (28.8 minutes), and the faults ran in the last 3 minutes. On a machine of 2 cores the run's CPU time is close to the 4 core-hours that its 120 minutes hold there. The bench times, the earlier runs and the comparison of the lock figures at 20 and 25 ps steps are in `doc/failures/ci_time.md`, and the loop runs' own costs in `doc/failures/lock_bench_time.md`.
+
+### Main job
+
+`make loop` at tt, W = 4, from a clean clone of f290737, settled the whole IP from the preset tap and a 2 ns phase error in 1.215 µs of simulated time: the worst phase error of the last 20 reference cycles was 98.6 ps, the frequency error at W = 4 over those cycles -0.010%, the narrowest pulse 1.24 ns and the power 6.22 mW (schematic, whole IP). It took 90.1 minutes of wall time and 77.2 minutes of CPU, with lock bench runs and the clean-clone CI run of 460006c on the same machine for most of it. `make loop` at ss and ff has not been run.
 
 ## Set-up
 

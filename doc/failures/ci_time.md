@@ -10,29 +10,48 @@ At ff (-40 °C) the loop runs were capped at 50 ps steps, which left the ring's 
 
 ## Fix
 
-Every loop run is capped at 20 ps steps. The whole IP then costs 3.0, 2.8 and 3.1 s of CPU a simulated nanosecond at tt, ss and ff, and the PLL 0.20 s, against 2.65, 1.79 and 5.93 s and 0.14 to 0.34 s at 50 ps. The long runs stream their vectors to a raw file, so the settling run stops once settled without the memory that pauses cost (`loop_pause_memory.md`). The W = 5.25 run starts from the trimmed in-lock start beside the W = 4 run, not after the settling run. The simulations of every bench but the lock bench run at `nice 10`.
+Every loop run is capped at 20 ps steps. The whole IP then costs 3.0, 2.8 and 3.1 s of CPU a simulated nanosecond at tt, ss and ff, and the PLL 0.20 s, against 2.65, 1.79 and 5.93 s and 0.14 to 0.34 s at 50 ps. The long runs stream their vectors to a raw file, so the settling run stops once settled without the memory that pauses cost (`loop_pause_memory.md`). The W = 5.25 run starts from the trimmed in-lock start beside the W = 4 run, not after the settling run. The lock bench's runs take memory ahead of the other benches in the memory ledger, and the simulations of every other bench run at `nice 10`. Run 3 below ended within the 45 minutes, but not within the 30 that the specification aims at (`ci_aim` in `signoff/pending`).
 
 ## Bench times
 
 The table gives each bench's wall time at each corner, from the first to the last file of its run folder, and for the project's command benches the CPU time of the simulations and tools that they ran, as the bench printed it. The deck benches run one ngspice each, so their CPU time is about their wall time. The comparator's 20 mismatch samples at tt are summed.
 
-Run 1 is the clean-clone `.ci/run` of 936a04d (20 ps cap, the W = 5.25 run after the settling run), started at 02:48 UTC on 2026-12-22. A `make loop` and probe decks of about 10 GB ran beside it, and the kernel killed the lock bench's W = 4 run at ff for lack of memory, so it ended SIGNOFF FAIL on the lock rows at ff and its lock time at ff lacks that run's CPU. It took 39.1 minutes and 3.55 core-hours of CPU (12,213 s user and 570 s system).
+Run 3 is the clean-clone `.ci/run` of 73a0e6a, started at 05:39 UTC on 2026-12-22 with nothing else on the machine and an empty HOME. It ended `SIGNOFF OPEN` after 36.8 minutes, with 3.84 core-hours of CPU (13,696 s user and 112 s system), and gave the same figures as run 2 in every row.
 
-| Bench | Run 1 tt | Run 1 ss | Run 1 ff |
+| Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| lock | 20.1 min, 29.4 min CPU | 19.0 min, 26.1 min CPU | 35.8 min (W = 4 killed) |
-| selector | 5.9 min, 7.0 min CPU | 6.2 min, 6.1 min CPU | 10.4 min, 11.6 min CPU |
-| droop, W = 4 | 16.4 min, 9.5 min CPU | 7.4 min, 7.3 min CPU | 10.9 min, 13.7 min CPU |
-| droop, W = 6 | 13.8 min, 11.2 min CPU | 9.5 min, 10.1 min CPU | 12.0 min, 16.0 min CPU |
-| model | 2.0 min, 2.7 min CPU | 2.1 min, 2.4 min CPU | 3.8 min, 3.7 min CPU |
-| comparator | 1.9 min | 0.7 min | 0.7 min |
-| comparator, 20 samples | 11.4 min | | |
+| lock | 21.3 min, 32.9 min CPU | 19.6 min, 29.2 min CPU | 28.8 min, 45.4 min CPU |
+| selector | 9.5 min, 6.8 min CPU | 10.4 min, 5.8 min CPU | 23.7 min, 10.9 min CPU |
+| droop, W = 4 | 12.2 min, 8.9 min CPU | 6.1 min, 7.0 min CPU | 9.1 min, 12.9 min CPU |
+| droop, W = 6 | 11.4 min, 10.5 min CPU | 10.0 min, 9.0 min CPU | 9.5 min, 15.2 min CPU |
+| model | 1.3 min, 2.5 min CPU | 1.2 min, 2.1 min CPU | 1.7 min, 3.0 min CPU |
+| comparator | 0.4 min | 0.4 min | 0.5 min |
+| comparator, 20 samples | 9.5 min | | |
 | comparator_cases | 0.4 min | 0.3 min | 0.4 min |
-| vco | 2.5 min | 1.9 min | 2.9 min |
+| vco | 2.4 min | 1.8 min | 2.7 min |
 | bias, ladder | under 0.1 min each | | |
 | logic | 0.1 min | | |
-| fault comparator_inputs_swapped | 0.4 min | 0.5 min | 0.4 min |
-| fault filter_r1_half | 1.6 min, 2.5 min CPU | 1.4 min, 2.2 min CPU | 1.4 min, 2.8 min CPU |
-| fault band_search_direction | 0.3 min | | |
+| fault comparator_inputs_swapped | 0.2 min | 0.2 min | 0.3 min |
+| fault filter_r1_half | 1.2 min, 2.4 min CPU | 1.1 min, 2.0 min CPU | 1.4 min, 2.8 min CPU |
+| fault band_search_direction | 0.2 min | | |
 
-signoff starts the faults once every bench has ended, so the lock bench at ff and then about 3 minutes of faults set the time of the run.
+The lock bench at ff set the run's time, and signoff started the faults once every bench had ended, 33.9 minutes into the run. The lock bench's runs take memory ahead of the others, so the selector at ff waited for memory while the three lock benches held their whole-IP runs, and took 23.7 minutes of wall time for 10.9 minutes of CPU, over half of its 40-minute time-out. That stands in `signoff/pending` as `selector_time`.
+
+Run 2, of 460006c, started at 04:33 UTC with a `make loop` beside it from the start and, for its last 20 minutes, three runs of the lock bench at a 25 ps cap. It took 54.3 minutes and 3.91 core-hours. Its lock bench at ff waited about 16 minutes for memory in its start runs, behind the larger runs of the other benches, and ran 50.3 minutes, which led to the lock bench's priority in the memory ledger. Run 1, of 936a04d (20 ps cap, the W = 5.25 run after the settling run), started at 02:48 UTC with a `make loop` and probe decks of about 10 GB beside it. The kernel killed its lock bench's W = 4 run at ff for lack of memory, so it ended `SIGNOFF FAIL` on the lock rows at ff. It took 39.1 minutes and 3.55 core-hours, with the lock bench at 20.1, 19.0 and 35.8 minutes at tt, ss and ff.
+
+## Step cap
+
+The lock bench ran once more at each corner with its loop runs capped at 25 ps in place of 20 ps (`make lock_cap`, from the working tree of 73a0e6a, whose lock bench gives the same figures as 460006c), and its figures are compared with those of runs 2 and 3 below. A figure has converged when it moves by less than a tenth of its distance to the nearest limit.
+
+| Figure | tt, 20 ps | tt, 25 ps | ss, 20 ps | ss, 25 ps | ff, 20 ps | ff, 25 ps |
+| --- | --- | --- | --- | --- | --- | --- |
+| lock phase error | 82.5 ps | 78.4 ps | 98.1 ps | 72.3 ps | 90.5 ps | 95.4 ps |
+| model against transistors | 12.54% | 12.37% | 15.08% | 15.18% | 12.83% | 12.79% |
+| count error | 0 | 0 | 0 | 0 | 0 | 0 |
+| correction ratio | 0.972 | 1.031 | 0.998 | 0.977 | 0.993 | 1.001 |
+| frequency error, W = 4 | 0.0106% | 0.0081% | 0.0232% | 0.0267% | 0.0029% | 0.0022% |
+| frequency error, W = 5.25 | 0.0010% | 0.0007% | 0.0008% | 0.0041% | 0.0028% | 0.0080% |
+| narrowest pulse in lock | 1.239 ns | 1.239 ns | 1.212 ns | 1.212 ns | 1.245 ns | 1.244 ns |
+| power | 6.222 mW | 6.224 mW | | | | |
+
+Every figure moved by less than a tenth of its distance to its limits but two. The correction ratio at tt moved by 0.059 against 0.047. The lock phase error at ss moved by 25.7 ps against 10.2 ps, because the settling rule stopped the 20 ps run at cycle 40 with 98.1 ps and the 25 ps run, at 103.8 ps there, at cycle 50 with 72.3 ps; at cycle 40 the two runs differ by 5.7 ps. Both stand in `signoff/pending` as `lock_step_convergence`. No run at a cap finer than 20 ps was made.
