@@ -295,6 +295,57 @@ def test_partial_pattern_would_miss():
     assert abs(error) > 0.1
 
 
+@pytest.mark.parametrize("word, periods", [
+    (4, 1), (4.25, 16), (4.5, 8), (5, 4), (5.25, 16), (6, 2), (8, 1),
+])
+def test_cycle_periods(word, periods):
+    assert waveform.cycle_periods(word) == periods
+
+
+@pytest.mark.parametrize("word", [4.1, 0, -4, math.nan])
+def test_cycle_periods_bad_word(word):
+    with pytest.raises(ValueError):
+        waveform.cycle_periods(word)
+
+
+def phase_delayed_edges(word, periods, delays):
+    """Flying-adder rising edges, each late by the fixed delay of the phase it fires on."""
+    edges = flying_adder_edges(word, periods)
+    steps = np.round((edges - edges[0]) / DELTA).astype(int)
+    return edges + np.asarray(delays)[steps % 8]
+
+
+@pytest.mark.parametrize("delays", [
+    [20e-12, 0, 0, 0, 0, 0, 0, 0],
+    [0, 0, 0, 0, 0, -15e-12, 0, 30e-12],
+])
+def test_whole_cycle_frequency_cancels_phase_delays(delays):
+    edges = phase_delayed_edges(5.25, 20, delays)
+    whole = waveform.whole_cycle_edges(edges, 5.25)
+    assert whole.size == 17
+    error = waveform.frequency_error_pct(waveform.mean_frequency(whole), 5.25)
+    print(f"whole cycle {error:.2e}%")
+    assert abs(error) < 1e-9
+
+
+def test_whole_patterns_keep_a_phase_delay():
+    # Take ten whole fractional patterns of two periods, which end on another phase than they start
+    edges = phase_delayed_edges(5.25, 20, [phase * 5e-12 for phase in range(8)])
+    partial = edges[:21]
+    error = waveform.frequency_error_pct(waveform.mean_frequency(partial), 5.25)
+    assert abs(error) > 0.01
+
+
+def test_whole_cycle_edges_too_short():
+    edges = flying_adder_edges(5.25, 15)
+    with pytest.raises(ValueError):
+        waveform.whole_cycle_edges(edges, 5.25)
+    with pytest.raises(ValueError):
+        waveform.whole_cycle_edges([], 4)
+    assert waveform.whole_cycle_edges(flying_adder_edges(5.25, 16), 5.25).size == 17
+    assert waveform.whole_cycle_edges([1e-9, 3.5e-9, 6e-9], 4).size == 3
+
+
 def test_frequency_error_pct():
     assert waveform.frequency_error_pct(400e6, 4) == pytest.approx(0.0, abs=1e-12)
     assert waveform.frequency_error_pct(404e6, 4) == pytest.approx(1.0)
