@@ -274,16 +274,11 @@ class Stream:
             content = self.raw.read_bytes()
         except FileNotFoundError:
             return None
-        split = content.find(waveform.RAW_DATA)
-        if split < 0:
-            return None
-        count = re.search(rb"(?m)^No\. Variables:\s*(\d+)", content[:split])
-        if not count:
-            fail(f"{self.name}: the raw file's header gives no number of variables")
-        if len(content) - split - len(waveform.RAW_DATA) < 2 * 8 * int(count[1]):
+        if waveform.RAW_DATA not in content:
             return None
         try:
-            return waveform.read_raw(self.raw, self.vectors)
+            columns, data = waveform.raw_table(content, self.raw)
+            return waveform.raw_vectors(columns, data, self.vectors, self.raw) if len(data) >= 2 else None
         except ValueError as err:
             fail(f"{self.name}: {err}")
 

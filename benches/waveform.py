@@ -125,53 +125,62 @@ def read_wrdata(path, names):
 RAW_DATA = b"Binary:\n"
 
 
-def read_raw(path, names):
-    """Vectors of a real, binary ngspice raw file, from the records written so far.
+def raw_table(content, source):
+    """The columns by vector name and the complete records of a real, binary ngspice raw file's bytes.
 
-    ngspice writes the records while a batch run goes on, so a record cut short at the end of
-    the file is left out.
+    ngspice writes the records while a batch run goes on, so a record cut short at the end of the
+    file is left out.
     """
-    names = list(names)
-    if not names:
-        raise ValueError("no vector names given")
-    try:
-        content = Path(path).read_bytes()
-    except OSError as err:
-        raise ValueError(f"cannot read {path}: {err}") from err
     split = content.find(RAW_DATA)
     if split < 0:
-        raise ValueError(f"{path} has no binary data section")
+        raise ValueError(f"{source} has no binary data section")
 
     # Read the variables of the header
     header = content[:split].decode(errors="replace").splitlines()
     if not any(line.strip() == "Flags: real" for line in header):
-        raise ValueError(f"{path} is not a real transient raw file")
+        raise ValueError(f"{source} is not a real transient raw file")
     try:
         start = next(i for i, line in enumerate(header) if line.strip() == "Variables:") + 1
         count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
     except (StopIteration, ValueError) as err:
-        raise ValueError(f"{path} has no readable variable list") from err
+        raise ValueError(f"{source} has no readable variable list") from err
     variables = [line.split() for line in header[start:start + count]]
     if len(variables) != count or any(len(fields) < 3 for fields in variables):
-        raise ValueError(f"{path} lists fewer than its {count} variables")
-    columns = {fields[1].lower(): int(fields[0]) for fields in variables}
+        raise ValueError(f"{source} lists fewer than its {count} variables")
     if variables[0][1].lower() != "time":
-        raise ValueError(f"{path} does not start with time")
+        raise ValueError(f"{source} does not start with time")
+    columns = {fields[1].lower(): int(fields[0]) for fields in variables}
 
     # Keep the complete records
     body = content[split + len(RAW_DATA):]
     records = len(body) // (8 * count)
-    data = np.frombuffer(body[:records * 8 * count], dtype="<f8").reshape(records, count)
+    return columns, np.frombuffer(body[:records * 8 * count], dtype="<f8").reshape(records, count)
+
+
+def raw_vectors(columns, data, names, source):
+    """name -> (time, value) of the named vectors of a raw table."""
+    names = list(names)
+    if not names:
+        raise ValueError("no vector names given")
     result = {}
     for name in names:
         key = name.lower()
         if key not in columns:
-            raise ValueError(f"vector {name!r} is not in {path}")
+            raise ValueError(f"vector {name!r} is not in {source}")
         try:
             result[name] = _series(data[:, 0], data[:, columns[key]])
         except ValueError as err:
-            raise ValueError(f"{path}, {name}: {err}") from err
+            raise ValueError(f"{source}, {name}: {err}") from err
     return result
+
+
+def read_raw(path, names):
+    """Vectors of a real, binary ngspice raw file, from the records written so far."""
+    try:
+        content = Path(path).read_bytes()
+    except OSError as err:
+        raise ValueError(f"cannot read {path}: {err}") from err
+    return raw_vectors(*raw_table(content, path), names, path)
 
 
 # Threshold crossings
