@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -314,6 +313,16 @@ def first_edges(corner, loop, name, vctrl):
     return feedback[0], phase4[0], waveform.mean_frequency(ring)
 
 
+def time_whole(corner, pll, whole, prefix, vctrl):
+    """Time the PLL and then the whole IP with their pumps off, the whole IP's selector released on the PLL's phase 4 edge.
+
+    Returns the first edges and ring frequency of each, as first_edges gives them.
+    """
+    timed_pll = first_edges(corner, pll, f"{prefix}pll", vctrl)
+    release_selector(whole, timed_pll[1])
+    return timed_pll, first_edges(corner, whole, f"{prefix}whole", vctrl)
+
+
 def release_selector(loop, release):
     """Release rstb on a rising edge of phase 4, so the first output edge is whole."""
     loop.drive("rstb", [(0, 0), (release - 50e-12, 0), (release + 50e-12, 1)])
@@ -324,16 +333,16 @@ def until(data, stop):
     return {name: (t[t <= stop], v[t <= stop]) for name, (t, v) in data.items()}
 
 
-def check_times(edges, stop):
-    """(cycle, time) of each settling check: every 10 reference cycles from the 40 that the model needs.
+def check_times(edges, stop, first=MODEL_CYCLES, every=CHECK_CYCLES):
+    """(cycle, time) of each settling check: by default every 10 reference cycles from the 40 that the model needs.
 
     Each check waits half a reference period past its edge, so the divider edge of that cycle is in.
     """
     checks = []
-    for cycle in range(MODEL_CYCLES, len(edges), CHECK_CYCLES):
-        time = edges[cycle] + REFERENCE_PERIOD / 2
-        if time < stop:
-            checks.append((cycle, time))
+    for cycle in range(first, len(edges), every):
+        moment = edges[cycle] + REFERENCE_PERIOD / 2
+        if moment < stop:
+            checks.append((cycle, moment))
     return checks
 
 
@@ -390,12 +399,9 @@ def trim_start(corner, calibration, mux_loads, opening):
     else:
         say(f"the PLL's ring is still {error * 100:+.4f}% off 400 MHz after {START_ATTEMPTS} trim runs")
 
-    # Time the PLL and then the whole IP with their pumps off, the whole IP's selector released on the PLL's phase 4 edge
-    first, phase4, pll_frequency = first_edges(corner, pll, "pll", vctrl)
     whole = Loop(corner, calibration, True)
     whole.set_word(4)
-    release_selector(whole, phase4)
-    whole_first, whole_phase4, frequency = first_edges(corner, whole, "whole", vctrl)
+    (first, phase4, pll_frequency), (whole_first, whole_phase4, frequency) = time_whole(corner, pll, whole, "", vctrl)
     error = frequency / pll_frequency - 1
     shift = -error * RING_FREQUENCY / kvco
     say(f"the whole IP's ring runs {error * 100:+.4f}% off the PLL's at vctrl {vctrl:.4f} V, its divider's first edge "
@@ -423,11 +429,11 @@ def settle(corner, calibration, first, mux_loads):
     # Look at each check until the last 20 cycles have settled
     say(f"settle started, PLL from 0 to at most {SETTLE_TIME * 1e6:g} us")
     with Stream(corner, "settle", text, probes, PLL_GIGABYTES) as session:
-        for cycle, time in check_times(edges, SETTLE_TIME):
-            data = until(session.run_to(time), time)
+        for cycle, moment in check_times(edges, SETTLE_TIME):
+            data = until(session.run_to(moment), moment)
             ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
             worst, done = settled(ref_edges, fb_edges)
-            say(f"settle reached {time * 1e6:.3f} us (cycle {cycle}), worst phase error {worst * 1e12:.1f} ps over the last {LAST_CYCLES} cycles")
+            say(f"settle reached {moment * 1e6:.3f} us (cycle {cycle}), worst phase error {worst * 1e12:.1f} ps over the last {LAST_CYCLES} cycles")
             if done:
                 break
         else:
@@ -454,12 +460,9 @@ def settle_whole(corner, calibration, mux_loads, word):
     bound, or at 4 us.
     """
     preset = calibration["preset"]
-    pll = Loop(corner, calibration, False, mux_loads)
-    _, release, _ = first_edges(corner, pll, "settle_start", preset)
     loop = Loop(corner, calibration, True)
     loop.set_word(word)
-    release_selector(loop, release)
-    first, release, _ = first_edges(corner, loop, "settle_whole", preset)
+    _, (first, release, _) = time_whole(corner, Loop(corner, calibration, False, mux_loads), loop, "settle_", preset)
     release_selector(loop, release)
 
     edges = [first + START_ERROR + cycle * REFERENCE_PERIOD for cycle in range(int(SETTLE_TIME / REFERENCE_PERIOD) + 1)]
@@ -472,10 +475,7 @@ def settle_whole(corner, calibration, mux_loads, word):
     with Stream(corner, "settle", text, probes, WHOLE_GIGABYTES) as session:
         # Estimate the time left from the pace since the last pause
         last = (time.monotonic(), 0.0)
-        for cycle in range(PROGRESS_CYCLES, len(edges), PROGRESS_CYCLES):
-            pause = edges[cycle] + REFERENCE_PERIOD / 2
-            if pause >= SETTLE_TIME:
-                break
+        for cycle, pause in check_times(edges, SETTLE_TIME, PROGRESS_CYCLES, PROGRESS_CYCLES):
             data = until(session.run_to(pause), pause)
             ref_edges, fb_edges = rising(corner, data, probes[0]), rising(corner, data, probes[1])
             errors = waveform.phase_errors(ref_edges, fb_edges)

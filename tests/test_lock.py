@@ -49,6 +49,16 @@ def test_checks_stop_short_of_the_run_end():
     assert lock.check_times(edges[:40], 4e-6) == []
 
 
+def test_progress_checks_every_five_cycles_up_to_the_end():
+    edges = 1e-9 + np.arange(201) * PERIOD
+    checks = lock.check_times(edges, 4e-6, lock.PROGRESS_CYCLES, lock.PROGRESS_CYCLES)
+    cycles = [cycle for cycle, _ in checks]
+    print(f"progress at cycles {cycles[:3]} ... {cycles[-1]}")
+    assert cycles[:3] == [5, 10, 15]
+    assert cycles[-1] == 195
+    assert all(moment < 4e-6 for _, moment in checks)
+
+
 def test_transient_stop_read_from_the_deck():
     body = "vvdda vdda 0 1.8\n.options method=trap klu bypass=0\n.tran 10p 2.42e-07 0 50p"
     assert lock.transient_stop(body) == pytest.approx(242e-9)
