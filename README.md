@@ -46,7 +46,7 @@ The random jitter, the figure of merit, the phase step of the drawn multiplexer 
 
 ### CI time
 
-Run 3 took 36.8 minutes of wall time and 3.84 core-hours of CPU (13,696 s user, 112 s system), within the 45 minutes that a run must end in, but not within the 30 that the specification aims at. The lock bench at ff set that time (28.8 minutes), and the faults ran in the last 3 minutes. On a machine of 2 cores the run's CPU time is close to the 4 core-hours that its 120 minutes hold there. The bench times, the earlier runs and the comparison of the lock figures at 20 and 25 ps steps are in `doc/failures/ci_time.md`, and the loop runs' own costs in `doc/failures/lock_bench_time.md`.
+Run 3 took 36.8 minutes of wall time and 3.84 core-hours of CPU (13,696 s user, 112 s system), within the 45 minutes that a run must end in, but not within the 30 that the specification aims at. The lock bench at ff set that time (28.8 minutes), and the faults ran in the last 3 minutes. On a machine of 2 cores the run's CPU time is close to the 4 core-hours that its 120 minutes hold there. The clean-clone run of 87dea89 (run 4), the last commit with code in it, ended `SIGNOFF OPEN` with the same figures in every row in 37.8 minutes and 3.79 core-hours, the lock bench at ff again the longest at 28.5 minutes. The bench times, the earlier runs and the comparison of the lock figures at 20 and 25 ps steps are in `doc/failures/ci_time.md`, and the loop runs' own costs in `doc/failures/lock_bench_time.md`.
 
 ### Main job
 

@@ -37,6 +37,8 @@ Run 3 is the clean-clone `.ci/run` of 73a0e6a, started at 05:39 UTC on 2026-12-2
 
 The lock bench at ff set the run's time, and signoff started the faults once every bench had ended, 33.9 minutes into the run. The lock bench's runs take memory ahead of the others, so the selector at ff waited for memory while the three lock benches held their whole-IP runs, and took 23.7 minutes of wall time for 10.9 minutes of CPU, over half of its 40-minute time-out. That stands in `signoff/pending` as `selector_time`.
 
+Run 4, the clean-clone `.ci/run` of 87dea89 (the same lock bench, with the start and progress runs timed by one helper), started at 06:24 UTC with nothing else on the machine. It ended `SIGNOFF OPEN` with the same figures in every row after 37.8 minutes and 3.79 core-hours (13,545 s user and 101 s system). The lock bench took 21.9, 19.6 and 28.5 minutes at tt, ss and ff, and the selector 7.3, 16.4 and 15.4 minutes.
+
 Run 2, of 460006c, started at 04:33 UTC with a `make loop` beside it from the start and, for its last 20 minutes, three runs of the lock bench at a 25 ps cap. It took 54.3 minutes and 3.91 core-hours. Its lock bench at ff waited about 16 minutes for memory in its start runs, behind the larger runs of the other benches, and ran 50.3 minutes, which led to the lock bench's priority in the memory ledger. Run 1, of 936a04d (20 ps cap, the W = 5.25 run after the settling run), started at 02:48 UTC with a `make loop` and probe decks of about 10 GB beside it. The kernel killed its lock bench's W = 4 run at ff for lack of memory, so it ended `SIGNOFF FAIL` on the lock rows at ff. It took 39.1 minutes and 3.55 core-hours, with the lock bench at 20.1, 19.0 and 35.8 minutes at tt, ss and ff.
 
 ## Step cap
