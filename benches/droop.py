@@ -351,7 +351,7 @@ def selector_lines(word, depth_points, load_points, vdd):
               f"Vrstb rstb_src 0 pwl(0 0 {RELEASE - 0.05:.4f}n 0 {RELEASE + 0.05:.4f}n {{vdd}})",
               "Rrstb rstb_src rstb 1k",
               "* Selector and the tile clock root",
-              "Xselector ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 word4 word3 word2 word1 word0 depth1 depth0",
+              "Xselector ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_c clk_d word4 word3 word2 word1 word0 depth1 depth0",
               "+ word_load rstb stretching clk_out vddd vss selector",
               "Cload clk_out 0 1p"]
     return lines

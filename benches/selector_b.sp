@@ -6,31 +6,40 @@ Selector cases b and e, W = 4 through stretches of depth 1 and 2, then depth 2 t
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 
-* eight 400 MHz ring phases through the phase buffers
+* eight 400 MHz ring phases through the phase buffers, with a second buffer on every node as in
+* the loop; those on phases 0 and 4 clock the run synchroniser
 Vring0 ring0 0 pulse(0 {vdd} 0.5000n 100p 100p 1.15n 2.5n)
 Rring0 ring0 node0 300
 Xphasebuf0 node0 ph0 vdda 0 phasebuf
+Xaux0 node0 aux0 vdda 0 phasebuf
 Vring1 ring1 0 pulse(0 {vdd} 0.8125n 100p 100p 1.15n 2.5n)
 Rring1 ring1 node1 300
 Xphasebuf1 node1 ph1 vdda 0 phasebuf
+Xaux1 node1 aux1 vdda 0 phasebuf
 Vring2 ring2 0 pulse(0 {vdd} 1.1250n 100p 100p 1.15n 2.5n)
 Rring2 ring2 node2 300
 Xphasebuf2 node2 ph2 vdda 0 phasebuf
+Xaux2 node2 aux2 vdda 0 phasebuf
 Vring3 ring3 0 pulse(0 {vdd} 1.4375n 100p 100p 1.15n 2.5n)
 Rring3 ring3 node3 300
 Xphasebuf3 node3 ph3 vdda 0 phasebuf
+Xaux3 node3 aux3 vdda 0 phasebuf
 Vring4 ring4 0 pulse(0 {vdd} 1.7500n 100p 100p 1.15n 2.5n)
 Rring4 ring4 node4 300
 Xphasebuf4 node4 ph4 vdda 0 phasebuf
+Xaux4 node4 aux4 vdda 0 phasebuf
 Vring5 ring5 0 pulse(0 {vdd} 2.0625n 100p 100p 1.15n 2.5n)
 Rring5 ring5 node5 300
 Xphasebuf5 node5 ph5 vdda 0 phasebuf
+Xaux5 node5 aux5 vdda 0 phasebuf
 Vring6 ring6 0 pulse(0 {vdd} 2.3750n 100p 100p 1.15n 2.5n)
 Rring6 ring6 node6 300
 Xphasebuf6 node6 ph6 vdda 0 phasebuf
+Xaux6 node6 aux6 vdda 0 phasebuf
 Vring7 ring7 0 pulse(0 {vdd} 2.6875n 100p 100p 1.15n 2.5n)
 Rring7 ring7 node7 300
 Xphasebuf7 node7 ph7 vdda 0 phasebuf
+Xaux7 node7 aux7 vdda 0 phasebuf
 * ring wire estimates, as in the phase-locked ring
 Cw_ph0 ph0 0 25f
 Cw_ph1 ph1 0 25f
@@ -68,7 +77,7 @@ Vstretch stretch_src 0 pwl(0 0 7.5n 0 7.6n {vdd} 10.5n {vdd} 10.6n 0 16.5n 0 16.
 Rstretch stretch_src stretching 1k
 
 * selector and the tile clock root
-Xselector ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 word4 word3 word2 word1 word0 depth1 depth0
+Xselector ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 aux0 aux4 word4 word3 word2 word1 word0 depth1 depth0
 + word_load rstb stretching clk_out vddd 0 selector
 Cload clk_out 0 1p
 

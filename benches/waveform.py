@@ -268,6 +268,22 @@ def whole_cycle_edges(edges, word):
     return edges[: cycles * periods + 1]
 
 
+def edge_errors(edges, word, step):
+    """Half-periods between successive output edges that no pattern of the word holds.
+
+    A word W gives half-periods of floor(W) and ceil(W) phase steps, so one outside those by more
+    than half a step is a lost edge (about W steps too long) or an extra one (two short halves).
+    """
+    edges = _edges(edges, minimum=2)
+    word = _number(word, "word")
+    step = _number(step, "step")
+    if word <= 0 or step <= 0:
+        raise ValueError("word and step must be positive")
+    half_periods = np.diff(edges) / step
+    low, high = math.floor(word) - 0.5, math.ceil(word) + 0.5
+    return int(np.count_nonzero((half_periods < low) | (half_periods > high)))
+
+
 def frequency_error_pct(frequency_hz, word):
     frequency_hz = _number(frequency_hz, "frequency")
     word = _number(word, "word")

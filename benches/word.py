@@ -6,15 +6,19 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 from blocks import spice_number  # noqa: E402
 from simulation import ROOT, Corner, Stream, deck, fail, say, stream_control, timed  # noqa: E402
 
 START = 25e-9
+STEP = 2.5e-9 / 8
 PAUSE = 10e-9
 GIGABYTES = 2.5
-VECTORS = ["v(clk_out)"]
+VECTORS = (["v(clk_out)"] + [f"v(ph{phase})" for phase in range(8)]
+           + [f"v(xselector.armedb{phase})" for phase in range(8)])
 
 
 def bench_lines():
@@ -33,15 +37,48 @@ def stop_time(lines):
     fail("the word deck has no .tran line")
 
 
+def arming_slack(data, level, start, stop):
+    """Least time from a cell's arming to the next rise of its own phase, over the window.
+
+    A cell armed after its phase has risen fires a ring period late, which edge_errors counts.
+    """
+    slack = None
+    for phase in range(8):
+        armed = waveform.crossings(*data[f"v(xselector.armedb{phase})"], level, "fall")
+        rises = waveform.crossings(*data[f"v(ph{phase})"], level, "rise")
+        for time in armed[(armed >= start) & (armed <= stop)]:
+            later = rises[rises > time]
+            if later.size:
+                gap = later[0] - time
+                slack = gap if slack is None else min(slack, gap)
+    if slack is None:
+        fail("no cell was armed inside the measured window")
+    return slack
+
+
 def measure(corner, data):
-    """Mean frequency, its error against 1600/W MHz and the narrowest pulse after the start."""
+    """Mean frequency and its error against 1600/W MHz, the edges out of pattern and the narrowest pulse.
+
+    Every figure is taken over whole cycles of phases, paths and fraction after the start, which
+    for a word of quarter steps is eight patterns of its half-periods or more.
+    """
     t, v = data["v(clk_out)"]
-    edges = waveform.crossings(t, v, corner.vdd / 2, "rise")
-    edges = waveform.whole_cycle_edges(edges[edges >= START], corner.word)
-    frequency = waveform.mean_frequency(edges)
+    level = corner.vdd / 2
+    rising = waveform.crossings(t, v, level, "rise")
+    whole = waveform.whole_cycle_edges(rising[rising >= START], corner.word)
+    cycles = (whole.size - 1) // waveform.cycle_periods(corner.word)
+    edges = np.sort(np.concatenate([rising, waveform.crossings(t, v, level, "fall")]))
+    edges = edges[(edges >= whole[0]) & (edges <= whole[-1])]
+    frequency = waveform.mean_frequency(whole)
+    slack = arming_slack(data, level, whole[0], whole[-1])
+    error = waveform.frequency_error_pct(frequency, corner.word)
+    say(f"{cycles} whole cycles from {whole[0] * 1e9:.2f} to {whole[-1] * 1e9:.2f} ns, signed frequency error {error:.4f}%")
     return {"mean_frequency_mhz": frequency * 1e-6,
-            "frequency_error_pct": waveform.frequency_error_pct(frequency, corner.word),
-            "min_pulse_ns": waveform.min_pulse(t, v, corner.vdd / 2, START, t[-1]) * 1e9}
+            "frequency_error_pct": abs(error),
+            "edge_errors": waveform.edge_errors(edges, corner.word, STEP),
+            "whole_cycles": cycles,
+            "arming_slack_ps": slack * 1e12,
+            "min_pulse_ns": waveform.min_pulse(t, v, level, START, t[-1]) * 1e9}
 
 
 def main():

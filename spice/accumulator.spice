@@ -113,8 +113,8 @@ XM24 p5 ci vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * output inverters
 XM25 co cob vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XM26 co cob vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM27 s sb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM28 s sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM27 s sb vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM28 s sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends accumulator_adder
 
 .subckt accumulator_dffr d clk rst rstb q vddd vss
@@ -180,6 +180,51 @@ XM16 s1 clk tsp vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XM17 s1 clkb tsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM18 tsn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends accumulator_dff
+
+.subckt accumulator_record_flop d clk rst rstb q vddd vss
+* local clock inverter
+XM1 clkb clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master, open while clk is low
+XM3 d clkb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 d clk m1 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master store, forced to d = 0 by reset
+XM5 m2 m1 mn vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XM6 mn rstb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XM7 m2 m1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM8 m2 rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clocked master keeper
+XM9 tmp m2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM10 m1 clkb tmp vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM11 m1 clk tmn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM12 tmn m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, open while clk is high
+XM13 m2 clk s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM14 m2 clkb s1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave store, q forced low by reset
+XM15 q s1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM16 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM17 q s1 sp vddd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM18 sp rst vddd vddd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* clocked slave keeper
+XM19 tsp q vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM20 s1 clk tsp vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM21 s1 clkb tsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM22 tsn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends accumulator_record_flop
+
+.subckt accumulator_nand3_x2 a b c y vddd vss
+* stack of three, so 2x nfet width
+XM1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* minimum pull-up
+XM4 y a vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM5 y b vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM6 y c vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends accumulator_nand3_x2
 
 .subckt accumulator_nor2_x6 a b y vddd vss
 * minimum pull-down
@@ -394,25 +439,25 @@ Xe2 armedb4 armedb5 armedb6 armedb7 fired2 vddd vss accumulator_nand4
 * a path records the cell that really fired, so its sums always agree with the mux;
 * the record runs on the pulse, ahead of the latches opening again
 Xatmux0 z_a0 t_a0 turn_l turnb t_a_next0 vddd vss accumulator_mux2
-Xatreg0 t_a_next0 pulse rst rstb t_a0 vddd vss accumulator_dffr
+Xatreg0 t_a_next0 pulse rst rstb t_a0 vddd vss accumulator_record_flop
 Xatmux1 z_a1 t_a1 turn_l turnb t_a_next1 vddd vss accumulator_mux2
-Xatreg1 t_a_next1 pulse rst rstb t_a1 vddd vss accumulator_dffr
+Xatreg1 t_a_next1 pulse rst rstb t_a1 vddd vss accumulator_record_flop
 Xatmux2 fired0 t_a2 turn_l turnb t_a_next2 vddd vss accumulator_mux2
-Xatreg2 t_a_next2 pulse rst rstb t_a2 vddd vss accumulator_dffr
+Xatreg2 t_a_next2 pulse rst rstb t_a2 vddd vss accumulator_record_flop
 Xatmux3 fired1 t_a3 turn_l turnb t_a_next3 vddd vss accumulator_mux2
-Xatreg3 t_a_next3 pulse rst rstb t_a3 vddd vss accumulator_dffr
+Xatreg3 t_a_next3 pulse rst rstb t_a3 vddd vss accumulator_record_flop
 Xatmux4 fired2 t_a4 turn_l turnb t_a_next4 vddd vss accumulator_mux2
-Xatreg4 t_a_next4 pulse rst rstb t_a4 vddd vss accumulator_dffr
+Xatreg4 t_a_next4 pulse rst rstb t_a4 vddd vss accumulator_record_flop
 Xbtmux0 z_b0 t_b0 turnb turn_l t_b_next0 vddd vss accumulator_mux2
-Xbtreg0 t_b_next0 pulse rst rstb t_b0 vddd vss accumulator_dffr
+Xbtreg0 t_b_next0 pulse rst rstb t_b0 vddd vss accumulator_record_flop
 Xbtmux1 z_b1 t_b1 turnb turn_l t_b_next1 vddd vss accumulator_mux2
-Xbtreg1 t_b_next1 pulse rst rstb t_b1 vddd vss accumulator_dffr
+Xbtreg1 t_b_next1 pulse rst rstb t_b1 vddd vss accumulator_record_flop
 Xbtmux2 fired0 t_b2 turnb turn_l t_b_next2 vddd vss accumulator_mux2
-Xbtreg2 t_b_next2 pulse rst rstb t_b2 vddd vss accumulator_dffr
+Xbtreg2 t_b_next2 pulse rst rstb t_b2 vddd vss accumulator_record_flop
 Xbtmux3 fired1 t_b3 turnb turn_l t_b_next3 vddd vss accumulator_mux2
-Xbtreg3 t_b_next3 pulse rst rstb t_b3 vddd vss accumulator_dffr
+Xbtreg3 t_b_next3 pulse rst rstb t_b3 vddd vss accumulator_record_flop
 Xbtmux4 fired2 t_b4 turnb turn_l t_b_next4 vddd vss accumulator_mux2
-Xbtreg4 t_b_next4 pulse rst rstb t_b4 vddd vss accumulator_dffr
+Xbtreg4 t_b_next4 pulse rst rstb t_b4 vddd vss accumulator_record_flop
 
 * stretch copies, one on the rising edge of each ring phase
 Xcopy0 stretch ph0 copy0 copyb0 vddd vss accumulator_copy_flop
@@ -537,42 +582,42 @@ Xaadd2 t_a2 sum_a2 ac2 ac3 z_a2 vddd vss accumulator_adder
 Xaadd3 t_a3 sum_a3 ac3 ac4 z_a3 vddd vss accumulator_adder
 Xaadd4 t_a4 sum_a4 ac4 ac5 z_a4 vddd vss accumulator_adder
 * path A decode
-Xazb0 z_a2 z_a2b vddd vss accumulator_inv
-Xazb1 z_a3 z_a3b vddd vss accumulator_inv
-Xazb2 z_a4 z_a4b vddd vss accumulator_inv
-Xadec0 z_a2b z_a3b z_a4b dec_a0b vddd vss accumulator_nand3
-Xadeci0 dec_a0b dec_a0 vddd vss accumulator_inv
-Xadec1 z_a2 z_a3b z_a4b dec_a1b vddd vss accumulator_nand3
-Xadeci1 dec_a1b dec_a1 vddd vss accumulator_inv
-Xadec2 z_a2b z_a3 z_a4b dec_a2b vddd vss accumulator_nand3
-Xadeci2 dec_a2b dec_a2 vddd vss accumulator_inv
-Xadec3 z_a2 z_a3 z_a4b dec_a3b vddd vss accumulator_nand3
-Xadeci3 dec_a3b dec_a3 vddd vss accumulator_inv
-Xadec4 z_a2b z_a3b z_a4 dec_a4b vddd vss accumulator_nand3
-Xadeci4 dec_a4b dec_a4 vddd vss accumulator_inv
-Xadec5 z_a2 z_a3b z_a4 dec_a5b vddd vss accumulator_nand3
-Xadeci5 dec_a5b dec_a5 vddd vss accumulator_inv
-Xadec6 z_a2b z_a3 z_a4 dec_a6b vddd vss accumulator_nand3
-Xadeci6 dec_a6b dec_a6 vddd vss accumulator_inv
-Xadec7 z_a2 z_a3 z_a4 dec_a7b vddd vss accumulator_nand3
-Xadeci7 dec_a7b dec_a7 vddd vss accumulator_inv
+Xazb0 z_a2 z_a2b vddd vss accumulator_inv_x2
+Xazb1 z_a3 z_a3b vddd vss accumulator_inv_x2
+Xazb2 z_a4 z_a4b vddd vss accumulator_inv_x2
+Xadec0 z_a2b z_a3b z_a4b dec_a0b vddd vss accumulator_nand3_x2
+Xadeci0 dec_a0b dec_a0 vddd vss accumulator_inv_x2
+Xadec1 z_a2 z_a3b z_a4b dec_a1b vddd vss accumulator_nand3_x2
+Xadeci1 dec_a1b dec_a1 vddd vss accumulator_inv_x2
+Xadec2 z_a2b z_a3 z_a4b dec_a2b vddd vss accumulator_nand3_x2
+Xadeci2 dec_a2b dec_a2 vddd vss accumulator_inv_x2
+Xadec3 z_a2 z_a3 z_a4b dec_a3b vddd vss accumulator_nand3_x2
+Xadeci3 dec_a3b dec_a3 vddd vss accumulator_inv_x2
+Xadec4 z_a2b z_a3b z_a4 dec_a4b vddd vss accumulator_nand3_x2
+Xadeci4 dec_a4b dec_a4 vddd vss accumulator_inv_x2
+Xadec5 z_a2 z_a3b z_a4 dec_a5b vddd vss accumulator_nand3_x2
+Xadeci5 dec_a5b dec_a5 vddd vss accumulator_inv_x2
+Xadec6 z_a2b z_a3 z_a4 dec_a6b vddd vss accumulator_nand3_x2
+Xadeci6 dec_a6b dec_a6 vddd vss accumulator_inv_x2
+Xadec7 z_a2 z_a3 z_a4 dec_a7b vddd vss accumulator_nand3_x2
+Xadeci7 dec_a7b dec_a7 vddd vss accumulator_inv_x2
 * path A adds the other path's slip, then picks by its own
 Xax0 dec_a0 rox_b0 dec_a7 rox_b1 dec_a6 rox_b2 x_a0b vddd vss accumulator_aoi222
-Xaxi0 x_a0b x_a0 vddd vss accumulator_inv
+Xaxi0 x_a0b x_a0 vddd vss accumulator_inv_x4
 Xax1 dec_a1 rox_b0 dec_a0 rox_b1 dec_a7 rox_b2 x_a1b vddd vss accumulator_aoi222
-Xaxi1 x_a1b x_a1 vddd vss accumulator_inv
+Xaxi1 x_a1b x_a1 vddd vss accumulator_inv_x4
 Xax2 dec_a2 rox_b0 dec_a1 rox_b1 dec_a0 rox_b2 x_a2b vddd vss accumulator_aoi222
-Xaxi2 x_a2b x_a2 vddd vss accumulator_inv
+Xaxi2 x_a2b x_a2 vddd vss accumulator_inv_x4
 Xax3 dec_a3 rox_b0 dec_a2 rox_b1 dec_a1 rox_b2 x_a3b vddd vss accumulator_aoi222
-Xaxi3 x_a3b x_a3 vddd vss accumulator_inv
+Xaxi3 x_a3b x_a3 vddd vss accumulator_inv_x4
 Xax4 dec_a4 rox_b0 dec_a3 rox_b1 dec_a2 rox_b2 x_a4b vddd vss accumulator_aoi222
-Xaxi4 x_a4b x_a4 vddd vss accumulator_inv
+Xaxi4 x_a4b x_a4 vddd vss accumulator_inv_x4
 Xax5 dec_a5 rox_b0 dec_a4 rox_b1 dec_a3 rox_b2 x_a5b vddd vss accumulator_aoi222
-Xaxi5 x_a5b x_a5 vddd vss accumulator_inv
+Xaxi5 x_a5b x_a5 vddd vss accumulator_inv_x4
 Xax6 dec_a6 rox_b0 dec_a5 rox_b1 dec_a4 rox_b2 x_a6b vddd vss accumulator_aoi222
-Xaxi6 x_a6b x_a6 vddd vss accumulator_inv
+Xaxi6 x_a6b x_a6 vddd vss accumulator_inv_x4
 Xax7 dec_a7 rox_b0 dec_a6 rox_b1 dec_a5 rox_b2 x_a7b vddd vss accumulator_aoi222
-Xaxi7 x_a7b x_a7 vddd vss accumulator_inv
+Xaxi7 x_a7b x_a7 vddd vss accumulator_inv_x4
 * path A pick, active low on the bus
 Xapick0 x_a0 rot_a0 x_a7 rot_a1 x_a6 rot_a2 pick_a0 vddd vss accumulator_aoi222_x2
 Xapick1 x_a1 rot_a0 x_a0 rot_a1 x_a7 rot_a2 pick_a1 vddd vss accumulator_aoi222_x2
@@ -590,42 +635,42 @@ Xbadd2 t_b2 sum_b2 bc2 bc3 z_b2 vddd vss accumulator_adder
 Xbadd3 t_b3 sum_b3 bc3 bc4 z_b3 vddd vss accumulator_adder
 Xbadd4 t_b4 sum_b4 bc4 bc5 z_b4 vddd vss accumulator_adder
 * path B decode
-Xbzb0 z_b2 z_b2b vddd vss accumulator_inv
-Xbzb1 z_b3 z_b3b vddd vss accumulator_inv
-Xbzb2 z_b4 z_b4b vddd vss accumulator_inv
-Xbdec0 z_b2b z_b3b z_b4b dec_b0b vddd vss accumulator_nand3
-Xbdeci0 dec_b0b dec_b0 vddd vss accumulator_inv
-Xbdec1 z_b2 z_b3b z_b4b dec_b1b vddd vss accumulator_nand3
-Xbdeci1 dec_b1b dec_b1 vddd vss accumulator_inv
-Xbdec2 z_b2b z_b3 z_b4b dec_b2b vddd vss accumulator_nand3
-Xbdeci2 dec_b2b dec_b2 vddd vss accumulator_inv
-Xbdec3 z_b2 z_b3 z_b4b dec_b3b vddd vss accumulator_nand3
-Xbdeci3 dec_b3b dec_b3 vddd vss accumulator_inv
-Xbdec4 z_b2b z_b3b z_b4 dec_b4b vddd vss accumulator_nand3
-Xbdeci4 dec_b4b dec_b4 vddd vss accumulator_inv
-Xbdec5 z_b2 z_b3b z_b4 dec_b5b vddd vss accumulator_nand3
-Xbdeci5 dec_b5b dec_b5 vddd vss accumulator_inv
-Xbdec6 z_b2b z_b3 z_b4 dec_b6b vddd vss accumulator_nand3
-Xbdeci6 dec_b6b dec_b6 vddd vss accumulator_inv
-Xbdec7 z_b2 z_b3 z_b4 dec_b7b vddd vss accumulator_nand3
-Xbdeci7 dec_b7b dec_b7 vddd vss accumulator_inv
+Xbzb0 z_b2 z_b2b vddd vss accumulator_inv_x2
+Xbzb1 z_b3 z_b3b vddd vss accumulator_inv_x2
+Xbzb2 z_b4 z_b4b vddd vss accumulator_inv_x2
+Xbdec0 z_b2b z_b3b z_b4b dec_b0b vddd vss accumulator_nand3_x2
+Xbdeci0 dec_b0b dec_b0 vddd vss accumulator_inv_x2
+Xbdec1 z_b2 z_b3b z_b4b dec_b1b vddd vss accumulator_nand3_x2
+Xbdeci1 dec_b1b dec_b1 vddd vss accumulator_inv_x2
+Xbdec2 z_b2b z_b3 z_b4b dec_b2b vddd vss accumulator_nand3_x2
+Xbdeci2 dec_b2b dec_b2 vddd vss accumulator_inv_x2
+Xbdec3 z_b2 z_b3 z_b4b dec_b3b vddd vss accumulator_nand3_x2
+Xbdeci3 dec_b3b dec_b3 vddd vss accumulator_inv_x2
+Xbdec4 z_b2b z_b3b z_b4 dec_b4b vddd vss accumulator_nand3_x2
+Xbdeci4 dec_b4b dec_b4 vddd vss accumulator_inv_x2
+Xbdec5 z_b2 z_b3b z_b4 dec_b5b vddd vss accumulator_nand3_x2
+Xbdeci5 dec_b5b dec_b5 vddd vss accumulator_inv_x2
+Xbdec6 z_b2b z_b3 z_b4 dec_b6b vddd vss accumulator_nand3_x2
+Xbdeci6 dec_b6b dec_b6 vddd vss accumulator_inv_x2
+Xbdec7 z_b2 z_b3 z_b4 dec_b7b vddd vss accumulator_nand3_x2
+Xbdeci7 dec_b7b dec_b7 vddd vss accumulator_inv_x2
 * path B adds the other path's slip, then picks by its own
 Xbx0 dec_b0 rox_a0 dec_b7 rox_a1 dec_b6 rox_a2 x_b0b vddd vss accumulator_aoi222
-Xbxi0 x_b0b x_b0 vddd vss accumulator_inv
+Xbxi0 x_b0b x_b0 vddd vss accumulator_inv_x4
 Xbx1 dec_b1 rox_a0 dec_b0 rox_a1 dec_b7 rox_a2 x_b1b vddd vss accumulator_aoi222
-Xbxi1 x_b1b x_b1 vddd vss accumulator_inv
+Xbxi1 x_b1b x_b1 vddd vss accumulator_inv_x4
 Xbx2 dec_b2 rox_a0 dec_b1 rox_a1 dec_b0 rox_a2 x_b2b vddd vss accumulator_aoi222
-Xbxi2 x_b2b x_b2 vddd vss accumulator_inv
+Xbxi2 x_b2b x_b2 vddd vss accumulator_inv_x4
 Xbx3 dec_b3 rox_a0 dec_b2 rox_a1 dec_b1 rox_a2 x_b3b vddd vss accumulator_aoi222
-Xbxi3 x_b3b x_b3 vddd vss accumulator_inv
+Xbxi3 x_b3b x_b3 vddd vss accumulator_inv_x4
 Xbx4 dec_b4 rox_a0 dec_b3 rox_a1 dec_b2 rox_a2 x_b4b vddd vss accumulator_aoi222
-Xbxi4 x_b4b x_b4 vddd vss accumulator_inv
+Xbxi4 x_b4b x_b4 vddd vss accumulator_inv_x4
 Xbx5 dec_b5 rox_a0 dec_b4 rox_a1 dec_b3 rox_a2 x_b5b vddd vss accumulator_aoi222
-Xbxi5 x_b5b x_b5 vddd vss accumulator_inv
+Xbxi5 x_b5b x_b5 vddd vss accumulator_inv_x4
 Xbx6 dec_b6 rox_a0 dec_b5 rox_a1 dec_b4 rox_a2 x_b6b vddd vss accumulator_aoi222
-Xbxi6 x_b6b x_b6 vddd vss accumulator_inv
+Xbxi6 x_b6b x_b6 vddd vss accumulator_inv_x4
 Xbx7 dec_b7 rox_a0 dec_b6 rox_a1 dec_b5 rox_a2 x_b7b vddd vss accumulator_aoi222
-Xbxi7 x_b7b x_b7 vddd vss accumulator_inv
+Xbxi7 x_b7b x_b7 vddd vss accumulator_inv_x4
 * path B pick, active low on the bus
 Xbpick0 x_b0 rot_b0 x_b7 rot_b1 x_b6 rot_b2 pick_b0 vddd vss accumulator_aoi222_x2
 Xbpick1 x_b1 rot_b0 x_b0 rot_b1 x_b7 rot_b2 pick_b1 vddd vss accumulator_aoi222_x2

@@ -159,15 +159,16 @@ XM1 y a vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XM2 y a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
 .ends toggle_turn_driver
 
-.subckt toggle pulse rstb ph0 ph4 run tick turn select selectb latch_en latch_enb drive vddd vss
+.subckt toggle pulse rstb aux0 aux4 run tick turn select selectb latch_en latch_enb drive vddd vss
 * run request synchroniser
 * rstb is asynchronous to the ring. Two flops on phase 0 release the path select, and a third on
 * the following phase 4 releases the latches and paths 4 steps later, so the select is out of reset
-* well before the closing latches clock it.
+* well before the closing latches clock it. They are clocked from the copies of phases 0 and 4 that
+* also clock comparator cores c and d, so they add no load to the selector's phase lines.
 Xreq rstb request_b vddd vss toggle_inv
-Xsync1 vddd ph0 request_b rstb sync1 vddd vss toggle_sync_flop
-Xsync2 sync1 ph0 request_b rstb select_run vddd vss toggle_sync_flop
-Xsync3 select_run ph4 request_b rstb run_q vddd vss toggle_sync_flop
+Xsync1 vddd aux0 request_b rstb sync1 vddd vss toggle_sync_flop
+Xsync2 sync1 aux0 request_b rstb select_run vddd vss toggle_sync_flop
+Xsync3 select_run aux4 request_b rstb run_q vddd vss toggle_sync_flop
 Xrunb run_q run_b vddd vss toggle_inv_x2
 Xrun run_b run vddd vss toggle_inv_x3
 Xselrst select_run select_rst vddd vss toggle_inv

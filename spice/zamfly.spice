@@ -13,7 +13,7 @@ xpll ref_in band2 band1 band0 code1 code0 en preset preset_code4 preset_code3 pr
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_a clk_b clk_c clk_d ref fb vctrl vdda vss pll
 
 * selector
-xselector ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 word4 word3 word2 word1 word0 depth1 depth0
+xselector ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_c clk_d word4 word3 word2 word1 word0 depth1 depth0
 + word_load rstb stretching clk_out vddd vss selector
 
 * droop detector

@@ -635,3 +635,52 @@ def test_read_raw_bad_input_fails(tmp_path, change):
         waveform.read_raw(path, wanted)
     with pytest.raises(ValueError):
         waveform.read_raw(tmp_path / "missing.raw", ["v(out)"])
+
+
+# Edges out of pattern
+
+def all_edges(word, half_periods, first=1e-9):
+    """Rising and falling edges of a first-order accumulator of quarter steps"""
+    quarters = int(round(word * 4))
+    accumulator, lengths = 0, []
+    for _ in range(half_periods):
+        accumulator += quarters % 4
+        carry, accumulator = divmod(accumulator, 4)
+        lengths.append((quarters // 4 + carry) * DELTA)
+    return first + np.concatenate([[0.0], np.cumsum(lengths)])
+
+
+@pytest.mark.parametrize("word", [4, 4.25, 4.5, 4.75, 6])
+def test_edge_errors_clean_pattern(word):
+    assert waveform.edge_errors(all_edges(word, 64), word, DELTA) == 0
+
+
+def test_edge_errors_counts_a_lost_edge():
+    edges = all_edges(4.25, 64)
+    # a cell that fires a ring period late merges one half-period with the next 8 steps
+    late = edges.copy()
+    late[20:] += 8 * DELTA
+    late = np.delete(late, 21)
+    assert waveform.edge_errors(late, 4.25, DELTA) >= 1
+    assert waveform.edge_errors(np.delete(edges, 30), 4.25, DELTA) == 1
+
+
+def test_edge_errors_counts_an_extra_edge():
+    edges = all_edges(4.5, 40)
+    extra = np.sort(np.append(edges, edges[10] + 2 * DELTA))
+    assert waveform.edge_errors(extra, 4.5, DELTA) == 2
+
+
+def test_edge_errors_keeps_duty_skew():
+    # half-periods 40 ps long or short stay in the pattern
+    edges = all_edges(4, 40)
+    edges[1::2] += 40e-12
+    assert waveform.edge_errors(edges, 4, DELTA) == 0
+
+
+def test_edge_errors_bad_input():
+    for bad in ([], [1e-9], [2e-9, 1e-9], [0, np.nan]):
+        with pytest.raises(ValueError):
+            waveform.edge_errors(bad, 4.25, DELTA)
+    with pytest.raises(ValueError):
+        waveform.edge_errors(all_edges(4, 8), 4, 0)
