@@ -5,6 +5,8 @@ module fb_counter (
     input  logic rst_n,
     input  logic heartbeat,     // toggles every 4 reference cycles
     input  logic acknowledge,   // reference domain's copy of request
+    input  logic locked,        // reference domain
+    input  logic pfd_dn,        // buffered PFD dn
     output logic top,
     output logic ref_lost,
     output logic request        // toggles once for each loss of the reference
@@ -20,6 +22,10 @@ module fb_counter (
     logic       acknowledged;
     logic       change;
     logic [4:0] quiet;
+    logic       locked_fb;
+    logic       dn_at_edge;
+    logic       armed;
+    logic       missed;
 
     // Release reset on fb
     reset_sync fb_reset (
@@ -36,18 +42,36 @@ module fb_counter (
 
     assign top = count[7];
 
-    // Bring the heartbeat and the acknowledge onto fb
-    bit_sync #(.WIDTH(2)) reference_sync (
+    // Bring the heartbeat, the acknowledge and locked onto fb
+    bit_sync #(.WIDTH(3)) reference_sync (
         .clk   (fb),
         .rst_n (rst_n_fb),
-        .in    ({heartbeat, acknowledge}),
-        .out   ({beat, acknowledged})
+        .in    ({heartbeat, acknowledge, locked}),
+        .out   ({beat, acknowledged, locked_fb})
     );
 
     assign change = beat != beat_last;
 
-    // Flag a reference that stops, and hold the flag until the reference domain has
-    // answered this loss. The answer can only come from a running reference.
+    // Sample dn on each fb edge. dn still high from the last fb edge means that no reference
+    // edge came in between. Only a loop in lock is watched, because fb outruns the reference
+    // while the pump is off during calibration.
+    always_ff @(posedge fb or negedge rst_n_fb) begin
+        if (!rst_n_fb) dn_at_edge <= 1'b0;
+        else           dn_at_edge <= pfd_dn;
+    end
+
+    // Disarm the detector at each loss until the reference domain has dropped lock, so the
+    // same loss is not flagged twice while locked is still crossing over
+    always_ff @(posedge fb or negedge rst_n_fb) begin
+        if (!rst_n_fb)      armed <= 1'b0;
+        else if (ref_lost)  armed <= 1'b0;
+        else if (!locked_fb) armed <= 1'b1;
+    end
+
+    assign missed = armed && locked_fb && dn_at_edge;
+
+    // Flag a reference that stops or misses an edge, and hold the flag until the reference
+    // domain has answered this loss. The answer can only come from a running reference.
     always_ff @(posedge fb or negedge rst_n_fb) begin
         if (!rst_n_fb) begin
             beat_last <= 1'b0;
@@ -64,7 +88,7 @@ module fb_counter (
                     ref_lost <= 1'b0;
                     quiet    <= '0;
                 end
-            end else if (!change && quiet == TIMEOUT - 5'd1) begin
+            end else if (missed || (!change && quiet == TIMEOUT - 5'd1)) begin
                 ref_lost <= 1'b1;
                 request  <= ~request;
             end

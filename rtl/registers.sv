@@ -22,6 +22,10 @@ module registers (
     output logic [1:0]  depth,
     output logic        word_load,
 
+    // Stretch held over a lost reference
+    input  logic        hold,
+    output logic        hold_ready,
+
     output logic [3:0]  threshold,
     output logic        override_enable,
     output logic [2:0]  override_band,
@@ -50,6 +54,8 @@ module registers (
     logic [15:0] read_value;
     load_t       load_state;
     logic [2:0]  load_count;
+    logic        hold_depth;
+    logic [1:0]  depth_target;
 
     // Check a write against its field
     always_comb begin
@@ -121,6 +127,18 @@ module registers (
         else        reg_rdata <= read_value;
     end
 
+    // Stretch a lost reference by at least one step. A depth of 0 is loaded as 1 from the
+    // loss until the stretch has been released after lock, so the selector only ever sees
+    // the depth change through a full load.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                   hold_depth <= 1'b0;
+        else if (hold)                hold_depth <= 1'b1;
+        else if (!stretching)         hold_depth <= 1'b0;
+    end
+
+    assign depth_target = hold_depth && depth_value == 2'd0 ? 2'd1 : depth_value;
+    assign hold_ready   = load_state == IDLE && depth != 2'd0;
+
     // Present word and depth together, then pulse word_load. Both stay steady from a cycle
     // before the pulse until the next load, so the selector never captures a mix.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -133,9 +151,9 @@ module registers (
         end else begin
             case (load_state)
                 IDLE: begin
-                    if (word != word_value || depth != depth_value) begin
+                    if (word != word_value || depth != depth_target) begin
                         word       <= word_value;
-                        depth      <= depth_value;
+                        depth      <= depth_target;
                         load_state <= SETUP;
                     end
                 end

@@ -22,6 +22,8 @@ module sequencer (
     input  logic        trim_done,
     output logic        clear_request,
     output logic        running,
+    output logic        hold,            // from a loss of the reference in lock until lock returns
+    input  logic        hold_ready,      // the selector holds a depth of at least 1
 
     // Loop controls
     output logic [2:0]  band,
@@ -42,6 +44,10 @@ module sequencer (
     localparam logic [10:0] BIAS_CYCLES    = 11'd100;
     localparam logic [10:0] BAND_SETTLE    = 11'd32;
     localparam logic [10:0] CLEAR_CYCLES   = 11'd4;
+
+    // After a holdover the loop closes once the selector holds a depth of at least 1, and no
+    // sooner than a depth load takes (nine cycles)
+    localparam logic [10:0] HOLD_CYCLES    = 11'd16;
 
     // The ladder drives vctrl through its own resistance and R1 into C1, so every new tap
     // gets 20 us before a count and before the loop closes.
@@ -289,6 +295,7 @@ module sequencer (
             preset_code     <= VMID_CODE;
             selector_run    <= 1'b0;
             cal_fail        <= 1'b0;
+            hold            <= 1'b0;
         end else if (restart) begin
             state           <= BIAS;
             wait_count      <= BIAS_CYCLES;
@@ -300,13 +307,15 @@ module sequencer (
             preset_code     <= VMID_CODE;
             selector_run    <= 1'b0;
             cal_fail        <= 1'b0;
+            hold            <= 1'b0;
         end else if (ref_lost && (state == CLOSE || loop_closed || state == HOLDOVER)) begin
-            // Hold vctrl at the calibrated tap with the pump off until the reference has run
-            // for 20 us, then close the loop again
+            // Stop the pump and leave the preset open, so C1 keeps the last lock point. The
+            // stored tap is stale once the die has warmed since the calibration.
             state      <= HOLDOVER;
-            wait_count <= PRESET_SETTLE;
+            wait_count <= HOLD_CYCLES;
             pump_en    <= 1'b0;
-            preset     <= 1'b1;
+            preset     <= 1'b0;
+            hold       <= 1'b1;
         end else begin
             multiply_start <= 1'b0;
             divide_start   <= 1'b0;
@@ -509,6 +518,7 @@ module sequencer (
 
                 // A lock after a holdover returns to the running clock without a new trim
                 LOCK_WAIT: begin
+                    if (locked) hold <= 1'b0;
                     if (locked && selector_run) state <= RUN;
                     else if (locked)            state <= TRIM;
                 end
@@ -516,11 +526,13 @@ module sequencer (
                 TRIM: begin
                     if (trim_done) begin
                         state      <= CLEAR;
-                        wait_count <= CLEAR_CYCLES;
+                        wait_count <= 2 * CLEAR_CYCLES;
                     end
                 end
 
-                // Clear the trip flag that the trim left, then start the clock
+                // Let every core sample again with trim_mode low, then clear the trip flag and
+                // release the stretch latch together, then start the clock. A core whose last
+                // trial tripped sets the latch as trim_mode falls.
                 CLEAR: begin
                     if (wait_count != 0) begin
                         wait_count <= wait_count - 11'd1;
@@ -534,7 +546,7 @@ module sequencer (
 
                 HOLDOVER: begin
                     if (wait_count != 0) wait_count <= wait_count - 11'd1;
-                    else                 state <= CLOSE;
+                    else if (hold_ready) state <= CLOSE;
                 end
 
                 FAIL: begin

@@ -4,7 +4,9 @@ module stretch_release (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
-    input  logic        clear_request,
+    input  logic        clear_request, // also releases the stretch, at the end of the trim
+    input  logic        hold,          // a lost reference holds the stretch
+    input  logic        locked,
     input  logic        trip_seen,    // synchronised
     input  logic        stretching,   // synchronised
     output logic        clear,
@@ -39,15 +41,16 @@ module stretch_release (
         end
     end
 
-    // Release once the stretch has run 1 us with no new trip. The wait starts again at the
-    // end of each clear, because a trip between the read and the clear leaves no mark.
+    // Release once the stretch has run 1 us with no new trip and in lock. The wait starts
+    // again at the end of each clear, because a trip between the read and the clear leaves
+    // no mark.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             quiet           <= '0;
             release_stretch <= 1'b0;
         end else begin
-            release_stretch <= 1'b0;
-            if (!enable || !stretching || seen || clear) begin
+            release_stretch <= clear_request;
+            if (!enable || !stretching || seen || clear || hold || !locked) begin
                 quiet <= '0;
             end else if (quiet == QUIET_CYCLES - 6'd1) begin
                 quiet           <= '0;

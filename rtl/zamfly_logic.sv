@@ -4,6 +4,7 @@ module zamfly_logic (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        fb,
+    input  logic        pfd_dn,
     input  logic [2:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
@@ -32,6 +33,7 @@ module zamfly_logic (
     output logic [4:0]  trim_d,
     output logic        trim_mode,
     output logic        clear,
+    output logic        hold_stretch,
     // release is a keyword of SystemVerilog, so the port keeps its name escaped.
     output logic        \release
 );
@@ -42,10 +44,11 @@ module zamfly_logic (
     logic        top_fb;
     logic        ref_lost_fb;
     logic        request_fb;
-    logic [7:0]  synced;
+    logic [8:0]  synced;
     logic        top;
     logic        request;
     logic        ref_lost;
+    logic        lost_seen;
     logic [3:0]  trip;
     logic        trip_seen_ref;
     logic        stretching_ref;
@@ -64,6 +67,9 @@ module zamfly_logic (
     logic        trim_done;
     logic        clear_request;
     logic        running;
+    logic        hold;
+    logic        hold_ref;
+    logic        hold_ready;
     logic [15:0] trip_count;
     logic        override_enable;
     logic [2:0]  override_band;
@@ -90,20 +96,22 @@ module zamfly_logic (
         .rst_n       (rst_n),
         .heartbeat   (beat),
         .acknowledge (acknowledge),
+        .locked      (locked_ref),
+        .pfd_dn      (pfd_dn),
         .top         (top_fb),
         .ref_lost    (ref_lost_fb),
         .request     (request_fb)
     );
 
     // Bring the slow fb-domain bits and the comparator flags onto the reference
-    bit_sync #(.WIDTH(8)) inputs_sync (
+    bit_sync #(.WIDTH(9)) inputs_sync (
         .clk   (ref_clk),
         .rst_n (rst_n_ref),
-        .in    ({top_fb, request_fb, trip_d, trip_c, trip_b, trip_a, trip_seen, stretching}),
+        .in    ({ref_lost_fb, top_fb, request_fb, trip_d, trip_c, trip_b, trip_a, trip_seen, stretching}),
         .out   (synced)
     );
 
-    assign {top, request, trip, trip_seen_ref, stretching_ref} = synced;
+    assign {lost_seen, top, request, trip, trip_seen_ref, stretching_ref} = synced;
 
     window_counter window (
         .clk         (ref_clk),
@@ -137,6 +145,8 @@ module zamfly_logic (
         .trim_done       (trim_done),
         .clear_request   (clear_request),
         .running         (running),
+        .hold            (hold),
+        .hold_ready      (hold_ready),
         .band            (band),
         .pump_code       (pump_code),
         .pump_en         (pump_en_ref),
@@ -156,12 +166,14 @@ module zamfly_logic (
         .locked      (locked_ref)
     );
 
-    // Hold over while the reference is stopped. The reference domain has no clock then,
-    // so the watchdog drops locked, stops the pump and closes the preset at the stored tap
-    // itself, until the reference domain has taken over.
-    assign locked  = locked_ref & ~ref_lost_fb;
-    assign pump_en = pump_en_ref & ~ref_lost_fb;
-    assign preset  = preset_ref | ref_lost_fb;
+    // Hold over while the reference is stopped. The reference domain has no clock then, so
+    // the fb-domain flag itself drops locked, stops the pump and holds the stretch until the
+    // reference domain has taken over. The preset stays open, so C1 keeps the last lock point.
+    assign locked       = locked_ref & ~ref_lost_fb;
+    assign pump_en      = pump_en_ref & ~ref_lost_fb;
+    assign preset       = preset_ref;
+    assign hold_stretch = ref_lost_fb | hold;
+    assign hold_ref     = hold | lost_seen;
 
     trim_search trim (
         .clk       (ref_clk),
@@ -181,6 +193,8 @@ module zamfly_logic (
         .rst_n           (rst_n_ref),
         .enable          (running),
         .clear_request   (clear_request),
+        .hold            (hold_ref),
+        .locked          (locked_ref),
         .trip_seen       (trip_seen_ref),
         .stretching      (stretching_ref),
         .clear           (clear),
@@ -205,6 +219,8 @@ module zamfly_logic (
         .word             (word),
         .depth            (depth),
         .word_load        (word_load),
+        .hold             (hold_ref),
+        .hold_ready       (hold_ready),
         .threshold        (threshold),
         .override_enable  (override_enable),
         .override_band    (override_band),

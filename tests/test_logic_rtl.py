@@ -80,3 +80,37 @@ def test_watchdog_test_sees_a_slow_timeout(tmp_path):
         (mutant / source.name).write_text(text)
     sources = [*sorted(mutant.glob("*.sv")), ROOT / "tests" / "logic" / "watchdog_test.sv"]
     assert figure(simulate(tmp_path, "watchdog_test", sources), "watchdog_failures") > 0
+
+
+def mutant_sources(folder, top_test, old, new):
+    """The RTL with one change to fb_counter.sv, and the test that runs on it."""
+    mutant = folder / "rtl"
+    mutant.mkdir()
+    for source in RTL:
+        text = source.read_text()
+        if source.name == "fb_counter.sv":
+            assert old in text
+            text = text.replace(old, new)
+        (mutant / source.name).write_text(text)
+    return [*sorted(mutant.glob("*.sv")), ROOT / "tests" / "logic" / top_test]
+
+
+def test_detector_flags_a_missed_reference_edge(tmp_path):
+    sources = [*RTL, ROOT / "tests" / "logic" / "detector_test.sv"]
+    output = simulate(tmp_path, "detector_test", sources)
+    print(output)
+    assert figure(output, "detector_failures") == 0
+
+
+def test_detector_test_sees_a_detector_out_of_lock(tmp_path):
+    # Watch dn whether or not the loop is locked
+    sources = mutant_sources(tmp_path, "detector_test.sv", "assign missed = armed && locked_fb && dn_at_edge;",
+                             "assign missed = dn_at_edge;")
+    assert figure(simulate(tmp_path, "detector_test", sources), "detector_failures") > 0
+
+
+def test_detector_test_sees_no_detector(tmp_path):
+    # Leave the short gaps to the watchdog
+    sources = mutant_sources(tmp_path, "detector_test.sv", "assign missed = armed && locked_fb && dn_at_edge;",
+                             "assign missed = 1'b0;")
+    assert figure(simulate(tmp_path, "detector_test", sources), "detector_failures") > 0

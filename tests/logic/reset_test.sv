@@ -12,23 +12,25 @@ module reset_test;
     logic [3:0]  trips = 4'd0;
     logic        trip_seen = 1'b0;
     logic        stretching = 1'b0;
+    logic        pfd_dn = 1'b0;
 
     logic [15:0] reg_rdata;
     logic        locked, cal_fail, pump_en, preset, word_load, selector_run;
-    logic        trim_mode, clear, release_out;
+    logic        trim_mode, clear, hold_stretch, release_out;
     logic [2:0]  band;
     logic [1:0]  pump_code, depth;
     logic [4:0]  preset_code, word, trim_a, trim_b, trim_c, trim_d;
     logic [3:0]  threshold;
 
-    logic [65:0] outputs;
-    logic [65:0] unknown = '0;
+    logic [66:0] outputs;
+    logic [66:0] unknown = '0;
     int          unknowns;
 
     zamfly_logic dut (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
         .fb           (fb),
+        .pfd_dn       (pfd_dn),
         .reg_addr     (reg_addr),
         .reg_wdata    (reg_wdata),
         .reg_we       (reg_we),
@@ -57,16 +59,23 @@ module reset_test;
         .trim_d       (trim_d),
         .trim_mode    (trim_mode),
         .clear        (clear),
+        .hold_stretch (hold_stretch),
         .\release     (release_out)
     );
 
     assign outputs = {reg_rdata, locked, cal_fail, band, pump_code, pump_en, preset, preset_code,
                       word, depth, word_load, selector_run, threshold, trim_a, trim_b, trim_c,
-                      trim_d, trim_mode, clear, release_out};
+                      trim_d, trim_mode, clear, hold_stretch, release_out};
 
     // 50 MHz reference and a divider output 2% off it
     always #10 ref_clk = ~ref_clk;
     always #9.8 fb = ~fb;
+
+    // dn high for a quarter of each fb cycle, a little after fb rises
+    always @(posedge fb) begin
+        #0.2 pfd_dn = 1'b1;
+        #4.8 pfd_dn = 1'b0;
+    end
 
     // Mark every output bit that is ever unknown from the first sample on
     task automatic sample(input string when);

@@ -29,6 +29,8 @@ module watchdog_test;
         .rst_n       (rst_n),
         .heartbeat   (beat),
         .acknowledge (acknowledge),
+        .locked      (1'b0),
+        .pfd_dn      (1'b0),
         .top         (top),
         .ref_lost    (ref_lost),
         .request     (request_fb)
