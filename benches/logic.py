@@ -14,6 +14,11 @@ BENCH = "build/model/logic_bench"
 RTL = "rtl"
 RESET_TEST = "tests/logic/reset_test.sv"
 FIGURE = re.compile(r"^([a-z_]+) = (-?\d+)$")
+DECIMAL = re.compile(r"^([a-z_]+) = (-?\d+(?:\.\d+)?)$")
+
+# Figures of the losses of the reference in lock, from the model at each corner's parameters
+HOLDOVER = ["drift_peak_error_pct", "drift_low_error_pct", "drift_half_period_ns", "return_peak_mhz",
+            "return_half_period_ns", "gap_peak_mhz", "gap_half_period_ns"]
 
 
 def say(text):
@@ -24,19 +29,20 @@ def fail(text):
     raise SystemExit(f"logic: {text}")
 
 
-def figures(text, names):
-    """The integer figures NAMES from 'name = value' lines; a missing, repeated or garbled one fails."""
+def figures(text, names, decimal=False):
+    """The figures NAMES from 'name = value' lines, integers unless decimal; a missing, repeated or
+    garbled one fails."""
     found = {}
     for line in text.splitlines():
         name = line.split("=", 1)[0].strip()
         if name not in names:
             continue
-        match = FIGURE.match(line.strip())
+        match = (DECIMAL if decimal else FIGURE).match(line.strip())
         if not match:
             raise ValueError(f"garbled figure line '{line.strip()}'")
         if name in found:
             raise ValueError(f"{name} is printed twice")
-        found[name] = int(match.group(2))
+        found[name] = float(match.group(2)) if decimal else int(match.group(2))
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"no {', '.join(missing)} in the output")
@@ -56,7 +62,7 @@ def run(command, what):
     except (OSError, subprocess.TimeoutExpired) as error:
         fail(f"{what} did not run: {error}")
     for line in result.stdout.splitlines():
-        if not FIGURE.match(line.strip()):
+        if not DECIMAL.match(line.strip()):
             print(line, flush=True)
     if result.returncode != 0:
         sys.stderr.write(result.stderr)
@@ -81,6 +87,7 @@ def main():
     output = run([BENCH, CASES], "logic bench")
     try:
         bench = figures(output, ["failures", "unreachable_band_flagged"])
+        holdover = figures(output, HOLDOVER, decimal=True)
     except ValueError as error:
         fail(f"logic bench: {error}")
     if failed_checks(output) != bench["failures"]:
@@ -101,6 +108,8 @@ def main():
     print(f"failures = {bench['failures']}")
     print(f"unreachable_band_flagged = {bench['unreachable_band_flagged']}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
+    for name in HOLDOVER:
+        print(f"{name} = {holdover[name]:.4f}")
 
 
 if __name__ == "__main__":

@@ -35,6 +35,8 @@ constexpr double kSettleBeforeCount = 10e-6;
 constexpr double kFinalHold = 20e-6;
 constexpr double kLockWindow = 256 * kPeriod;
 constexpr double kDipDepth = 0.1;                // V, twice the 50 mV threshold
+constexpr double kSteps = 8;                     // phase steps a ring period
+constexpr double kWord = 4;
 
 int failures = 0;
 
@@ -53,6 +55,18 @@ std::string format(const char* pattern, double a, double b = 0, double c = 0) {
     std::snprintf(text, sizeof text, pattern, a, b, c);
     return text;
 }
+
+// Narrowest tile half-period at W = 4 and the ring's frequency while watched
+struct Tile {
+    bool on = false;
+    double narrowest = 1e99;     // s, less the duty error
+    double peak = 0;             // Hz
+    double lowest = 1e99;        // Hz, at the end of each period
+
+    // The same while the pump is off, and once it runs again
+    double open_peak = 0, open_lowest = 1e99;
+    double closed_narrowest = 1e99;
+};
 
 // Logic, model and comparator latches
 
@@ -73,6 +87,13 @@ public:
     bool trip_seen() const { return trip_seen_; }
     bool counting() const { return logic_->rootp->zamfly_logic__DOT__control__DOT__window_run; }
     bool stretching() const { return stretching_; }
+    int selector_depth() const { return selector_depth_; }
+    int trim_end_trips() const { return trim_end_trips_; }
+
+    // Tile clock watch, with the shortfall of the short half-period that the toggle's rising
+    // and falling delays leave
+    Tile tile;
+    double duty_error = 0;
 
     // Called after every reference period, and every 20 ns while the reference is stopped.
     std::function<void()> monitor;
@@ -93,8 +114,17 @@ public:
         double edge = next_reference();
         bool has_edge = edge < time_ + 1.5 * kPeriod;
         double until = has_edge ? edge : time_ + kPeriod;
-        for (double fb_edge : pll_.advance(until)) {
-            (void)fb_edge;
+
+        // Take word_load a period late, which is later than the selector's synchroniser
+        if (load_seen_) selector_depth_ = logic_->depth;
+        bool stretched_before = stretching_;
+        bool pumping = logic_->pump_en;
+        pll_.reset_peak();
+
+        // Clock the fb domain with dn as it was just before each fb edge
+        pll_.advance(until);
+        for (bool down : pll_.down_at_edges()) {
+            logic_->pfd_dn = down;
             logic_->fb = 1;
             logic_->eval();
             logic_->fb = 0;
@@ -102,6 +132,21 @@ public:
         }
         comparator(time_, until);
         time_ = until;
+        if (tile.on) {
+            double peak = pll_.peak_frequency();
+            int depth = stretched_before && stretching_ ? selector_depth_ : 0;
+            double half = (kWord + depth) / (kSteps * peak) - duty_error;
+            double end = pll_.ring_frequency();
+            tile.narrowest = std::min(tile.narrowest, half);
+            tile.peak = std::max(tile.peak, peak);
+            tile.lowest = std::min(tile.lowest, end);
+            if (pumping && logic_->pump_en) {
+                tile.closed_narrowest = std::min(tile.closed_narrowest, half);
+            } else if (!pumping && !logic_->pump_en) {
+                tile.open_peak = std::max(tile.open_peak, peak);
+                tile.open_lowest = std::min(tile.open_lowest, end);
+            }
+        }
         if (has_edge) {
             ++reference_index_;
             logic_->ref_clk = 1;
@@ -109,6 +154,7 @@ public:
             logic_->ref_clk = 0;
             logic_->eval();
         }
+        load_seen_ = logic_->word_load;
         controls();
         if (monitor) monitor();
     }
@@ -175,8 +221,10 @@ private:
         return false;
     }
 
-    // Sample the dip on each core. A trip sets trip_seen and the stretch latch and wins over
-    // clear and release in the same period, and trim_mode holds the stretch latch reset.
+    // Sample the dip on each core. A trip or hold_stretch sets the stretch latch and wins over
+    // release in the same period, a trip wins over clear, and trim_mode holds the latch reset.
+    // A core keeps the decision of the last trim trial until its next sample, so it sets the
+    // latch and trip_seen as trim_mode falls.
     void comparator(double from, double to) {
         double dip = dipping(from, to) ? kDipDepth : 0.0;
         const int codes[4] = {logic_->trim_a, logic_->trim_b, logic_->trim_c, logic_->trim_d};
@@ -186,9 +234,14 @@ private:
             trips[core] = comparator_.trip(core, dip, logic_->threshold, codes[core], logic_->trim_mode);
             any = any || trips[core];
         }
+        bool held = trim_mode_last_ && !logic_->trim_mode && trim_trip_last_;
+        if (held) ++trim_end_trips_;
+        trim_mode_last_ = logic_->trim_mode;
+        trim_trip_last_ = any;
+        any = any || held;
         trip_seen_ = logic_->clear ? any : (trip_seen_ || any);
         if (logic_->trim_mode) stretching_ = false;
-        else stretching_ = any || (stretching_ && !logic_->release);
+        else stretching_ = any || logic_->hold_stretch || (stretching_ && !logic_->release);
         logic_->trip_a = trips[0];
         logic_->trip_b = trips[1];
         logic_->trip_c = trips[2];
@@ -220,6 +273,11 @@ private:
     double stop_ = 0;
     bool trip_seen_ = false;
     bool stretching_ = false;
+    bool trim_mode_last_ = false;
+    bool trim_trip_last_ = false;
+    int trim_end_trips_ = 0;
+    bool load_seen_ = false;
+    int selector_depth_ = 1;
 };
 
 // Expected calibration
@@ -438,6 +496,9 @@ struct Sequence {
     bool trim_seen = false;
     bool trim_ended = false;
     bool start_wrong = false;             // pump, preset or selector wrong in the bias wait
+    double trim_end = -1;
+    double clear = -1, release = -1, run = -1;
+    bool stretching_at_run = false;
 };
 
 void watch_start(Bench& bench, Sequence& sequence) {
@@ -445,7 +506,16 @@ void watch_start(Bench& bench, Sequence& sequence) {
         auto& logic = bench.logic();
         if (logic.pump_en && logic.preset) sequence.pump_before_preset = true;
         if (logic.trim_mode) sequence.trim_seen = true;
-        if (sequence.trim_seen && !logic.trim_mode) sequence.trim_ended = true;
+        if (sequence.trim_seen && !logic.trim_mode && !sequence.trim_ended) {
+            sequence.trim_ended = true;
+            sequence.trim_end = bench.now();
+        }
+        if (sequence.trim_ended && logic.clear && sequence.clear < 0) sequence.clear = bench.now();
+        if (sequence.trim_ended && logic.release && sequence.release < 0) sequence.release = bench.now();
+        if (logic.selector_run && sequence.run < 0) {
+            sequence.run = bench.now();
+            sequence.stretching_at_run = bench.stretching();
+        }
         if (logic.selector_run && !sequence.trim_ended) sequence.early_run = true;
         if (bench.now() - bench.released() < 100 * kPeriod
             && (logic.pump_en || !logic.preset || logic.preset_code != kVmidCode || logic.selector_run))
@@ -466,6 +536,19 @@ bool start_typical(Bench& bench) {
     check(!sequence.pump_before_preset, "the pump never runs while the preset holds vctrl");
     check(sequence.trim_seen && !sequence.early_run, "selector_run rises only after the trim");
     check(!bench.trip_seen(), "trip_seen is clear when the selector starts");
+
+    // A core that tripped on the last trial sets the stretch latch as the trim ends
+    say(format("  %.0f core decisions held a trip at the end of the trim", bench.trim_end_trips()));
+    check(bench.trim_end_trips() > 0, "the trim ends with a core holding a trip, which sets the stretch latch");
+    bool together = sequence.clear >= 0 && sequence.release == sequence.clear;
+    check(together, "release is pulsed together with the clear that ends the trim");
+    double after_trim = (sequence.clear - sequence.trim_end) / kPeriod;
+    check(sequence.clear >= 0 && after_trim >= 3,
+          format("the clear comes %.0f cycles after trim_mode falls, at least 3", after_trim));
+    double before_run = (sequence.run - sequence.clear) / kPeriod;
+    check(sequence.run >= 0 && before_run >= 2 && before_run <= 8,
+          format("selector_run rises %.0f cycles after the release, 2 to 8", before_run));
+    check(sequence.run >= 0 && !sequence.stretching_at_run, "stretching is low when the selector starts");
     return running;
 }
 
@@ -719,48 +802,81 @@ void reference_step_case(Bench& bench) {
 // Watch the holdover from the last reference edge before a gap
 struct Holdover {
     double last_edge = 0, back = 0;     // last edge before the gap, first edge after it
-    double entered = -1;                // locked low, pump off and preset closed
-    bool broken = false;                // pump on, preset open or locked while the reference is gone
+    double entered = -1;                // locked low, pump off, preset open and the stretch held
+    bool broken = false;                // pump on, preset closed, locked or no hold while the reference is gone
+    bool preset_closed = false;         // at any time from the loss to the end of the watch
     bool stopped = false;               // selector_run fell
     bool code_moved = false;
-    double vctrl_error = 0;             // V from the stored tap when the reference returns
+    double vctrl_lost = 0;              // V at the last edge
+    double vctrl_error = 0;             // V from vctrl_lost when the reference returns
     double relocked = -1;
+    double hold_end = -1;               // hold_stretch fell
+    double released = -1;               // first release after the return
+    double closed = -1;                 // pump on again
+    int depth_at_close = -1;            // at the selector
+    bool unstretched = false;           // stretch latch low between the hold and the release
 };
 
-void watch_holdover(Bench& bench, const Blocks& blocks, Holdover& holdover) {
+void watch_holdover(Bench& bench, Holdover& holdover) {
     int code = bench.logic().preset_code;
-    bench.monitor = [&bench, &blocks, &holdover, code]() {
+    bench.monitor = [&bench, &holdover, code]() {
         auto& logic = bench.logic();
         double now = bench.now();
-        bool held = !logic.locked && !logic.pump_en && logic.preset;
+        bool held = !logic.locked && !logic.pump_en && !logic.preset && logic.hold_stretch;
+        if (now <= holdover.last_edge) holdover.vctrl_lost = bench.pll().vctrl();
         if (now > holdover.last_edge && holdover.entered < 0 && held) holdover.entered = now;
         if (holdover.entered >= 0 && now < holdover.back && !held) holdover.broken = true;
+        if (now > holdover.last_edge && logic.preset) holdover.preset_closed = true;
         if (!logic.selector_run) holdover.stopped = true;
         if (logic.preset_code != code) holdover.code_moved = true;
         if (now <= holdover.back && now + kPeriod > holdover.back)
-            holdover.vctrl_error = bench.pll().vctrl() - tap(blocks, code);
+            holdover.vctrl_error = bench.pll().vctrl() - holdover.vctrl_lost;
+        if (now >= holdover.back && holdover.closed < 0 && logic.pump_en) {
+            holdover.closed = now;
+            holdover.depth_at_close = bench.selector_depth();
+        }
         if (now >= holdover.back && holdover.relocked < 0 && logic.locked) holdover.relocked = now;
+        if (holdover.entered >= 0 && holdover.hold_end < 0 && !logic.hold_stretch) holdover.hold_end = now;
+        if (holdover.hold_end >= 0 && holdover.released < 0 && logic.release) holdover.released = now;
+        if (holdover.entered >= 0 && holdover.released < 0 && !bench.stretching()) holdover.unstretched = true;
     };
 }
 
-void reference_return_case(Bench& bench, const Blocks& blocks) {
+// Check the hold from the loss to the release
+void check_hold(const Holdover& holdover, const std::string& name) {
+    check(!holdover.preset_closed, name + ": the preset stays open through the loss and the return");
+    check(!holdover.unstretched, name + ": the tile clock is stretched from the loss until the release");
+    check(holdover.closed >= 0 && holdover.depth_at_close >= 1,
+          name + format(": the selector holds depth %.0f when the pump starts again, at least 1", holdover.depth_at_close));
+    check(holdover.relocked >= 0 && holdover.hold_end >= holdover.relocked - 1.5 * kPeriod
+              && holdover.hold_end <= holdover.relocked + 1.5 * kPeriod,
+          name + ": hold_stretch falls as locked returns");
+    double wait = holdover.released - holdover.relocked;
+    check(holdover.released >= 0 && wait >= 1e-6 && wait <= 1.2e-6,
+          name + format(": release %.3f us after locked returns, 1 to 1.2 us", wait * 1e6));
+}
+
+void reference_return_case(Bench& bench) {
     say("case reference stops for 20 us and returns");
     check(bench.logic().locked, "locked before the gap");
     Holdover holdover;
     holdover.last_edge = bench.now() + 1e-6;
     holdover.back = holdover.last_edge + kPeriod + 20e-6;
     bench.step_reference(holdover.last_edge + kPeriod / 2, 20e-6);
-    watch_holdover(bench, blocks, holdover);
+    watch_holdover(bench, holdover);
     bench.run(holdover.back - bench.now() + 400e-6);
     bench.monitor = nullptr;
 
     double entered = holdover.entered - holdover.last_edge;
-    check(holdover.entered >= 0 && entered <= 0.6e-6,
-          format("locked low, pump off and preset closed %.2f us after the last edge, within 0.6 us", entered * 1e6));
-    check(!holdover.broken, "the pump stays off, the preset closed and locked low while the reference is gone");
-    check(std::fabs(holdover.vctrl_error) <= 2e-3,
-          format("vctrl %+.2f mV from the stored tap when the reference returns", holdover.vctrl_error * 1e3));
+    check(holdover.entered >= 0 && entered <= 0.1e-6,
+          format("locked low, pump off, preset open and hold_stretch high %.2f us after the last edge, within 0.1 us",
+                 entered * 1e6));
+    check(!holdover.broken, "the pump stays off, the preset open, locked low and the stretch held while the reference is gone");
+    check(holdover.vctrl_error >= -20e-3 && holdover.vctrl_error <= 2e-3,
+          format("vctrl %+.2f mV from its value at the loss when the reference returns, -20 to +2 mV",
+                 holdover.vctrl_error * 1e3));
     check(!holdover.code_moved && !holdover.stopped, "the preset code holds and the selector keeps running");
+    check_hold(holdover, "20 us gap");
     double relock = holdover.relocked - holdover.back;
     check(holdover.relocked >= 0, "lock returns within 400 us");
     if (holdover.relocked >= 0)
@@ -775,10 +891,13 @@ void reference_stop_case(Bench& bench) {
     check(bench.logic().locked, "locked before the stop");
     double stop = bench.now() + 1e-6;
     bench.stop_reference(stop);
-    auto held = [&bench]() { return !bench.logic().locked && !bench.logic().pump_en && bench.logic().preset; };
+    auto held = [&bench]() {
+        auto& logic = bench.logic();
+        return !logic.locked && !logic.pump_en && !logic.preset && logic.hold_stretch && bench.stretching();
+    };
     bool lost = bench.run_until(held, 10e-6);
-    check(lost, "locked falls, the pump stops and the preset closes after the reference stops");
-    if (lost) check(bench.now() - stop < 0.6e-6, format("within 0.6 us (%.2f us)", (bench.now() - stop) * 1e6));
+    check(lost, "locked falls, the pump stops, the preset stays open and the stretch is held after the reference stops");
+    if (lost) check(bench.now() - stop < 0.1e-6, format("within 0.1 us (%.2f us)", (bench.now() - stop) * 1e6));
     bool stayed = true;
     bench.monitor = [&held, &stayed]() {
         if (!held()) stayed = false;
@@ -816,6 +935,212 @@ void calibration_gap_case(const std::string& folder, const std::string& name, co
                        undisturbed.preset_code));
 }
 
+
+// Loss of the reference in lock, swept over the phase at which it returns
+
+// The toggle's rising and falling delays differ by about 19 ps at tt and 45 ps at ss, which
+// shortens every other half-period by as much. The fast set takes the tt figure.
+double duty_error(const std::string& name) { return name == "slow" ? 45e-12 : 19e-12; }
+
+constexpr int kReturnPhases = 16;
+constexpr double kDrift = 0.10;
+constexpr double kDriftRamp = 100e-6;
+
+struct Sweep {
+    double narrowest = 1e99;     // s
+    double narrowest_phase = 0;  // s, return phase of the narrowest
+    double peak = 0;             // Hz
+    double lowest = 1e99;        // Hz
+    double open_peak = 0, open_lowest = 1e99;
+    double closed_narrowest = 1e99;
+};
+
+struct Worst {
+    double narrowest = 1e99;
+    double peak = 0;
+    double lowest = 1e99;
+
+    void add(const Sweep& sweep) {
+        narrowest = std::min(narrowest, sweep.narrowest);
+        peak = std::max(peak, sweep.peak);
+        lowest = std::min(lowest, sweep.lowest);
+    }
+};
+
+// Cold start a set, program W = 4 and a depth, and let the loop settle
+bool start_locked(Bench& bench, const std::string& name, int depth) {
+    bench.reset();
+    bool running = bench.run_until([&bench]() { return bench.logic().selector_run || bench.logic().cal_fail; }, 2e-3);
+    running = running && bench.logic().selector_run;
+    check(running, name + ": calibrated and running");
+    if (!running) return false;
+    bench.write(1, depth);
+    bench.run(40e-6);
+    check(bench.logic().locked && bench.logic().depth == depth && !bench.stretching(),
+          name + format(": locked at depth %.0f and not stretched", depth));
+    return bench.logic().locked;
+}
+
+// Take the reference away for `gap` beyond the next edge, returning `phase` later than its own
+// grid, and watch from the loss until the release. The dn that fb left high through the gap
+// pairs with the first reference edge back, so the loop recloses on dn pulses. A fresh detector
+// drops it before that edge, so the loop recloses on UP pulses, which is the fast side.
+Holdover outage(Bench& bench, double gap, double phase, bool fresh, Sweep& sweep) {
+    Holdover holdover;
+    holdover.last_edge = bench.now() + 1e-6;
+    holdover.back = holdover.last_edge + kPeriod + gap + phase;
+    bench.step_reference(holdover.last_edge + kPeriod / 2, gap + phase);
+    bench.tile = Tile();
+    watch_holdover(bench, holdover);
+    auto holdover_monitor = bench.monitor;
+    bool dropped = false;
+    bench.monitor = [&bench, &holdover, &dropped, holdover_monitor, fresh]() {
+        holdover_monitor();
+        bench.tile.on = holdover.entered >= 0 && holdover.released < 0;
+        if (fresh && !dropped && bench.now() < holdover.back && bench.now() + 1.5 * kPeriod > holdover.back) {
+            bench.pll().reset_detector();
+            dropped = true;
+        }
+    };
+    bench.run_until([&holdover]() { return holdover.released >= 0; }, holdover.back - bench.now() + 200e-6);
+    bench.monitor = nullptr;
+    bench.tile.on = false;
+
+    if (bench.tile.narrowest < sweep.narrowest) {
+        sweep.narrowest = bench.tile.narrowest;
+        sweep.narrowest_phase = phase;
+    }
+    sweep.peak = std::max(sweep.peak, bench.tile.peak);
+    sweep.lowest = std::min(sweep.lowest, bench.tile.lowest);
+    sweep.open_peak = std::max(sweep.open_peak, bench.tile.open_peak);
+    sweep.open_lowest = std::min(sweep.open_lowest, bench.tile.open_lowest);
+    sweep.closed_narrowest = std::min(sweep.closed_narrowest, bench.tile.closed_narrowest);
+
+    // Let the programmed depth load again before the next loss
+    bench.run(10e-6);
+    return holdover;
+}
+
+// Check one set's sweep and report it
+void report_sweep(const Sweep& sweep, int failed_holds, const std::string& label) {
+    check(failed_holds == 0, label + format(": every return held the stretch until the release (%.0f did not)", failed_holds));
+    say(label + format(": pump off, the ring runs %+.2f to %+.2f%% from 400 MHz", (sweep.open_lowest / kTarget - 1) * 100,
+                       (sweep.open_peak / kTarget - 1) * 100));
+    say(label + format(": through the return, peak %.1f MHz, lowest %.1f MHz", sweep.peak / 1e6, sweep.lowest / 1e6));
+    say(label + format(": narrowest half-period at W = 4 %.3f ns, with the reference %.2f ns late", sweep.narrowest * 1e9,
+                       sweep.narrowest_phase * 1e9)
+        + format(", %.3f ns once the pump runs again", sweep.closed_narrowest * 1e9));
+}
+
+int held_through(const Holdover& holdover, double relock_limit) {
+    bool good = !holdover.preset_closed && !holdover.unstretched && holdover.closed >= 0
+                && holdover.depth_at_close >= 1 && holdover.relocked >= 0
+                && holdover.relocked - holdover.back <= relock_limit && holdover.released >= 0
+                && holdover.released - holdover.relocked >= 1e-6;
+    return good ? 0 : 1;
+}
+
+// Drift the ring 10% fast since calibration, as a warm-up does, then lose the reference for 20 us
+Sweep drift_case(const std::string& folder, const std::string& name) {
+    say("case ring drifted 10% fast since calibration, reference lost for 20 us, " + name + " blocks");
+    Blocks blocks = Blocks::read(folder + "/blocks_" + name + ".txt");
+    Bench bench(blocks);
+    bench.duty_error = duty_error(name);
+    Sweep sweep;
+    if (!start_locked(bench, name, 1)) return sweep;
+
+    // Ramp the drift and let the loop follow
+    double vctrl_before = bench.pll().vctrl();
+    double start = bench.now();
+    bool followed = true;
+    bench.monitor = [&bench, &followed, start]() {
+        bench.pll().set_drift(kDrift * std::min(1.0, (bench.now() - start) / kDriftRamp));
+        if (!bench.logic().locked) followed = false;
+    };
+    bench.run(kDriftRamp + 20e-6);
+    bench.monitor = nullptr;
+    double moved = bench.pll().vctrl() - vctrl_before;
+    check(followed && bench.logic().locked, name + format(": the loop follows the drift in lock, vctrl moves %+.0f mV", moved * 1e3));
+
+    int failed = 0;
+    for (int index = 0; index < kReturnPhases; index += 2) {
+        for (bool fresh : {false, true}) {
+            Holdover holdover = outage(bench, 20e-6, kPeriod * index / kReturnPhases, fresh, sweep);
+            failed += held_through(holdover, 200e-6);
+        }
+    }
+    report_sweep(sweep, failed, name);
+    return sweep;
+}
+
+// A holdover of 5 us and its return at every phase of the reference
+Sweep return_case(const std::string& folder, const std::string& name) {
+    say("case holdover of 5 us returning at 16 phases, depth 0, " + name + " blocks");
+    Blocks blocks = Blocks::read(folder + "/blocks_" + name + ".txt");
+    Bench bench(blocks);
+    bench.duty_error = duty_error(name);
+    Sweep sweep;
+    if (!start_locked(bench, name, 0)) return sweep;
+
+    int failed = 0;
+    for (int index = 0; index < kReturnPhases; ++index) {
+        for (bool fresh : {false, true}) {
+            Holdover holdover = outage(bench, 5e-6, kPeriod * index / kReturnPhases, fresh, sweep);
+            failed += held_through(holdover, 200e-6);
+        }
+    }
+    report_sweep(sweep, failed, name);
+    return sweep;
+}
+
+// A gap of 14 reference periods and a part of one, which the watchdog never flags
+Sweep gap_case(const std::string& folder, const std::string& name) {
+    say("case reference gap of 0.30 to 0.32 us at 16 phases, depth 0, " + name + " blocks");
+    Blocks blocks = Blocks::read(folder + "/blocks_" + name + ".txt");
+    Bench bench(blocks);
+    bench.duty_error = duty_error(name);
+    Sweep sweep;
+    if (!start_locked(bench, name, 0)) return sweep;
+
+    int failed = 0;
+    double slowest_flag = 0;
+    for (int index = 0; index < kReturnPhases; ++index) {
+        for (bool fresh : {false, true}) {
+            Holdover holdover = outage(bench, 14 * kPeriod, kPeriod * index / kReturnPhases, fresh, sweep);
+            failed += held_through(holdover, 200e-6);
+            double flagged = holdover.entered < 0 ? 1e99 : holdover.entered - holdover.last_edge;
+            slowest_flag = std::max(slowest_flag, flagged);
+        }
+    }
+    check(slowest_flag <= 0.1e-6,
+          name + format(": every gap stops the pump and holds the stretch within 0.1 us of the last edge (%.3f us)",
+                        slowest_flag * 1e6));
+    report_sweep(sweep, failed, name);
+    return sweep;
+}
+
+// Run-time cases on one loop. Its bench is destroyed before the next one is built, because
+// Verilator deadlocks when a model is destroyed while another context lives.
+void run_time_cases(const std::string& folder) {
+    Blocks blocks = Blocks::read(folder + "/blocks_typical.txt");
+    Bench bench(blocks);
+    if (!start_typical(bench)) {
+        check(false, "run-time cases need a running loop");
+        return;
+    }
+    refused_writes_case(bench);
+    release_case(bench);
+    clear_case(bench);
+    merged_trip_case(bench);
+    stretch_write_case(bench);
+    override_case(bench);
+    reference_step_case(bench);
+    reference_return_case(bench);
+    reference_stop_case(bench);
+}
+
+void print_figure(const char* name, double value) { std::printf("%s = %.4f\n", name, value); }
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -843,21 +1168,22 @@ int main(int argc, char** argv) {
         calibration_gap_case(folder, "band_edge", "in the band search", band_zero, 6e-6, 2e-6);
         calibration_gap_case(folder, "typical", "in the count at the second point", second_point, 6e-6, 2e-6);
 
-        Blocks blocks = Blocks::read(folder + "/blocks_typical.txt");
-        Bench bench(blocks);
-        if (start_typical(bench)) {
-            refused_writes_case(bench);
-            release_case(bench);
-            clear_case(bench);
-            merged_trip_case(bench);
-            stretch_write_case(bench);
-            override_case(bench);
-            reference_step_case(bench);
-            reference_return_case(bench, blocks);
-            reference_stop_case(bench);
-        } else {
-            check(false, "run-time cases need a running loop");
+        run_time_cases(folder);
+
+        // Losses of the reference in lock at each corner's parameters
+        Worst drift, holdover, gap;
+        for (const char* name : {"typical", "slow", "fast"}) {
+            drift.add(drift_case(folder, name));
+            holdover.add(return_case(folder, name));
+            gap.add(gap_case(folder, name));
         }
+        print_figure("drift_peak_error_pct", (drift.peak / kTarget - 1) * 100);
+        print_figure("drift_low_error_pct", (drift.lowest / kTarget - 1) * 100);
+        print_figure("drift_half_period_ns", drift.narrowest * 1e9);
+        print_figure("return_peak_mhz", holdover.peak / 1e6);
+        print_figure("return_half_period_ns", holdover.narrowest * 1e9);
+        print_figure("gap_peak_mhz", gap.peak / 1e6);
+        print_figure("gap_half_period_ns", gap.narrowest * 1e9);
 
         std::printf("unreachable_band_flagged = %d\n", flagged);
         std::printf("failures = %d\n", failures);

@@ -98,13 +98,30 @@ double Pll::frequency(int band, double vctrl) const {
     if (band < 0 || band >= kBands) throw std::out_of_range("band " + std::to_string(band));
     const auto& volts = curve_volts_[band];
     const auto& hertz = curve_hertz_[band];
-    if (vctrl <= volts.front()) return hertz.front();
-    if (vctrl >= volts.back()) return hertz.back();
+    double scale = 1 + drift_;
+    if (vctrl <= volts.front()) return scale * hertz.front();
+    if (vctrl >= volts.back()) return scale * hertz.back();
     size_t upper = std::upper_bound(volts.begin(), volts.end(), vctrl) - volts.begin();
     size_t lower = upper - 1;
     double share = (vctrl - volts[lower]) / (volts[upper] - volts[lower]);
-    return hertz[lower] + share * (hertz[upper] - hertz[lower]);
+    return scale * (hertz[lower] + share * (hertz[upper] - hertz[lower]));
 }
+
+void Pll::set_drift(double drift) {
+    if (!(drift > -1 && drift < 1)) throw std::out_of_range("drift " + std::to_string(drift));
+    drift_ = drift;
+}
+
+double Pll::drift() const { return drift_; }
+
+void Pll::reset_detector() {
+    up_ = down_ = false;
+    reset_end_ = -1;
+}
+
+void Pll::reset_peak() { peak_ = ring_frequency(); }
+double Pll::peak_frequency() const { return peak_; }
+const std::vector<bool>& Pll::down_at_edges() const { return down_at_edges_; }
 
 // Reference train
 
@@ -213,6 +230,8 @@ void Pll::feedback_edge(double at) {
 
 std::vector<double> Pll::advance(double until) {
     std::vector<double> edges;
+    down_at_edges_.clear();
+    peak_ = std::max(peak_, ring_frequency());
     while (time_ < until) {
         double reference = next_reference();
         double stop = std::min(until, time_ + kMaxStep);
@@ -247,12 +266,15 @@ std::vector<double> Pll::advance(double until) {
                 ring_phase_ = next_feedback_;
                 next_feedback_ += kDivide;
                 edges.push_back(time_);
+                down_at_edges_.push_back(down_);
                 feedback_edge(time_);
+                peak_ = std::max(peak_, ring_frequency());
                 continue;
             }
             ring_phase_ += gain;
             propagate(step, vctrl_, vz_);
             time_ = stop;
+            peak_ = std::max(peak_, ring_frequency());
         }
 
         // Events due now

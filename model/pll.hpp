@@ -48,6 +48,19 @@ public:
 
     void set(const Controls& controls);             // takes effect from time()
     std::vector<double> advance(double until);      // runs to until; fb rising edges in (time(), until]
+    const std::vector<bool>& down_at_edges() const; // dn just before each fb edge of the last advance
+
+    // Ring drift since calibration, as a warm-up gives: every tuning curve scaled by 1 + drift,
+    // from time()
+    void set_drift(double drift);
+    double drift() const;
+
+    // Drop up and dn as if the detector had been reset, so the next reference edge starts UP
+    void reset_detector();
+
+    // Highest ring frequency at any step of advance since the last reset_peak
+    void reset_peak();
+    double peak_frequency() const;
 
     double time() const;
     double vctrl() const;
@@ -56,7 +69,7 @@ public:
 
     void set_filter(double vctrl, double vz);       // capacitor voltages, as an initial condition
     double vz() const;                              // voltage on C1
-    double frequency(int band, double vctrl) const; // Hz, from the band's tuning curve
+    double frequency(int band, double vctrl) const; // Hz, from the band's tuning curve, with the drift
 
 private:
     struct Propagator {
@@ -95,6 +108,9 @@ private:
     double up_time_ = 0, down_time_ = 0;
     double reset_end_ = -1;        // end of the running reset pulse, or -1
     std::vector<double> phase_errors_;
+    std::vector<bool> down_at_edges_;
+    double drift_ = 0;
+    double peak_ = 0;
 
     // Reference edge train
     bool reference_on_ = false;

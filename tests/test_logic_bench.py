@@ -72,3 +72,34 @@ def test_run_fails_on_a_missing_program():
 
 def test_run_returns_the_output():
     assert logic.run(["echo", "failures = 0"], "echo") == "failures = 0\n"
+
+
+# Decimal figures
+
+def test_decimal_figures_known_answer():
+    text = "return_half_period_ns = 1.4152\ngap_peak_mhz = 421.6130\ndrift_low_error_pct = -15.2224\n"
+    found = logic.figures(text, ["return_half_period_ns", "gap_peak_mhz", "drift_low_error_pct"], decimal=True)
+    assert found == {"return_half_period_ns": 1.4152, "gap_peak_mhz": 421.613, "drift_low_error_pct": -15.2224}
+
+
+def test_decimal_figure_takes_a_whole_number():
+    assert logic.figures("gap_peak_mhz = 421\n", ["gap_peak_mhz"], decimal=True) == {"gap_peak_mhz": 421.0}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "gap_peak_mhz = nan\n",
+    "gap_peak_mhz = 4.2e2\n",
+    "gap_peak_mhz = 421.6 MHz\n",
+    "gap_peak_mhz = 421.6\ngap_peak_mhz = 421.6\n",
+])
+def test_decimal_figures_missing_garbled_or_repeated_fail(text):
+    with pytest.raises(ValueError):
+        logic.figures(text, ["gap_peak_mhz"], decimal=True)
+
+
+def test_every_holdover_figure_is_read_from_the_bench():
+    text = "".join(f"{name} = 1.0000\n" for name in logic.HOLDOVER)
+    assert logic.figures(text, logic.HOLDOVER, decimal=True) == {name: 1.0 for name in logic.HOLDOVER}
+    with pytest.raises(ValueError):
+        logic.figures(text.replace("gap_half_period_ns = 1.0000\n", ""), logic.HOLDOVER, decimal=True)
