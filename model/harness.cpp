@@ -23,12 +23,14 @@ public:
 
     ~ClosedLoop() { logic_->final(); }
 
-    // Run one reference period: fb edges first, then the reference edge
+    // Run one reference period: fb edges first, each with dn as it was just before it, then
+    // the reference edge
     void cycle() {
         ++cycles_;
         double edge = cycles_ * kPeriod;
-        for (double fb_edge : pll_.advance(edge)) {
-            (void)fb_edge;
+        pll_.advance(edge);
+        for (bool down : pll_.down_at_edges()) {
+            logic_->pfd_dn = down;
             logic_->fb = 1;
             logic_->eval();
             logic_->fb = 0;
@@ -65,7 +67,8 @@ private:
             any = any || trips[core];
         }
         trip_seen_ = logic_->clear ? any : (trip_seen_ || any);
-        stretching_ = any && !logic_->trim_mode ? true : (stretching_ && !logic_->release);
+        bool set = (any || logic_->hold_stretch) && !logic_->trim_mode;
+        stretching_ = set ? true : (stretching_ && !logic_->release);
         logic_->trip_a = trips[0];
         logic_->trip_b = trips[1];
         logic_->trip_c = trips[2];

@@ -1112,9 +1112,9 @@ Sweep gap_case(const std::string& folder, const std::string& name) {
             slowest_flag = std::max(slowest_flag, flagged);
         }
     }
+    std::string slowest = slowest_flag < 1 ? format("%.3f us", slowest_flag * 1e6) : "one never";
     check(slowest_flag <= 0.1e-6,
-          name + format(": every gap stops the pump and holds the stretch within 0.1 us of the last edge (%.3f us)",
-                        slowest_flag * 1e6));
+          name + ": every gap stops the pump and holds the stretch within 0.1 us of the last edge (" + slowest + ")");
     report_sweep(sweep, failed, name);
     return sweep;
 }

@@ -155,6 +155,69 @@ TEST(reference_steps_and_stops) {
     check::near(errors[1] - errors[0], 1e-9, 1e-15, "step of 1 ns");
 }
 
+TEST(drift_scales_every_curve) {
+    Pll pll(check::round_blocks());
+    pll.set_drift(0.10);
+    check::near(pll.frequency(4, 0.9), 440e6, 1, "band 4 at 0.9 V, 10% fast");
+    check::near(pll.frequency(6, 0.95), 1.1 * 495e6, 1, "band 6 between points");
+    check::near(pll.drift(), 0.10, 0, "drift read back");
+    pll.set_drift(0);
+    check::near(pll.frequency(4, 0.9), 400e6, 1, "no drift");
+    check::throws([&] { pll.set_drift(-1); }, "a ring that stops");
+    check::throws([&] { pll.set_drift(std::nan("")); }, "not a number");
+
+    // The divider follows the drifted ring
+    Pll fast(flat_blocks(400));
+    fast.set_drift(0.25);
+    std::vector<double> edges = fast.advance(200e-9);
+    check::near(edges.at(1) - edges.at(0), 16e-9, 1e-15, "divider period at 500 MHz");
+}
+
+TEST(dn_is_recorded_at_each_fb_edge) {
+    Pll pll(flat_blocks(400));
+    Controls controls;
+    controls.band = 4;
+    pll.set(controls);
+    pll.set_filter(0.9, 0.9);
+
+    // A reference 2 ns ahead resets dn after every fb edge until it stops
+    pll.set_reference(18e-9, 20e-9);
+    pll.stop_reference(70e-9);
+    std::vector<double> edges = pll.advance(125e-9);
+    const std::vector<bool>& down = pll.down_at_edges();
+    check::expect(edges.size() == 6 && down.size() == 6, "one dn sample for each of six fb edges");
+    for (size_t k = 0; k < 4; ++k) check::expect(!down[k], "dn low at fb edge " + std::to_string(k));
+    check::expect(down[4] && down[5], "dn still high at the fb edges after the reference stopped");
+
+    // A reset detector pairs the next reference edge with the fb edge after it
+    pll.reset_detector();
+    pll.set_reference(pll.time() + 5e-9, 20e-9);
+    pll.advance(pll.time() + 30e-9);
+    check::expect(!pll.down_at_edges().at(0), "dn low after the reset");
+    check::near(pll.phase_errors().back(), -10e-9, 1e-12, "the returning reference leads by 10 ns");
+}
+
+TEST(peak_frequency_catches_a_pulse) {
+    Blocks blocks = check::round_blocks();
+    Pll pll(blocks);
+    Controls controls;
+    controls.band = 4;
+    controls.pump_enable = true;
+    controls.preset = false;
+    pll.set(controls);
+    pll.set_filter(0.9, 0.9);
+    Pll probe = pll;
+    double first = probe.advance(60e-9).front();
+
+    // A reference 10 ns ahead gives a 10 ns up pulse, whose end is the peak, and the next
+    // pulse starts 10 ns after it
+    pll.set_reference(first - 10e-9, 20e-9);
+    pll.reset_peak();
+    pll.advance(first + 8e-9);
+    check::expect(pll.peak_frequency() > pll.ring_frequency() + 1e6, "the peak lies inside the pulse");
+    check::expect(pll.peak_frequency() > 400e6 + 10e6, "the pulse speeds the ring by more than 10 MHz");
+}
+
 TEST(comparator_threshold_and_trim) {
     Comparator comparator;
     check::near(Comparator::threshold(8), 50e-3, 1e-12, "code 8 is 50 mV");
