@@ -8,16 +8,16 @@ The control logic (`zamfly_logic`) runs on the buffered 50 MHz reference. It sta
 |---|---|---|
 | `zamfly_logic.sv` | | top level |
 | `reset_sync.sv` | any | asserts reset at once and releases it on the second edge |
-| `fb_counter.sv` | fb | 8-bit fb counter and the reference watchdog |
+| `fb_counter.sv` | fb | 8-bit fb counter, the reference watchdog and the missed-reference detector |
 | `heartbeat.sv` | ref | bit that toggles every 4 cycles for the watchdog, and the answer to its flag |
 | `bit_sync.sv` | any | two-flop synchronisers |
 | `window_counter.sv` | ref | reference cycles per 256 or 1,024 fb edges, confirmed in pairs during calibration |
-| `sequencer.sv` | ref | start-up, band search, gain and preset, lock wait, trim, release of the selector, holdover |
+| `sequencer.sv` | ref | start-up, band search, gain and preset, lock wait, trim, release of the selector, holdover and its hold |
 | `serial_multiplier.sv`, `serial_divider.sv` | ref | arithmetic of the gain and the preset tap, one bit a cycle |
 | `lock_detect.sv` | ref | lock and loss of lock |
 | `trim_search.sv` | ref | successive approximation of the four trim codes |
 | `stretch_release.sv` | ref | `trip_seen` clear, `release` and the trip count |
-| `registers.sv` | ref | register port, refused writes, word and depth load |
+| `registers.sv` | ref | register port, refused writes, word and depth load, depth of at least 1 over a lost reference |
 
 fb never reaches a reference-domain flip-flop directly, because sampling a 50 MHz fb at 50 MHz aliases. fb clocks only `fb_counter.sv`, whose reset is released by its own synchroniser on fb. The counter's top bit crosses through two flip-flops, and the logic counts reference cycles between its rising edges, so 256 fb edges count 256 ± 1 in lock and 284 for a ring 10% slow.
 
@@ -35,7 +35,9 @@ The preset ladder has 31 taps at vdda·(24 + code)/76, so code 14 is vmid (vdda/
 8. If the code still saturates, calibrate the neighbouring band once (band + 1 at code 30, band − 1 at code 0), starting from a 256-edge count at vmid. When that band lies outside the accepted window, the first band is kept with its saturated code.
 9. Hold the final tap for 20 µs, then open the preset and enable the pump together, and count 256-edge windows without a gap.
 10. After four windows of 255 to 257 counts in a row, assert `locked` and trim each comparator core with `trim_mode` high. Each bit stays set while that core still trips with it.
-11. Clear `trip_seen`, wait four cycles and raise `selector_run`.
+11. Wait five cycles with `trim_mode` low, so that every core samples again, then pulse `clear` and `release` together, and raise `selector_run` four cycles later.
+
+A core whose last trial tripped still holds that decision when `trim_mode` falls, and sets the stretch latch and `trip_seen` until its next sample. The release of step 11 clears the latch after that sample, so the selector starts unstretched.
 
 Every count in steps 2 to 8 starts at least 20 µs after the last tap change, because the ladder drives vctrl through its own resistance (about 9 kΩ at tt, 16 kΩ at ss) and R1 into C1, and a count made while vctrl is still moving is biased by several mV. A calibration count is taken only when two consecutive windows agree within 2 counts, and the later one is used. After eight disagreements in a row, calibration fails. A cold start takes 200 to 550 µs on the bench's parameter sets.
 
@@ -43,22 +45,39 @@ Every count in steps 2 to 8 starts at least 20 µs after the last tap change, be
 
 A window that misses 256 by two or more drops `locked`, and four right windows assert it again.
 
-The watchdog guards against a stopped reference, when the reference-domain logic has no clock. `heartbeat.sv` toggles a bit every 4 reference cycles, and `fb_counter.sv` takes it through two flip-flops on fb. After 16 fb edges without a change (about 0.4 µs from the last reference edge) the watchdog raises its flag and toggles a request. The flag alone then forces `locked` and `pump_en` low and `preset` high, so the loop holds vctrl at the stored tap with the pump off. `preset_code` and `selector_run` keep their values, so the clock keeps running on the held vctrl.
+Two fb-domain circuits flag a lost reference, because the reference-domain logic has no clock while the reference is stopped. The watchdog takes a bit that `heartbeat.sv` toggles every 4 reference cycles through two flip-flops on fb, and flags a loss after 16 fb edges without a change (about 0.4 µs from the last reference edge). The missed-reference detector is a flip-flop clocked by fb that samples the buffered PFD output `pfd_dn`. dn is still high at an fb edge only when no reference edge came since the last fb edge, so a loss is flagged one fb edge after that sample, about 40 ns after the first missing reference edge. The detector is enabled only while `locked` (brought onto fb by two flip-flops) is high, because during calibration the pump is off and fb can outrun the reference. It is disarmed at each loss until `locked` has been seen low, so one loss is never flagged twice.
+
+Both set the same flag and toggle the same request. The flag alone forces `locked` and `pump_en` low and holds the stretch, while the preset stays open, so C1 keeps the last lock point. The stored tap is not used again after calibration, because a die that has warmed since then locks far from it (about +19% at the tap after a warm-up from -40 to 125 °C at ss). A held C1 only droops, so the ring errs slow. `preset_code` and `selector_run` keep their values, and the clock keeps running.
 
 | Step | Domain | Action |
 |---|---|---|
-| reference stops | fb | flag after 16 quiet fb edges, request toggled |
-| while stopped | output | `locked` and `pump_en` low, `preset` high |
+| dn high at an fb edge in lock, or 16 quiet fb edges | fb | flag raised, request toggled |
+| while flagged | output | `locked` and `pump_en` low, `hold_stretch` high, `preset` unchanged (open) |
 | reference returns | ref | request seen after two flip-flops, answered, `lost` for one cycle |
-| on `lost` | ref | `locked` dropped, count in progress discarded, preset closed and pump off for 20 µs |
-| answer seen | fb | flag cleared |
-| after the hold | ref | preset opened and pump enabled together, four right windows assert `locked` |
+| on `lost` | ref | `locked` dropped, count in progress discarded, pump off, hold set |
+| answer seen | fb | flag cleared, `hold_stretch` kept high by the hold |
+| after 16 cycles and a depth of at least 1 at the selector | ref | pump enabled, preset still open |
+| four right windows | ref | `locked` high, hold and `hold_stretch` low |
+| 1 µs later | ref | `release` pulsed |
 
-The flag is cleared only by the answer to its own request, which the reference domain can give only while the reference runs, so no loss can go unanswered. A loss during calibration discards the count in progress, and calibration goes on. A gap too short for the watchdog (under about 16 fb edges) still spoils the window it falls in, and the pairing of calibration counts keeps that window out. A relock after a holdover returns straight to the running clock without a new trim.
+The flag is cleared only by the answer to its own request, which the reference domain can give only while the reference runs, so no loss can go unanswered. A loss during calibration discards the count in progress, and calibration goes on. A gap under 16 fb edges in calibration spoils the window it falls in, and the pairing of calibration counts keeps that window out. A relock after a holdover returns straight to the running clock without a new trim.
+
+### Stretch over a lost reference
+
+| Port | Direction | Use |
+|---|---|---|
+| `pfd_dn` | input | buffered dn of the PFD, sampled on fb |
+| `hold_stretch` | output | high from a lost reference until `locked` returns; it sets the comparator's stretch latch, and set dominates release |
+
+The loop recloses at an arbitrary reference phase, and its first pump pulses can run the ring several percent fast for a few hundred ns. `hold_stretch` is therefore the OR of the fb-domain flag and the sequencer's hold, so it rises within one fb edge of the flag and stays high until `locked` returns. While `hold_stretch` is high or `locked` is low, the release's 1 µs wait is held at zero, so the release comes at least 1 µs after lock.
+
+A depth of 0 would stretch nothing, so it counts as 1 from the loss until the stretch has been released. The selector takes depth only with the word on a `word_load` pulse, so the depth is not forced at the output. `registers.sv` loads the pair (word, 1) as an ordinary load once the reference domain has seen the loss, and the sequencer keeps the pump off until that load has ended. When the stretch has been released after lock, the programmed depth 0 is loaded back the same way. A programmed depth of 1 or 2 is used as it is and needs no load.
+
+Note that the reference domain has no clock while the reference is stopped, so with depth 0 the selector still runs unstretched through the outage itself, and the load to depth 1 follows the return of the reference. The ring runs on a held C1 then and errs slow, but a die that warms during the outage runs about 0.11% a kelvin faster on a held vctrl. To guard a long outage with a warm-up, program a depth of 1 or 2.
 
 ## Stretch release
 
-While the selector runs, the logic clears `trip_seen` each time it reads it set and counts that trip. The comparator keeps the flag set when a trip arrives during the clear, so such a trip is read and counted again. A trip that arrives between the read and the clear, about three cycles, is merged with the one read and is not counted. `release` is pulsed for one cycle once `stretching` has been high for 50 cycles (1 µs) since the end of the last clear, so the release comes at least 1 µs after every trip, a merged one included.
+While the selector runs, the logic clears `trip_seen` each time it reads it set and counts that trip. The comparator keeps the flag set when a trip arrives during the clear, so such a trip is read and counted again. A trip that arrives between the read and the clear, about three cycles, is merged with the one read and is not counted. `release` is pulsed for one cycle once `stretching` has been high for 50 cycles (1 µs) since the end of the last clear, with the loop locked and no hold, so the release comes at least 1 µs after every trip, a merged one included, and at least 1 µs after lock. `release` is also pulsed with the clear that ends the trim.
 
 ## Registers
 
@@ -89,4 +108,28 @@ You run `make logic`, which builds the Verilated logic and `build/model/logic_be
 | `band_gap` | 1.8 V | wide band steps, one band just outside 450 MHz and the next just inside 350 MHz |
 | `unreachable` | 1.71 V | no band within 12.5% at vmid |
 
-Each cold start is checked for the band, the pump code against the Kvco at the lock point, the preset within one tap and 15 mV of the lock point, and the trim. The bench also watches every count: the band search counts at vdda/2, the second point is code 18, every count starts at least 10 µs after a tap change with vctrl within 1 mV of the tap, and the final tap is held 20 µs. It then checks refused writes, word and depth written during a stretch, a trip during `clear` and one between the read and the clear, the release 1 µs after the last trip, the band override, loss of lock on a 60 ns reference step, a reference that stops for 20 µs and returns, one that stops for good, and reference gaps of 0.15 µs and 2 µs during the band search and 2 µs during a gain count. It prints `failures`, the number of failed checks, and `unreachable_band_flagged`. The reset test drives every input, samples every output in reset and after the release, and prints `reset_unknowns`. `make unit` also runs the Icarus known-answer tests of the multiplier and the divider and of the watchdog, checks that the reset test catches a flip-flop without reset and that the watchdog test catches a 64-edge timeout, and compares the committed parameter sets with their generator.
+Each cold start is checked for the band, the pump code against the Kvco at the lock point, the preset within one tap and 15 mV of the lock point, and the trim. The bench also watches every count: the band search counts at vdda/2, the second point is code 18, every count starts at least 10 µs after a tap change with vctrl within 1 mV of the tap, and the final tap is held 20 µs. It then checks refused writes, word and depth written during a stretch, a trip during `clear` and one between the read and the clear, the release 1 µs after the last trip, the band override, loss of lock on a 60 ns reference step, a reference that stops for 20 µs and returns, one that stops for good, and reference gaps of 0.15 µs and 2 µs during the band search and 2 µs during a gain count. The sequence case checks that the trim ends with a core holding a trip, that `clear` and `release` rise together at least three cycles after `trim_mode` falls, and that the selector starts unstretched. In the holdover cases the preset must stay open, the stretch must be held from the loss until the release, the selector must hold a depth of at least 1 when the pump starts again, `hold_stretch` must fall as `locked` returns, and the release must come 1 to 1.2 µs after it. It prints `failures`, the number of failed checks, and `unreachable_band_flagged`. The reset test drives every input, samples every output in reset and after the release, and prints `reset_unknowns`. `make unit` also runs the Icarus known-answer tests of the multiplier and the divider and of the watchdog, runs the detector test (gaps of 0.1 and 0.3 µs in lock with fb 3 ns on either side of the reference, and fb 5% fast out of lock), checks that the reset test catches a flip-flop without reset, that the watchdog test catches a 64-edge timeout and that the detector test catches a detector that ignores `locked` and one that never fires, and compares the committed parameter sets with their generator.
+
+### Losses of the reference in lock
+
+The bench then loses the reference in lock on the `typical`, `slow` and `fast` sets. Each case sweeps the phase at which the reference returns over one period, and runs each phase twice. In the first run the dn that fb left high through the gap pairs with the first returning reference edge, as the model's PFD gives it, so the loop recloses on dn pulses. In the second the detector is reset just before that edge, so the loop recloses on UP pulses, the fast side. The narrowest tile half-period at W = 4 is taken from the loss flag to the release, from the ring's highest frequency in each reference period and the depth that the selector holds, less the toggle's duty error (19 ps for `typical` and `fast`, 45 ps for `slow`).
+
+| Case | Depth | Return phases |
+|---|---|---|
+| drift: the ring drifts 10% fast over 100 µs after calibration while the loop follows, then the reference is gone for 20 µs | 1 | 8, both detector states |
+| return: holdover of 5 µs | 0 | 16, both detector states |
+| gap: 14 reference periods plus the return phase (0.30 to 0.32 µs), under the watchdog's 16 fb edges | 0 | 16, both detector states |
+
+The logic bench of commit d0c522e gave these figures from the model. Each is the worst of the three sets.
+
+| Figure | Value | Row |
+|---|---|---|
+| `drift_half_period_ns` | 1.415 ns | `holdover_drift_half_period`, at least 1.1 ns |
+| `drift_peak_error_pct`, `drift_low_error_pct` | +8.9%, -15.2% | |
+| `return_half_period_ns` | 1.214 ns | `holdover_return_half_period`, at least 1.1 ns |
+| `return_peak_mhz` | 428.8 MHz | |
+| `gap_half_period_ns` | 1.214 ns | `reference_gap_half_period`, at least 1.1 ns |
+| `gap_peak_mhz` | 421.6 MHz | |
+
+While the pump was off the ring ran 0.7 to 11.5% slow, the larger figures in the tail of the dn current that flows until the flag stops the pump. At depth 0 the narrowest half-period lies in the outage, where the selector still runs unstretched at the ring's held frequency. Once the pump ran again the narrowest half-period was 1.42 to 1.50 ns in every case and set.
+
