@@ -814,6 +814,7 @@ struct Holdover {
     double released = -1;               // first release after the return
     double closed = -1;                 // pump on again
     int depth_at_close = -1;            // at the selector
+    double deepened = -1;               // selector depth at least 1 after the loss
     bool unstretched = false;           // stretch latch low between the hold and the release
 };
 
@@ -837,6 +838,7 @@ void watch_holdover(Bench& bench, Holdover& holdover) {
         }
         if (now >= holdover.back && holdover.relocked < 0 && logic.locked) holdover.relocked = now;
         if (holdover.entered >= 0 && holdover.hold_end < 0 && !logic.hold_stretch) holdover.hold_end = now;
+        if (holdover.entered >= 0 && holdover.deepened < 0 && bench.selector_depth() >= 1) holdover.deepened = now;
         if (holdover.hold_end >= 0 && holdover.released < 0 && logic.release) holdover.released = now;
         if (holdover.entered >= 0 && holdover.released < 0 && !bench.stretching()) holdover.unstretched = true;
     };
@@ -846,6 +848,9 @@ void watch_holdover(Bench& bench, Holdover& holdover) {
 void check_hold(const Holdover& holdover, const std::string& name) {
     check(!holdover.preset_closed, name + ": the preset stays open through the loss and the return");
     check(!holdover.unstretched, name + ": the tile clock is stretched from the loss until the release");
+    double deepened = holdover.deepened - holdover.last_edge;
+    check(holdover.deepened >= 0 && deepened <= 0.4e-6,
+          name + format(": the selector holds a depth of at least 1 %.2f us after the last edge, within 0.4 us", deepened * 1e6));
     check(holdover.closed >= 0 && holdover.depth_at_close >= 1,
           name + format(": the selector holds depth %.0f when the pump starts again, at least 1", holdover.depth_at_close));
     check(holdover.relocked >= 0 && holdover.hold_end >= holdover.relocked - 1.5 * kPeriod
@@ -1034,6 +1039,7 @@ void report_sweep(const Sweep& sweep, int failed_holds, const std::string& label
 
 int held_through(const Holdover& holdover, double relock_limit) {
     bool good = !holdover.preset_closed && !holdover.unstretched && holdover.closed >= 0
+                && holdover.deepened >= 0 && holdover.deepened - holdover.last_edge <= 0.4e-6
                 && holdover.depth_at_close >= 1 && holdover.relocked >= 0
                 && holdover.relocked - holdover.back <= relock_limit && holdover.released >= 0
                 && holdover.released - holdover.relocked >= 1e-6;

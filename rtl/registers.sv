@@ -25,6 +25,9 @@ module registers (
     // Stretch held over a lost reference
     input  logic        hold,
     output logic        hold_ready,
+    input  logic        forced,        // synchronised, depth 1 forced from the fb domain
+    output logic        idle_at_zero,
+    output logic        taken,
 
     output logic [3:0]  threshold,
     output logic        override_enable,
@@ -56,6 +59,9 @@ module registers (
     logic [2:0]  load_count;
     logic        hold_depth;
     logic [1:0]  depth_target;
+    logic        forced_last;
+    logic        reload;
+    logic        start_load;
 
     // Check a write against its field
     always_comb begin
@@ -139,6 +145,25 @@ module registers (
     assign depth_target = hold_depth && depth_value == 2'd0 ? 2'd1 : depth_value;
     assign hold_ready   = load_state == IDLE && depth != 2'd0;
 
+    // Hand the depth over with the fb domain, which loads depth 1 itself while the reference is
+    // stopped. A new word waits while the depth is forced, so both loads carry the same pair,
+    // and the pair is loaded again once the force ends.
+    assign idle_at_zero = load_state == IDLE && depth == 2'd0;
+    assign taken        = load_state == IDLE && (depth != 2'd0 || !(hold || hold_depth));
+    assign start_load   = !(forced && word != word_value)
+                          && (reload || word != word_value || depth != depth_target);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            forced_last <= 1'b0;
+            reload      <= 1'b0;
+        end else begin
+            forced_last <= forced;
+            if (forced_last && !forced)                reload <= 1'b1;
+            else if (load_state == IDLE && start_load) reload <= 1'b0;
+        end
+    end
+
     // Present word and depth together, then pulse word_load. Both stay steady from a cycle
     // before the pulse until the next load, so the selector never captures a mix.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -151,7 +176,7 @@ module registers (
         end else begin
             case (load_state)
                 IDLE: begin
-                    if (word != word_value || depth != depth_target) begin
+                    if (start_load) begin
                         word       <= word_value;
                         depth      <= depth_target;
                         load_state <= SETUP;

@@ -44,11 +44,18 @@ module zamfly_logic (
     logic        top_fb;
     logic        ref_lost_fb;
     logic        request_fb;
-    logic [8:0]  synced;
+    logic [9:0]  synced;
     logic        top;
     logic        request;
     logic        ref_lost;
     logic        lost_seen;
+    logic        force_depth;
+    logic        force_load;
+    logic        forced;
+    logic        idle_at_zero;
+    logic        taken;
+    logic [1:0]  depth_loaded;
+    logic        word_load_ref;
     logic [3:0]  trip;
     logic        trip_seen_ref;
     logic        stretching_ref;
@@ -104,14 +111,30 @@ module zamfly_logic (
     );
 
     // Bring the slow fb-domain bits and the comparator flags onto the reference
-    bit_sync #(.WIDTH(9)) inputs_sync (
+    bit_sync #(.WIDTH(10)) inputs_sync (
         .clk   (ref_clk),
         .rst_n (rst_n_ref),
-        .in    ({ref_lost_fb, top_fb, request_fb, trip_d, trip_c, trip_b, trip_a, trip_seen, stretching}),
+        .in    ({force_depth, ref_lost_fb, top_fb, request_fb, trip_d, trip_c, trip_b, trip_a, trip_seen,
+                 stretching}),
         .out   (synced)
     );
 
-    assign {lost_seen, top, request, trip, trip_seen_ref, stretching_ref} = synced;
+    assign {forced, lost_seen, top, request, trip, trip_seen_ref, stretching_ref} = synced;
+
+    // Load depth 1 from the fb domain while the reference is stopped at depth 0
+    depth_hold stopped_depth (
+        .fb           (fb),
+        .rst_n        (rst_n),
+        .ref_lost     (ref_lost_fb),
+        .locked       (locked_ref),
+        .idle_at_zero (idle_at_zero),
+        .taken        (taken),
+        .force_depth  (force_depth),
+        .force_load   (force_load)
+    );
+
+    assign depth     = force_depth && depth_loaded == 2'd0 ? 2'd1 : depth_loaded;
+    assign word_load = word_load_ref | force_load;
 
     window_counter window (
         .clk         (ref_clk),
@@ -217,10 +240,13 @@ module zamfly_logic (
         .preset_code      (preset_code),
         .trip_count       (trip_count),
         .word             (word),
-        .depth            (depth),
-        .word_load        (word_load),
+        .depth            (depth_loaded),
+        .word_load        (word_load_ref),
         .hold             (hold_ref),
         .hold_ready       (hold_ready),
+        .forced           (forced),
+        .idle_at_zero     (idle_at_zero),
+        .taken            (taken),
         .threshold        (threshold),
         .override_enable  (override_enable),
         .override_band    (override_band),
