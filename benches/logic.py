@@ -18,7 +18,8 @@ DECIMAL = re.compile(r"^([a-z_]+) = (-?\d+(?:\.\d+)?)$")
 
 # Figures of the losses of the reference in lock, from the model at each corner's parameters
 HOLDOVER = ["drift_peak_error_pct", "drift_low_error_pct", "drift_half_period_ns", "return_peak_mhz",
-            "return_half_period_ns", "gap_peak_mhz", "gap_half_period_ns"]
+            "return_half_period_ns", "gap_peak_mhz", "gap_half_period_ns", "warm_peak_error_pct",
+            "warm_half_period_ns"]
 
 
 def say(text):

@@ -990,7 +990,8 @@ bool start_locked(Bench& bench, const std::string& name, int depth) {
 // grid, and watch from the loss until the release. The dn that fb left high through the gap
 // pairs with the first reference edge back, so the loop recloses on dn pulses. A fresh detector
 // drops it before that edge, so the loop recloses on UP pulses, which is the fast side.
-Holdover outage(Bench& bench, double gap, double phase, bool fresh, Sweep& sweep) {
+Holdover outage(Bench& bench, double gap, double phase, bool fresh, Sweep& sweep,
+                const std::function<void(double)>& during = nullptr) {
     Holdover holdover;
     holdover.last_edge = bench.now() + 1e-6;
     holdover.back = holdover.last_edge + kPeriod + gap + phase;
@@ -999,8 +1000,9 @@ Holdover outage(Bench& bench, double gap, double phase, bool fresh, Sweep& sweep
     watch_holdover(bench, holdover);
     auto holdover_monitor = bench.monitor;
     bool dropped = false;
-    bench.monitor = [&bench, &holdover, &dropped, holdover_monitor, fresh]() {
+    bench.monitor = [&bench, &holdover, &dropped, holdover_monitor, fresh, during]() {
         holdover_monitor();
+        if (during) during(bench.now() - holdover.last_edge);
         bench.tile.on = holdover.entered >= 0 && holdover.released < 0;
         if (fresh && !dropped && bench.now() < holdover.back && bench.now() + 1.5 * kPeriod > holdover.back) {
             bench.pll().reset_detector();
@@ -1145,6 +1147,29 @@ void run_time_cases(const std::string& folder) {
     reference_stop_case(bench);
 }
 
+// Warm the die during a 100 us outage, so the ring runs 11% faster on the held vctrl
+Sweep warm_case(const std::string& folder, const std::string& name) {
+    say("case ring warmed 11% fast during a 100 us outage, depth 0, " + name + " blocks");
+    Blocks blocks = Blocks::read(folder + "/blocks_" + name + ".txt");
+    Bench bench(blocks);
+    bench.duty_error = duty_error(name);
+    Sweep sweep;
+    if (!start_locked(bench, name, 0)) return sweep;
+
+    constexpr double kOutage = 100e-6;
+    constexpr double kWarming = 0.11;
+    auto warm = [&bench](double since) { bench.pll().set_drift(kWarming * std::clamp(since / kOutage, 0.0, 1.0)); };
+    int failed = 0;
+    for (bool fresh : {false, true}) {
+        bench.pll().set_drift(0);
+        bench.run(20e-6);
+        Holdover holdover = outage(bench, kOutage, 0, fresh, sweep, warm);
+        failed += held_through(holdover, 300e-6);
+    }
+    report_sweep(sweep, failed, name);
+    return sweep;
+}
+
 void print_figure(const char* name, double value) { std::printf("%s = %.4f\n", name, value); }
 
 }  // namespace
@@ -1177,11 +1202,12 @@ int main(int argc, char** argv) {
         run_time_cases(folder);
 
         // Losses of the reference in lock at each corner's parameters
-        Worst drift, holdover, gap;
+        Worst drift, holdover, gap, warm;
         for (const char* name : {"typical", "slow", "fast"}) {
             drift.add(drift_case(folder, name));
             holdover.add(return_case(folder, name));
             gap.add(gap_case(folder, name));
+            warm.add(warm_case(folder, name));
         }
         print_figure("drift_peak_error_pct", (drift.peak / kTarget - 1) * 100);
         print_figure("drift_low_error_pct", (drift.lowest / kTarget - 1) * 100);
@@ -1190,6 +1216,8 @@ int main(int argc, char** argv) {
         print_figure("return_half_period_ns", holdover.narrowest * 1e9);
         print_figure("gap_peak_mhz", gap.peak / 1e6);
         print_figure("gap_half_period_ns", gap.narrowest * 1e9);
+        print_figure("warm_peak_error_pct", (warm.peak / kTarget - 1) * 100);
+        print_figure("warm_half_period_ns", warm.narrowest * 1e9);
 
         std::printf("unreachable_band_flagged = %d\n", flagged);
         std::printf("failures = %d\n", failures);
