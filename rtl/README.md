@@ -9,6 +9,7 @@ The control logic (`zamfly_logic`) runs on the buffered 50 MHz reference. It sta
 | `zamfly_logic.sv` | | top level |
 | `reset_sync.sv` | any | asserts reset at once and releases it on the second edge |
 | `fb_counter.sv` | fb | 8-bit fb counter, the reference watchdog and the missed-reference detector |
+| `depth_hold.sv` | fb | depth 1 loaded while the reference is stopped at depth 0 |
 | `heartbeat.sv` | ref | bit that toggles every 4 cycles for the watchdog, and the answer to its flag |
 | `bit_sync.sv` | any | two-flop synchronisers |
 | `window_counter.sv` | ref | reference cycles per 256 or 1,024 fb edges, confirmed in pairs during calibration |
@@ -53,6 +54,7 @@ Both set the same flag and toggle the same request. The flag alone forces `locke
 |---|---|---|
 | dn high at an fb edge in lock, or 16 quiet fb edges | fb | flag raised, request toggled |
 | while flagged | output | `locked` and `pump_en` low, `hold_stretch` high, `preset` unchanged (open) |
+| flagged in lock at depth 0 | fb | depth 1 loaded into the selector |
 | reference returns | ref | request seen after two flip-flops, answered, `lost` for one cycle |
 | on `lost` | ref | `locked` dropped, count in progress discarded, pump off, hold set |
 | answer seen | fb | flag cleared, `hold_stretch` kept high by the hold |
@@ -71,9 +73,15 @@ The flag is cleared only by the answer to its own request, which the reference d
 
 The loop recloses at an arbitrary reference phase, and its first pump pulses can run the ring several percent fast for a few hundred ns. `hold_stretch` is therefore the OR of the fb-domain flag and the sequencer's hold, so it rises within one fb edge of the flag and stays high until `locked` returns. While `hold_stretch` is high or `locked` is low, the release's 1 µs wait is held at zero, so the release comes at least 1 µs after lock.
 
-A depth of 0 would stretch nothing, so it counts as 1 from the loss until the stretch has been released. The selector takes depth only with the word on a `word_load` pulse, so the depth is not forced at the output. `registers.sv` loads the pair (word, 1) as an ordinary load once the reference domain has seen the loss, and the sequencer keeps the pump off until that load has ended. When the stretch has been released after lock, the programmed depth 0 is loaded back the same way. A programmed depth of 1 or 2 is used as it is and needs no load.
+A depth of 0 would stretch nothing, so it counts as 1 from the loss until the stretch has been released. A programmed depth of 1 or 2 is used as it is. The selector takes depth only with the word on a `word_load` pulse, so depth 1 always reaches it through a full load of the pair (the word already loaded, depth 1), never as a bare change of `depth`. Two loaders share the outputs:
 
-Note that the reference domain has no clock while the reference is stopped, so with depth 0 the selector still runs unstretched through the outage itself, and the load to depth 1 follows the return of the reference. The ring runs on a held C1 then and errs slow, but a die that warms during the outage runs about 0.11% a kelvin faster on a held vctrl. To guard a long outage with a warm-up, program a depth of 1 or 2.
+| Loader | Clock | When | Action |
+|---|---|---|---|
+| `depth_hold.sv` | fb | flag raised in lock, reference-domain loader idle at depth 0 | lifts `depth` from 0 to 1, pulses `word_load` four fb cycles high and four low |
+| `registers.sv` | ref | hold or flag seen, until the stretch is released after lock | loads (word, 1) as an ordinary load; the sequencer keeps the pump off until it has ended |
+| `registers.sv` | ref | stretch released after lock | loads the programmed depth 0 back |
+
+The fb-domain loader is needed because the reference domain has no clock while the reference is stopped, and it can act safely then because the reference-domain loader's outputs stand still. In the logic bench the selector held depth 1 0.08 µs after the last reference edge. The fb domain gives the depth back once the reference domain has shown that it wants the hold and has loaded a depth of at least 1 itself. Until then a new word waits, so that two loads running at once carry the same pair, and the pair is loaded again when the fb domain lets go. A reference that stops in the middle of a register load (within nine cycles of a write) leaves the outage at the programmed depth.
 
 ## Stretch release
 
@@ -119,17 +127,19 @@ The bench then loses the reference in lock on the `typical`, `slow` and `fast` s
 | drift: the ring drifts 10% fast over 100 µs after calibration while the loop follows, then the reference is gone for 20 µs | 1 | 8, both detector states |
 | return: holdover of 5 µs | 0 | 16, both detector states |
 | gap: 14 reference periods plus the return phase (0.30 to 0.32 µs), under the watchdog's 16 fb edges | 0 | 16, both detector states |
+| warm: the ring drifts 11% fast on the held vctrl during a 100 µs outage, as a warm-up from 25 to 125 °C does | 0 | 1, both detector states |
 
-The logic bench of commit d0c522e gave these figures from the model. Each is the worst of the three sets.
+The logic bench of commit a229e21 gave these figures from the model. Each is the worst of the three sets.
 
 | Figure | Value | Row |
 |---|---|---|
 | `drift_half_period_ns` | 1.415 ns | `holdover_drift_half_period`, at least 1.1 ns |
 | `drift_peak_error_pct`, `drift_low_error_pct` | +8.9%, -15.2% | |
-| `return_half_period_ns` | 1.214 ns | `holdover_return_half_period`, at least 1.1 ns |
-| `return_peak_mhz` | 428.8 MHz | |
-| `gap_half_period_ns` | 1.214 ns | `reference_gap_half_period`, at least 1.1 ns |
-| `gap_peak_mhz` | 421.6 MHz | |
+| `return_half_period_ns` | 1.279 ns | `holdover_return_half_period`, at least 1.1 ns |
+| `return_peak_mhz` | 433.0 MHz | |
+| `gap_half_period_ns` | 1.279 ns | `reference_gap_half_period`, at least 1.1 ns |
+| `gap_peak_mhz` | 426.2 MHz | |
+| `warm_half_period_ns` | 1.279 ns | `holdover_warm_half_period`, at least 1.1 ns |
+| `warm_peak_error_pct` | +10.2% | |
 
-While the pump was off the ring ran 0.7 to 11.5% slow, the larger figures in the tail of the dn current that flows until the flag stops the pump. At depth 0 the narrowest half-period lies in the outage, where the selector still runs unstretched at the ring's held frequency. Once the pump ran again the narrowest half-period was 1.42 to 1.50 ns in every case and set.
-
+While the pump was off in the first three cases, the ring ran 0.7 to 11.5% slow, the larger figures in the tail of the dn current that flows until the flag stops the pump. At depth 0 the narrowest half-period lies in the first 0.1 µs after the loss, before depth 1 has been loaded, while the ring runs slow. Once the pump ran again the narrowest half-period was 1.37 to 1.50 ns in every case and set.
