@@ -36,7 +36,7 @@ The preset ladder has 31 taps at vdda·(24 + code)/76, so code 14 is vmid (vdda/
 8. If the code still saturates, calibrate the neighbouring band once (band + 1 at code 30, band − 1 at code 0), starting from a 256-edge count at vmid. When that band lies outside the accepted window, the first band is kept with its saturated code.
 9. Hold the final tap for 20 µs, then open the preset and enable the pump together, and count 256-edge windows without a gap.
 10. After four windows of 255 to 257 counts in a row, assert `locked` and trim each comparator core with `trim_mode` high. Each bit stays set while that core still trips with it.
-11. Wait five cycles with `trim_mode` low, so that every core samples again, then pulse `clear` and `release` together, and raise `selector_run` four cycles later.
+11. Six cycles after `trim_mode` falls, once every core has sampled again, pulse `clear` and `release` together, and raise `selector_run` four cycles later.
 
 A core whose last trial tripped still holds that decision when `trim_mode` falls, and sets the stretch latch and `trip_seen` until its next sample. The release of step 11 clears the latch after that sample, so the selector starts unstretched.
 
