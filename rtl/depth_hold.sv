@@ -38,9 +38,10 @@ module depth_hold (
     );
 
     // Load depth 1 with the word already presented when the reference stops in lock at depth 0.
-    // The reference domain has no clock then, so its loader's outputs stand still. It takes
-    // over once it has shown that it wants the hold and has then loaded a depth of at least 1.
-    // Waiting for taken to fall first skips its stale copy from before the loss.
+    // The reference domain has no clock then, so its loader's outputs stand still. The depth
+    // goes back to that loader once it has shown that it wants the hold and has then loaded a
+    // depth of at least 1. Waiting for taken to fall first skips its stale copy from before
+    // the loss.
     always_ff @(posedge fb or negedge rst_n_fb) begin
         if (!rst_n_fb) begin
             state       <= FREE;

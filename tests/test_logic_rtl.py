@@ -114,3 +114,25 @@ def test_detector_test_sees_no_detector(tmp_path):
     sources = mutant_sources(tmp_path, "detector_test.sv", "assign missed = armed && locked_fb && dn_at_edge;",
                              "assign missed = 1'b0;")
     assert figure(simulate(tmp_path, "detector_test", sources), "detector_failures") > 0
+
+
+def test_depth_hold_loads_and_gives_back(tmp_path):
+    sources = [*RTL, ROOT / "tests" / "logic" / "depth_hold_test.sv"]
+    output = simulate(tmp_path, "depth_hold_test", sources)
+    print(output)
+    assert figure(output, "depth_hold_failures") == 0
+
+
+def test_depth_hold_test_sees_a_stale_hand_back(tmp_path):
+    # Give the depth back on the stale taken from before the loss
+    mutant = tmp_path / "rtl"
+    mutant.mkdir()
+    for source in RTL:
+        text = source.read_text()
+        if source.name == "depth_hold.sv":
+            old = "end else if (seen_busy && !ref_lost) begin"
+            assert old in text
+            text = text.replace(old, "end else if (!ref_lost) begin")
+        (mutant / source.name).write_text(text)
+    sources = [*sorted(mutant.glob("*.sv")), ROOT / "tests" / "logic" / "depth_hold_test.sv"]
+    assert figure(simulate(tmp_path, "depth_hold_test", sources), "depth_hold_failures") > 0
