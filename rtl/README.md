@@ -116,7 +116,7 @@ You run `make logic`, which builds the Verilated logic and `build/model/logic_be
 | `band_gap` | 1.8 V | wide band steps, one band just outside 450 MHz and the next just inside 350 MHz |
 | `unreachable` | 1.71 V | no band within 12.5% at vmid |
 
-Each cold start is checked for the band, the pump code against the Kvco at the lock point, the preset within one tap and 15 mV of the lock point, and the trim. The bench also watches every count: the band search counts at vdda/2, the second point is code 18, every count starts at least 10 µs after a tap change with vctrl within 1 mV of the tap, and the final tap is held 20 µs. It then checks refused writes, word and depth written during a stretch, a trip during `clear` and one between the read and the clear, the release 1 µs after the last trip, the band override, loss of lock on a 60 ns reference step, a reference that stops for 20 µs and returns, one that stops for good, and reference gaps of 0.15 µs and 2 µs during the band search and 2 µs during a gain count. The sequence case checks that the trim ends with a core holding a trip, that `clear` and `release` rise together at least three cycles after `trim_mode` falls, and that the selector starts unstretched. In the holdover cases the preset must stay open, the stretch must be held from the loss until the release, the selector must hold a depth of at least 1 within 0.4 µs of the last reference edge and when the pump starts again, `hold_stretch` must fall as `locked` returns, and the release must come 1 to 1.2 µs after it. It prints `failures`, the number of failed checks, and `unreachable_band_flagged`. The reset test drives every input, samples every output in reset and after the release, and prints `reset_unknowns`. `make unit` also compares the committed parameter sets with their generator and runs these Icarus tests, each with the planted change that it must catch:
+Each cold start is checked for the band, the pump code against the Kvco at the lock point, the preset within one tap and 15 mV of the lock point, and the trim. The bench also watches every count: the band search counts at vdda/2, the second point is code 18, every count starts at least 10 µs after a tap change with vctrl within 1 mV of the tap, and the final tap is held 20 µs. It then checks refused writes, word and depth written during a stretch, a trip during `clear` and one between the read and the clear, the release 1 µs after the last trip, the band override, loss of lock on a 60 ns reference step, a reference that stops for 20 µs and returns, one that stops for good, and reference gaps of 0.15 µs and 2 µs during the band search and 2 µs during a gain count. The sequence case checks that the trim ends with a core holding a trip, that `clear` and `release` rise together at least three cycles after `trim_mode` falls, and that the selector starts unstretched. In the holdover cases the preset must stay open, the stretch must be held from the loss until the release, the selector must hold a depth of at least 1 within 0.4 µs of the last reference edge and when the pump starts again, `hold_stretch` must fall as `locked` returns, and the release must come 1 to 1.2 µs after it. It prints `failures`, the number of failed checks, and `unreachable_band_flagged`. The reset test drives every input, samples every output in reset and after the release, and prints `reset_unknowns`. `make unit` also compares the committed parameter sets with their generator and runs these Icarus tests, and each test but the first on a copy with a planted change that it must catch:
 
 | Test | Cases | Must catch |
 |---|---|---|
