@@ -972,7 +972,7 @@ struct Worst {
     }
 };
 
-// Cold start a set, program W = 4 and a depth, and let the loop settle
+// Cold start a set, which runs at W = 4 from reset, program a depth and let the loop settle
 bool start_locked(Bench& bench, const std::string& name, int depth) {
     bench.reset();
     bool running = bench.run_until([&bench]() { return bench.logic().selector_run || bench.logic().cal_fail; }, 2e-3);
