@@ -21,10 +21,16 @@ BENCHES = ("vco", "comparator", "pump", "pfd", "ladder")
 MEASURE_VOLTS = 0.9
 MEASURE_STEP = 0.05
 MEASURE_FREQUENCY = 1e6
+REFERENCE_FREQUENCY = 50e6
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Net pump charge of a reference cycle in lock, by the name the pump bench gives it
 LOCK_CHARGE_NAMES = ("lock_charge_fc", "pulse_charge_fc")
+
+# Nodesets of the bias block, as its benches give them
+BIAS_NODESETS = """\
+.nodeset v(xbias.vbp)={vdd-1.13} v(xbias.vbn)=0.69 v(xbias.ad)=0.69 v(xbias.atail)={vdd-0.4}
+.nodeset v(xbias.na)=0.8 v(xbias.nb)=0.8 v(xbias.ta)=0.4 v(xbias.tb)=0.4 v(xbias.qb)=0.73"""
 
 # Switch of the vco bench that stops it after the tuning curves
 CURVES_ONLY = (".param curves_only=0", ".param curves_only=1")
@@ -157,6 +163,45 @@ def filter_values(devices, found, ground="vss"):
     return {"r1": resistance(resistors, "vctrl", integrating.pop()), "c1": c1, "c2": c2}
 
 
+# Ring input on vctrl
+
+def ring_input_deck(corner):
+    """The ring's input capacitance on vctrl at the reference frequency, its tail fed by the bias block."""
+    body = f"""\
+.param vdd=1.8
+Vdda vdda 0 {{vdd}}
+Vbias vbias 0 {{vdd}}
+Xbias ipump itail vmid vmid_high vbias 0 bias
+* pump reference diode
+XLP ipump ipump vbias vbias sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+Cmid vmid 0 1p
+Cmidh vmid_high 0 1p
+Vvc vctrl 0 dc {MEASURE_VOLTS} ac 1
+Rb2 band2 vdda 2k
+Rb1 band1 0 2k
+Rb0 band0 0 2k
+* Only the control branch sees vctrl, so the ring's outputs carry no load here.
+Xring vctrl band2 band1 band0 itail p0 p1 p2 p3 n0 n1 n2 n3 vdda 0 ring
+.options gminsteps=0
+{BIAS_NODESETS}
+.control
+set num_threads=1
+op
+ac lin 1 {REFERENCE_FREQUENCY:g} {REFERENCE_FREQUENCY:g}
+let c = -imag(i(vvc))/(2*pi*{REFERENCE_FREQUENCY:g})
+echo ring_input = $&c
+.endc"""
+    return block_deck(corner, "ring input", body)
+
+
+def ring_input(found):
+    if "ring_input" not in found:
+        fail("the ring input run measured no ring_input")
+    if not 0 < found["ring_input"] < 1e-12:
+        fail(f"the ring input run measured {found['ring_input']} F on vctrl")
+    return found["ring_input"]
+
+
 # Bench figures to block parameters
 
 def need(found, name, bench):
@@ -197,6 +242,15 @@ def block_values(vco, pump, pfd, ladder, comparator, passives):
         if point:
             values[f"lock_charge_c{point[1]}_v{point[2]}"] = value * 1e-15
 
+    # Pump current at 50 MHz in a cycle in lock
+    values["lock_i50"] = need(pump, "lock_i50_ua", "pump") * 1e-6
+    for name, value in pump.items():
+        point = re.fullmatch(r"lock_i50_ua_c([0-3])_v(\d+)", name)
+        if point:
+            if not value >= 0:
+                fail(f"the pump bench printed {name} = {value}")
+            values[f"lock_i50_c{point[1]}_v{point[2]}"] = value * 1e-6
+
     # Detector reset pulse
     values["reset_pulse"] = need(pfd, "reset_pulse_ps", "pfd") * 1e-12
     if not values["reset_pulse"] > 0:
@@ -216,11 +270,11 @@ def block_values(vco, pump, pfd, ladder, comparator, passives):
         values[f"offset_{core}"] = (code - TRIM_MIDDLE + 0.5) * TRIM_STEP
     values["trim_step"] = TRIM_STEP
 
-    # Loop filter
-    for name in ("r1", "c1", "c2"):
+    # Loop filter and the ring's input beside it
+    for name in ("r1", "c1", "c2", "ring_input"):
         if not passives.get(name, 0) > 0:
             fail(f"the filter gave no positive {name}")
-    values |= {name: passives[name] for name in ("r1", "c1", "c2")}
+    values |= {name: passives[name] for name in ("r1", "c1", "c2", "ring_input")}
     return values
 
 
@@ -235,10 +289,12 @@ def measure(corner, jobs=2):
     devices = filter_devices(corner.netlist.read_text())
     decks = {name: block_deck(corner, f"{name} bench", bench_text(name)) for name in BENCHES}
     decks["filter"] = filter_deck(corner, devices)
+    decks["ring_input"] = ring_input_deck(corner)
     logs = simulate_all(corner, decks, jobs=jobs)
     found = {name: figures(log) for name, log in logs.items()}
-    passives = filter_values(devices, found["filter"])
-    say(f"R1 {passives['r1'] / 1e3:.2f} kohm, C1 {passives['c1'] * 1e12:.2f} pF, C2 {passives['c2'] * 1e12:.3f} pF")
+    passives = filter_values(devices, found["filter"]) | {"ring_input": ring_input(found["ring_input"])}
+    say(f"R1 {passives['r1'] / 1e3:.2f} kohm, C1 {passives['c1'] * 1e12:.2f} pF, C2 {passives['c2'] * 1e12:.3f} pF, "
+        f"ring input {passives['ring_input'] * 1e15:.2f} fF")
     values = block_values(found["vco"], found["pump"], found["pfd"], found["ladder"], found["comparator"], passives)
     path = corner.folder / "blocks.txt"
     write_blocks(path, values, corner.name)

@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import model as model_bench  # noqa: E402
@@ -36,6 +38,7 @@ SETTLED = LOCK_BOUND / 2
 CHECK_CYCLES = 10
 PROGRESS_CYCLES = 5
 LAST_CYCLES = 20
+RIPPLE_CYCLES = 10
 WHOLE_GIGABYTES = 3.5
 PLL_GIGABYTES = 0.5
 # Converged step cap of every loop transient: at -40 C a 50 ps cap left the ring's edges to steps
@@ -448,8 +451,41 @@ def settle(corner, calibration, first, mux_loads):
     vctrl, vz = (float(data[name][1][-1]) for name in ("v(vctrl)", probes[3]))
     say(f"settled at vctrl {vctrl:.4f} V and C1 {vz:.4f} V, phase error {offset * 1e12:.1f} ps mean and {worst * 1e12:.1f} ps worst "
         f"over the last {LAST_CYCLES} cycles")
-    return {"phase_error_ps": worst * 1e12,
+    ripple, spur = ripple_spur(*data["v(vctrl)"], ref_edges[-RIPPLE_CYCLES - 1], ref_edges[-1], calibration["kvco"])
+    say(f"vctrl ripple at 50 MHz {ripple * 1e6:.1f} uV over the last {RIPPLE_CYCLES} reference cycles, "
+        f"a spur of {spur:.1f} dBc at {calibration['kvco']:.0f} MHz/V")
+    return {"phase_error_ps": worst * 1e12, "vctrl_ripple_uv": ripple * 1e6, "ripple_spur_dbc": spur,
             "model_error_pct": model_error(calibration, ref_edges, fb_edges[fb_edges >= first - REFERENCE_PERIOD / 4])}
+
+
+def ripple_spur(t, v, start, stop, kvco):
+    """Amplitude of vctrl's reference-frequency component over whole reference cycles, and the ring's spur from it.
+
+    kvco is in MHz/V. Returns the amplitude in volts and the spur in dBc.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    cycles = (stop - start) / REFERENCE_PERIOD
+    if t.size != v.size or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        fail("the vctrl waveform for the ripple spur is empty or garbled")
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-3:
+        fail(f"the ripple window holds {cycles:.4f} reference cycles, not a whole number")
+    inside = (t > start) & (t < stop)
+    if t[0] > start or t[-1] < stop or np.count_nonzero(inside) < 20 * round(cycles):
+        fail(f"the vctrl waveform does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns finely enough for the ripple spur")
+    if not kvco > 0:
+        fail(f"a ring gain of {kvco} MHz/V gives no spur")
+
+    # Project onto the reference frequency, the window's edges interpolated
+    times = np.concatenate(([start], t[inside], [stop]))
+    levels = np.interp(times, t, v)
+    frequency = 1 / REFERENCE_PERIOD
+    phasor = 2 / (stop - start) * np.trapezoid(levels * np.exp(-2j * np.pi * frequency * (times - start)), times)
+    amplitude = float(abs(phasor))
+    if not amplitude > 0:
+        fail("vctrl holds no ripple at the reference frequency")
+
+    # Each narrow-band FM sideband is half the modulation index.
+    return amplitude, 20 * np.log10(kvco * 1e6 * amplitude / (2 * frequency))
 
 
 def settle_whole(corner, calibration, mux_loads, word):

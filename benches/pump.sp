@@ -183,6 +183,8 @@ alter ven dc = $&vddv
 let qmax = 0
 let qworst = 0
 let qlock = vector(levels)
+let i50worst = 0
+let i100worst = 0
 let code = 0
 while code < 5
   if code < 4
@@ -212,6 +214,27 @@ while code < 5
       end
       if j > 0 and j < 4 and abs(qfc) > abs(qworst)
         let qworst = qfc
+      end
+
+      * Fourier components of the cycle's current at 50 and 100 MHz
+      let angle = 2*pi*50e6*(time - 38n)
+      let i_cos1 = i(vprobe)*cos(angle)
+      let i_sin1 = i(vprobe)*sin(angle)
+      let i_cos2 = i(vprobe)*cos(2*angle)
+      let i_sin2 = i(vprobe)*sin(2*angle)
+      meas tran a1 integ i_cos1 from=38n to=58n
+      meas tran b1 integ i_sin1 from=38n to=58n
+      meas tran a2 integ i_cos2 from=38n to=58n
+      meas tran b2 integ i_sin2 from=38n to=58n
+      let i50 = 2e6*sqrt(a1^2 + b1^2)/20n
+      let i100 = 2e6*sqrt(a2^2 + b2^2)/20n
+      echo "lock_i50_ua_c{$&code}_v{$&mv} = $&i50"
+      echo "lock_i100_ua_c{$&code}_v{$&mv} = $&i100"
+      if j > 0 and j < 4 and i50 > i50worst
+        let i50worst = i50
+      end
+      if j > 0 and j < 4 and i100 > i100worst
+        let i100worst = i100
       end
       if code = 3
         let qlock[j] = qfc
@@ -246,5 +269,7 @@ end
 echo lock_charge_max_fc = $&qmax
 * Worst of every code at 0.7 to 1.1 V, where the loop locks, with its sign
 echo lock_charge_fc = $&qworst
+echo lock_i50_ua = $&i50worst
+echo lock_i100_ua = $&i100worst
 .endc
 .end

@@ -188,35 +188,44 @@ Response closed_loop_response(const Loop& loop) {
     return response;
 }
 
-double reference_spur_dbc(const Loop& loop, double charge_per_cycle) {
+double reference_ripple(const Loop& loop, double current, double ring_input) {
     check(loop);
-    if (!std::isfinite(charge_per_cycle)) throw std::invalid_argument("the net pump charge is not a number");
-    if (charge_per_cycle == 0) throw std::invalid_argument("a net pump charge of exactly zero gives no spur figure");
+    if (!(std::isfinite(current) && current > 0)) throw std::invalid_argument("the pump current at the reference frequency must be positive");
+    if (!(std::isfinite(ring_input) && ring_input >= 0)) throw std::invalid_argument("the ring's input capacitance must not be negative");
+    Loop loaded = loop;
+    loaded.c2 += ring_input;
+    return current * std::abs(impedance(loaded, 1 / loop.period));
+}
 
-    // Take the charge as one impulse a cycle, whose fundamental is twice its average current.
+double reference_spur_dbc(const Loop& loop, double ripple) {
+    check(loop);
+    if (!(std::isfinite(ripple) && ripple > 0)) throw std::invalid_argument("the vctrl ripple must be positive");
+
+    // Each narrow-band FM sideband is half the modulation index.
     const double reference = 1 / loop.period;
-    double ripple = 2 * std::fabs(charge_per_cycle) * reference * std::abs(impedance(loop, reference));
     double index = loop.kvco * ripple / reference;
     return 20 * std::log10(index / 2);
 }
 
-double lock_charge(const Blocks& blocks, int pump_code, double vctrl) {
-    const std::regex point("lock_charge_c" + std::to_string(pump_code) + "_v([0-9]+)");
+double lock_figure(const Blocks& blocks, const std::string& name, int pump_code, double vctrl) {
+    const std::regex point(name + "_c" + std::to_string(pump_code) + "_v([0-9]+)");
     std::vector<std::pair<double, double>> curve;
-    for (const auto& [name, value] : blocks.values) {
+    for (const auto& [key, value] : blocks.values) {
         std::smatch match;
-        if (std::regex_match(name, match, point)) curve.emplace_back(std::stod(match[1]) * 1e-3, value);
+        if (std::regex_match(key, match, point)) curve.emplace_back(std::stod(match[1]) * 1e-3, value);
     }
-    if (curve.empty()) return blocks.at("lock_charge");
+    if (curve.empty()) return blocks.at(name);
     std::sort(curve.begin(), curve.end());
     if (vctrl <= curve.front().first) return curve.front().second;
     if (vctrl >= curve.back().first) return curve.back().second;
     size_t upper = 1;
     while (curve[upper].first < vctrl) ++upper;
-    const auto& [v0, q0] = curve[upper - 1];
-    const auto& [v1, q1] = curve[upper];
-    return q0 + (q1 - q0) * (vctrl - v0) / (v1 - v0);
+    const auto& [v0, y0] = curve[upper - 1];
+    const auto& [v1, y1] = curve[upper];
+    return y0 + (y1 - y0) * (vctrl - v0) / (v1 - v0);
 }
+
+double lock_charge(const Blocks& blocks, int pump_code, double vctrl) { return lock_figure(blocks, "lock_charge", pump_code, vctrl); }
 
 Pll locked_pll(const Blocks& blocks, int band, int pump_code, int preset_code, int settle_cycles) {
     Pll pll(blocks);

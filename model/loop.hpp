@@ -2,6 +2,7 @@
 #pragma once
 
 #include <complex>
+#include <string>
 #include <vector>
 
 #include "pll.hpp"
@@ -45,11 +46,18 @@ Response closed_loop_response(const Loop& loop);
 // PFD error (reference minus divider) of each cycle for a given reference delay of each cycle
 std::vector<double> sampled_errors(const Loop& loop, const std::vector<double>& reference_delay);
 
-// Ring spur at the reference offset from a net pump charge per cycle, dBc
-double reference_spur_dbc(const Loop& loop, double charge_per_cycle);
+// Vctrl ripple amplitude at the reference frequency from the pump's current there (amplitude, A),
+// through the filter with the ring's input capacitance on vctrl
+double reference_ripple(const Loop& loop, double current, double ring_input);
 
-// Net pump charge of a cycle in lock at the code and vctrl, from lock_charge_c<code>_v<mV> where the
-// pump bench gives them, else its worst case lock_charge
+// Ring spur at the reference offset from the vctrl ripple amplitude there, dBc
+double reference_spur_dbc(const Loop& loop, double ripple);
+
+// A pump figure of a cycle in lock at the code and vctrl, from <name>_c<code>_v<mV> where the pump
+// bench gives them, else its worst case <name>
+double lock_figure(const Blocks& blocks, const std::string& name, int pump_code, double vctrl);
+
+// Net pump charge of a cycle in lock, C
 double lock_charge(const Blocks& blocks, int pump_code, double vctrl);
 
 // Event-driven loop in lock at the lock point of its band, its reference aligned with the divider

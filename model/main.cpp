@@ -147,9 +147,14 @@ int loop_command(const std::vector<std::string>& args) {
     print("icp_ua", loop.icp * 1e6);
     print("bandwidth_mhz", response.bandwidth * 1e-6);
     print("peaking_db", response.peaking_db);
-    double charge = lock_charge(blocks, calibration.pump_code, point.vctrl);
-    print("lock_charge_fc", charge * 1e15);
-    print("reference_spur_dbc", reference_spur_dbc(loop, charge));
+    print("lock_charge_fc", lock_charge(blocks, calibration.pump_code, point.vctrl) * 1e15);
+
+    // Spur from the pump's 50 MHz current through the filter and the ring's input
+    double current = lock_figure(blocks, "lock_i50", calibration.pump_code, point.vctrl);
+    double ripple = reference_ripple(loop, current, blocks.at("ring_input"));
+    print("lock_i50_ua", current * 1e6);
+    print("ripple_uv", ripple * 1e6);
+    print("reference_spur_dbc", reference_spur_dbc(loop, ripple));
 
     // Check the sampled loop against the event-driven one on a small phase step
     std::vector<double> delay(kCheckCycles, kCheckDelay);

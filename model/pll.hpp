@@ -18,7 +18,9 @@ namespace zamfly {
 //   ladder_r = ohm             output resistance of the ladder and preset switch
 //   offset_a ... offset_d = V  comparator core offsets (comparator bench)
 //   trim_step = V              comparator trim step
-//   lock_charge = C            net pump charge of a reference cycle in lock (pump bench), for the spur only
+//   lock_charge = C            net pump charge of a reference cycle in lock (pump bench)
+//   lock_i50 = A               pump current at 50 MHz in a reference cycle in lock (pump bench), for the spur
+//   ring_input = F             ring's input capacitance on vctrl at 50 MHz, for the spur
 // A missing, repeated or garbled line makes read() throw.
 struct Blocks {
     std::map<std::string, double> values;

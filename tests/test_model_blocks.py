@@ -13,11 +13,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def bench_figures():
     vco = {f"f_b{band}_v{mv}": 300.0 + band * 20 + (mv - 900) * 0.3 for band in range(8) for mv in range(500, 1400, 100)}
-    pump = {f"icp_c{code}": 10.0 + 4 * code for code in range(4)} | {"pulse_charge_fc": -0.25}
+    pump = {f"icp_c{code}": 10.0 + 4 * code for code in range(4)} | {"pulse_charge_fc": -0.25, "lock_i50_ua": 0.03}
     pfd = {"reset_pulse_ps": 348.0}
     ladder = {f"ladder_c{code}": 0.6 + 0.02 * code for code in range(31)} | {"ladder_r": 6000.0}
     comparator = {"trim_a_code": 19.0, "trim_b_code": 12.0, "trim_c_code": 16.0, "trim_d_code": 15.0}
-    passives = {"r1": 15e3, "c1": 80e-12, "c2": 2.03e-12}
+    passives = {"r1": 15e3, "c1": 80e-12, "c2": 2.03e-12, "ring_input": 8.6e-15}
     return vco, pump, pfd, ladder, comparator, passives
 
 
@@ -28,6 +28,8 @@ def test_units_and_offsets():
     values = blocks.block_values(*bench_figures())
     assert values["reset_pulse"] == pytest.approx(348e-12)
     assert values["lock_charge"] == pytest.approx(-0.25e-15)
+    assert values["lock_i50"] == pytest.approx(0.03e-6)
+    assert values["ring_input"] == pytest.approx(8.6e-15)
     assert values["icp_up_c2"] == pytest.approx(18.0) and values["icp_dn_c2"] == pytest.approx(18.0)
     assert values["f_b3_v1100"] == pytest.approx(420.0)
     # Code 19 trips up to 19 and holds at 20, so its offset lies 3.5 steps above the middle.
@@ -48,8 +50,22 @@ def test_separate_pump_directions_win():
     assert values["lock_charge_c2_v900"] == pytest.approx(-0.05e-15)
 
 
+def test_pump_current_at_50mhz_per_point():
+    print("50 MHz pump current of each code and level")
+    vco, pump, pfd, ladder, comparator, passives = bench_figures()
+    pump |= {"lock_i50_ua_c3_v900": 0.0034, "lock_i50_ua_c1_v700": 0.0128, "lock_i100_ua_c3_v900": 0.0049}
+    values = blocks.block_values(vco, pump, pfd, ladder, comparator, passives)
+    assert values["lock_i50_c3_v900"] == pytest.approx(3.4e-9)
+    assert values["lock_i50_c1_v700"] == pytest.approx(12.8e-9)
+    assert not any(name.startswith("lock_i100") for name in values)
+    pump["lock_i50_ua_c2_v900"] = float("nan")
+    with pytest.raises(SystemExit):
+        blocks.block_values(vco, pump, pfd, ladder, comparator, passives)
+
+
 @pytest.mark.parametrize("bench, name", [(0, "f_b7_v500"), (1, "icp_c3"), (1, "pulse_charge_fc"), (2, "reset_pulse_ps"),
-                                         (3, "ladder_c30"), (3, "ladder_r"), (4, "trim_d_code"), (5, "c2")])
+                                         (3, "ladder_c30"), (3, "ladder_r"), (4, "trim_d_code"), (5, "c2"),
+                                         (1, "lock_i50_ua"), (5, "ring_input")])
 def test_missing_figure_fails(bench, name):
     print(f"without {name}")
     figures = list(bench_figures())
@@ -125,6 +141,25 @@ def test_blocks_file_round_trip(tmp_path):
     read = dict(line.split(" = ") for line in lines[1:])
     assert float(read["reset_pulse"]) == pytest.approx(348e-12)
     assert len(read) == len(values)
+
+
+# Ring input on vctrl
+
+def test_ring_input_read_and_refused():
+    print("ring input capacitance from its run")
+    assert blocks.ring_input({"ring_input": 8.6e-15}) == pytest.approx(8.6e-15)
+    for found in ({}, {"ring_input": -8.6e-15}, {"ring_input": 0.0}, {"ring_input": 8.6e-9}, {"ring_input": float("nan")}):
+        with pytest.raises(SystemExit):
+            blocks.ring_input(found)
+
+
+def test_ring_input_deck_reads_the_reference_frequency():
+    class Place:
+        netlist, header = "cells.spice", "header.spice"
+    text = blocks.ring_input_deck(Place())
+    assert "ac lin 1 5e+07 5e+07" in text
+    assert "let c = -imag(i(vvc))/(2*pi*5e+07)" in text
+    assert text.splitlines()[-2] == '.include "header.spice"'
 
 
 # Bench decks for the blocks file

@@ -95,17 +95,52 @@ TEST(unstable_loop_fails) {
 }
 
 TEST(reference_spur_known_answer) {
-    // 5.93 mV of ripple at 50 MHz with 300 MHz/V is -35 dBc
+    // 5.93 mV at 50 MHz and 300 MHz/V swing the ring by 1.779 MHz, an index of 0.03558 and sidebands of -35.0 dBc
     Loop loop = nominal();
+    check::near(reference_spur_dbc(loop, 5.93e-3), -35.0, 0.01, "-35 dBc");
+    check::near(reference_spur_dbc(loop, 2 * 5.93e-3) - reference_spur_dbc(loop, 5.93e-3), 6.02, 0.01, "twice the ripple");
+    loop.kvco = 150e6;
+    check::near(reference_spur_dbc(loop, 5.93e-3), -41.02, 0.01, "half the gain");
+    check::throws([&] { reference_spur_dbc(loop, 0); }, "no ripple");
+    check::throws([&] { reference_spur_dbc(loop, -5.93e-3); }, "negative ripple");
+    check::throws([&] { reference_spur_dbc(loop, std::nan("")); }, "NaN ripple");
+    loop.kvco = 0;
+    check::throws([&] { reference_spur_dbc(loop, 5.93e-3); }, "no gain");
+}
+
+TEST(reference_ripple_through_the_filter) {
+    // R1 in series with C1, all of it beside C2 and the ring's input, written out at 50 MHz
+    Loop loop = nominal();
+    const double ring_input = 20e-15;
     std::complex<double> s(0, 2 * kPi * 50e6);
-    std::complex<double> branch = loop.r1 + 1.0 / (s * loop.c1), ripple = 1.0 / (s * loop.c2);
-    double z = std::abs(branch * ripple / (branch + ripple));
-    double charge = 5.93e-3 / (2 * 50e6 * z);
-    check::near(reference_spur_dbc(loop, charge), -35.0, 0.02, "-35 dBc");
-    check::near(reference_spur_dbc(loop, -charge), -35.0, 0.02, "either sign");
-    check::near(reference_spur_dbc(loop, 2 * charge) - reference_spur_dbc(loop, charge), 6.02, 0.01, "twice the charge");
-    check::throws([&] { reference_spur_dbc(loop, 0); }, "zero charge");
-    check::throws([&] { reference_spur_dbc(loop, std::nan("")); }, "NaN charge");
+    std::complex<double> branch = loop.r1 + 1.0 / (s * loop.c1), shunt = 1.0 / (s * (loop.c2 + ring_input));
+    double z = std::abs(branch * shunt / (branch + shunt));
+    check::near(z, 1568.0, 2.0, "about 1.57 kohm");
+    check::near(reference_ripple(loop, 1e-6, ring_input), 1e-6 * z, 1e-12, "1 uA");
+    check::near(reference_ripple(loop, 2e-6, ring_input) / reference_ripple(loop, 1e-6, ring_input), 2, 1e-12, "twice the current");
+    check::expect(reference_ripple(loop, 1e-6, 0) > reference_ripple(loop, 1e-6, ring_input), "the ring's input lowers the ripple");
+    check::near(reference_ripple(loop, 1e-6, 2e-12) / reference_ripple(loop, 1e-6, 0), 0.5, 0.01, "doubled C2 halves it");
+
+    // 3.78 uA gives the 5.93 mV of -35 dBc
+    check::near(reference_spur_dbc(loop, reference_ripple(loop, 5.93e-3 / z, ring_input)), -35.0, 0.01, "-35 dBc");
+    check::throws([&] { reference_ripple(loop, 0, ring_input); }, "no current");
+    check::throws([&] { reference_ripple(loop, std::nan(""), ring_input); }, "NaN current");
+    check::throws([&] { reference_ripple(loop, 1e-6, -1e-15); }, "negative input");
+    check::throws([&] { reference_ripple(loop, 1e-6, std::nan("")); }, "NaN input");
+}
+
+TEST(pump_current_of_code_and_vctrl) {
+    Blocks blocks = check::round_blocks();
+    blocks.values["lock_i50"] = 30e-9;
+    check::near(lock_figure(blocks, "lock_i50", 3, 0.9), 30e-9, 0, "worst case without a curve");
+    blocks.values["lock_i50_c3_v700"] = 14e-9;
+    blocks.values["lock_i50_c3_v900"] = 4e-9;
+    blocks.values["lock_charge_c3_v800"] = 1e-15;
+    check::near(lock_figure(blocks, "lock_i50", 3, 0.8), 9e-9, 1e-18, "between points");
+    check::near(lock_figure(blocks, "lock_i50", 3, 0.5), 14e-9, 0, "held before the first point");
+    check::near(lock_charge(blocks, 3, 0.9), 1e-15, 0, "charge points are their own");
+    blocks.values.erase("lock_i50");
+    check::throws([&] { lock_figure(blocks, "lock_i50", 2, 0.9); }, "no current for code 2");
 }
 
 TEST(lock_point_of_band) {
