@@ -12,7 +12,8 @@ from simulation import ROOT, Corner, fail, figures, say, timed  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "zamfly_model"
 FIGURES = ("band", "pump_code", "preset_code", "lock_vctrl", "kvco_mhz_per_v", "icp_ua",
-           "bandwidth_mhz", "peaking_db", "lock_charge_fc", "reference_spur_dbc", "sampled_check_pct")
+           "bandwidth_mhz", "peaking_db", "lock_charge_fc", "lock_i50_ua", "ripple_uv", "reference_spur_dbc",
+           "sampled_check_pct")
 
 
 def build():
