@@ -46,7 +46,7 @@ Response closed_loop_response(const Loop& loop);
 // PFD error (reference minus divider) of each cycle for a given reference delay of each cycle
 std::vector<double> sampled_errors(const Loop& loop, const std::vector<double>& reference_delay);
 
-// Vctrl ripple amplitude at the reference frequency from the pump's current there (amplitude, A),
+// Vctrl ripple amplitude at the reference frequency from the amplitude of the pump's current there,
 // through the filter with the ring's input capacitance on vctrl
 double reference_ripple(const Loop& loop, double current, double ring_input);
 

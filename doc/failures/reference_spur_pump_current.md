@@ -16,7 +16,7 @@ Every figure in the table comes from the model bench with the schematic pump cur
 
 The pump bench drives the detector with ref and fb together. Where the net charge of the cycle is large (ss, ff), it sits in a narrow pulse just after the edge, so the 50 MHz component is within a few percent of twice the net charge over the period and the figure barely moves. Near 0.9 V at tt the net charge is only 0.02 fC, and up and down pulses that do not quite coincide give a 50 MHz current two to three times that of the net charge, which is the 6 dB.
 
-In lock the loop cancels the net charge with a static phase offset. A copy of the pump deck run by hand, with the net charge of each cycle moved back as an impulse at the reference edge, gives 3.4 to 5.0 nA at tt for every code from 0.7 to 1.1 V, and 40 to 55 nA at ss for code 3 at 0.7 and 0.9 V, with the impulse placed 50 to 250 ps after the reference crosses mid-supply. The pump of a settled loop therefore ripples vctrl less than either model figure says at ss.
+In lock the loop cancels the net charge with a static phase offset. A copy of the pump deck run by hand, with the net charge of each cycle moved back as an impulse at the reference edge, gives 3.4 to 5.0 nA at tt for every code from 0.7 to 1.1 V, and 40 to 55 nA at ss for code 3 at 0.7 and 0.9 V, with the impulse placed where the reference crosses mid-supply or 200 ps later. The pump of a settled loop therefore ripples vctrl less than either model figure says at ss.
 
 The settling run stops while its worst phase error over the last 20 cycles is still 82.5 ps at tt and 98.1 ps at ss. A correction of Q a cycle gives a 50 MHz current of about 2Q/T. The 183 µV at tt, through the 1.50 kΩ of the filter at 50 MHz, needs 1.2 fC a cycle, which is 72 ps at the 16.9 µA of code 2. The ripple in the settling run is therefore most likely the loop still pulling in its phase error, not a spur of the locked loop. This is an estimate from recorded figures, and no run has separated the two.
 
