@@ -82,13 +82,15 @@ Vclear clear_src 0 pulse(0 {vdd} 1n 100p 100p 2n 1)
 Rclear clear_src clear 1k
 Vrelease release_src 0 pulse(0 {vdd} 1n 100p 100p 2n 1)
 Rrelease release_src release 1k
+Vhold hold_src 0 0
+Rhold hold_src hold_stretch 1k
 
 * Device under test
 Xavg vtile vavg vss droop_average
 Xdut vtile vavg clk_a clk_b clk_c clk_d threshold3 threshold2 threshold1 threshold0
 + trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + trim_c4 trim_c3 trim_c2 trim_c1 trim_c0 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
-+ trim_mode clear release trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vss comparator
++ trim_mode clear release hold_stretch trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vss comparator
 
 * Logic and selector inputs
 Ctrip trip 0 5f

@@ -320,6 +320,7 @@ def comparator_lines(tile, clear, release):
         for bit in range(4, -1, -1):
             lines += level_source(f"trim_{core}{bit}", f"trim_{core}{bit}", "{vdd}" if TRIM_CODE >> bit & 1 else 0)
     lines += level_source("trim_mode", "trim_mode", 0)
+    lines += level_source("hold_stretch", "hold_stretch", 0)
     lines += ["* Logic pulses", f"Vclear clear_src 0 {clear}", "Rclear clear_src clear 1k",
               f"Vrelease release_src 0 {release}", "Rrelease release_src release 1k",
               "* Average and comparator",
@@ -327,7 +328,7 @@ def comparator_lines(tile, clear, release):
               "Xcomparator vtile vavg clk_a clk_b clk_c clk_d threshold3 threshold2 threshold1 threshold0",
               "+ trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0",
               "+ trim_c4 trim_c3 trim_c2 trim_c1 trim_c0 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0",
-              "+ trim_mode clear release trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vss comparator",
+              "+ trim_mode clear release hold_stretch trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vss comparator",
               "* Logic inputs",
               "Ctrip trip 0 5f", "Ctrip_a trip_a 0 5f", "Ctrip_b trip_b 0 5f", "Ctrip_c trip_c 0 5f",
               "Ctrip_d trip_d 0 5f", "Cseen trip_seen 0 5f"]

@@ -147,7 +147,8 @@ class Loop:
         self.levels |= {f"preset_code{bit}": preset_code >> bit & 1 for bit in range(5)}
         self.levels |= {"en": 1, "preset": 0}
         if whole:
-            self.levels |= {"depth1": 0, "depth0": 0, "word_load": 0, "rstb": 0, "trim_mode": 0, "clear": 0, "release": 0}
+            self.levels |= {"depth1": 0, "depth0": 0, "word_load": 0, "rstb": 0, "trim_mode": 0, "clear": 0, "release": 0,
+                            "hold_stretch": 0}
             self.levels |= {f"threshold{bit}": THRESHOLD_50MV >> bit & 1 for bit in range(4)}
             self.levels |= {f"trim_{core}{bit}": TRIM_MID >> bit & 1 for core in "abcd" for bit in range(5)}
         self.sources = {}
@@ -201,15 +202,15 @@ class Loop:
                 "word4 word3 word2 word1 word0 depth1 depth0 word_load rstb "
                 "threshold3 threshold2 threshold1 threshold0 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 "
                 "trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 trim_c4 trim_c3 trim_c2 trim_c1 trim_c0 "
-                "trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_mode clear release "
-                "ref fb vctrl trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vddd 0 zamfly",
+                "trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_mode clear release hold_stretch "
+                "ref fb vctrl pfd_dn trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vddd 0 zamfly",
                 "cload clk_out 0 1p",
             ]
         else:
             lines += [
                 "xpll ref_in band2 band1 band0 code1 code0 en preset "
                 "preset_code4 preset_code3 preset_code2 preset_code1 preset_code0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
-                "clk_a clk_b clk_c clk_d ref fb vctrl vdda 0 pll",
+                "clk_a clk_b clk_c clk_d ref fb vctrl pfd_dn vdda 0 pll",
                 *(f"cmux{phase} ph{phase} 0 {load:.4g}" for phase, load in enumerate(self.mux_loads)),
             ]
 

@@ -18,6 +18,10 @@ Cup up vss 10f
 Cupb upb vss 10f
 Cdn dn vss 10f
 Cdnb dnb vss 10f
+* dn buffer of the loop, for the logic's missed-reference detector
+Xdn1 dn dn_n vdda vss pfd_inv wn=0.42 wp=0.42 l=0.15
+Xdn2 dn_n pfd_dn vdda vss pfd_inv wn=0.42 wp=0.84 l=0.15
+Cpfd_dn pfd_dn vss 15f
 .ends pfd_bench_case
 
 Xp500 vdda vss up_p500 upb_p500 dn_p500 dnb_p500 pfd_bench_case offset=500p vdd={vdd}

@@ -161,7 +161,20 @@ Xbuf1 held held_n vdda vss comparator_inv
 Xbuf2 held_n trip vdda vss comparator_inv
 .ends comparator_core
 
-.subckt comparator vtile vavg clk_a clk_b clk_c clk_d threshold3 threshold2 threshold1 threshold0 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 trim_c4 trim_c3 trim_c2 trim_c1 trim_c0 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_mode clear release trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vss
+.subckt comparator_nand3 a b c out vdda vss
+* Keep the drains on out smaller than in the two-input gate, so a trip on a sets the stretch latch no later.
+* a sets the latch, near minimum
+XMPA out a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* b and c are slow inputs, minimum
+XMPB out b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC out c vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum stack, only a release pulls out low and it has a reference cycle to do so
+XMNA out a m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNC m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends comparator_nand3
+
+.subckt comparator vtile vavg clk_a clk_b clk_c clk_d threshold3 threshold2 threshold1 threshold0 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 trim_c4 trim_c3 trim_c2 trim_c1 trim_c0 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_mode clear release hold_stretch trip trip_a trip_b trip_c trip_d trip_seen stretching vdda vss
 
 * Sense divider on vtile
 * Its ratio copies droop_average against the tap string, which cancels the string's drop across the average resistor.
@@ -358,9 +371,12 @@ Xclear clear clear_b vdda vss comparator_inv
 Xrelease release trim_mode release_b vdda vss comparator_nor2
 Xset trip trim_mode_b set_n vdda vss comparator_nand2
 
-* Stretch latch, a trip wins over release
+* Hold the stretch from a lost reference until lock
+Xhold hold_stretch hold_n vdda vss comparator_inv
+
+* Stretch latch, a trip or the hold wins over release
 Xst1 stretch_q release_b stretch_hold vdda vss comparator_nand2
-Xst2 set_n stretch_hold stretch_q vdda vss comparator_nand2
+Xst2 set_n hold_n stretch_hold stretch_q vdda vss comparator_nand3
 Xst3 stretch_q stretch_n vdda vss comparator_inv
 Xst4 stretch_n stretching vdda vss comparator_inv
 * wire estimate

@@ -1,11 +1,15 @@
 * Phase-locked ring
 
 .subckt pll ref_in band2 band1 band0 code1 code0 en preset preset_code4 preset_code3 preset_code2 preset_code1 preset_code0
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_a clk_b clk_c clk_d ref fb vctrl vdda vss
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_a clk_b clk_c clk_d ref fb vctrl pfd_dn vdda vss
 
 * reference, detector, pump and filter
 xrefbuf ref_in ref vdda vss refbuf
 xpfd ref fb up upb dn dnb vdda vss pfd
+* dn for the logic's missed-reference detector
+* minimum pair, so dn sees about 1.5 fF beside its 10 fF of pump switch gates
+xdn1 dn dn_n vdda vss pfd_inv wn=0.42 wp=0.42 l=0.15
+xdn2 dn_n pfd_dn vdda vss pfd_inv wn=0.42 wp=0.84 l=0.15
 xbias ipump itail vmid vmid_high vdda vss bias
 xpump up upb dn dnb ipump code1 code0 en vctrl vdda vss pump
 xladder preset_code4 preset_code3 preset_code2 preset_code1 preset_code0 vpreset vdda vss ladder
@@ -51,4 +55,5 @@ cw_clk_a clk_a vss 15f
 cw_clk_b clk_b vss 15f
 cw_clk_c clk_c vss 20f
 cw_clk_d clk_d vss 15f
+cw_pfd_dn pfd_dn vss 15f
 .ends pll
