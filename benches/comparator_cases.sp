@@ -159,9 +159,12 @@ let held_low = -1
 meas tran held_low min v(stretching) from=130n to=175n
 let hold_after = -1
 meas tran hold_after find v(stretching) at=198n
+* hold_stretch_ns stays -1 unless the stretch follows the hold within 5 ns
 let stretch_while_held = 0
-if t_hold > 0
+let hold_stretch_ns = -1
+if t_hold > 125n
   if t_hold < 130n
+    let hold_stretch_ns = (t_hold - 125.05n)*1e9
     if held_low > $vhalf
       if hold_after > -0.5
         if hold_after < $vhalf
@@ -171,7 +174,6 @@ if t_hold > 0
     end
   end
 end
-let hold_stretch_ns = (t_hold - 125.05n)*1e9
 
 * Trim case, a core holding a trip when trim_mode falls
 echo comparator_cases: trim from 200 to 220.3 ns, clear and release at 260.3 ns
