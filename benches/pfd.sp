@@ -96,11 +96,19 @@ let err = abs(up_w_m500 - dn_w_m500 - net_0 + 500)
 if err > track_err
   let track_err = err
 end
+* Buffered dn for the logic, delay and width at zero offset
+meas tran bdr when v(x0.pfd_dn)=$&half rise=1 td=21n > /dev/null
+meas tran bdf when v(x0.pfd_dn)=$&half fall=1 td=21n > /dev/null
+let dn_buffer_delay_ps = (bdr - dr_0)*1e12
+let dn_buffer_width_ps = (bdf - bdr)*1e12
+
 let reset_pulse_ps = (up_w_0 + dn_w_0)/2
 let up_dn_offset_ps = net_0
 echo "reset_pulse_ps = $&reset_pulse_ps"
 echo "up_dn_offset_ps = $&up_dn_offset_ps"
 echo "gain_error_max_ps = $&track_err"
 echo "complement_skew_max_ps = $&skew_max"
+echo "dn_buffer_delay_ps = $&dn_buffer_delay_ps"
+echo "dn_buffer_width_ps = $&dn_buffer_width_ps"
 .endc
 .end
