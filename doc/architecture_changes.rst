@@ -124,15 +124,39 @@ When the reference stops, the logic on the reference has no clock. A watchdog be
 counter, also clocked by fb and released from reset by its own synchroniser, takes a heartbeat that
 the reference domain toggles every 4 cycles through two flip-flops. After 16 fb edges with no
 toggle, about 0.4 µs after the last reference edge, it raises a flag that forces ``locked`` and the
-pump enable low and closes the preset at the stored tap, so vctrl holds over while the clock keeps
-running. The flag also toggles a request, which crosses into the reference domain through two
+pump enable low, so vctrl holds over on C1 while the clock keeps running (see "Holdover and a lost
+reference" below). The flag also toggles a request, which crosses into the reference domain through two
 flip-flops. Once the reference runs again, the reference domain answers the request, drops
-``locked``, discards the count in progress, holds the tap with the pump off for 20 µs and closes the
-loop again, which needs four right windows before ``locked`` rises. The answer crosses back through
+``locked``, discards the count in progress and closes the loop again with the preset open, which
+needs four right windows before ``locked`` rises. The answer crosses back through
 two flip-flops and clears the flag. A gap too short for the watchdog spoils only one window, which
 the pairing of calibration counts rejects. fb therefore clocks the counter and the watchdog, and
 four slow signals cross between the domains: the counter's top bit and the request into the
 reference domain, and the heartbeat and the answer into the fb domain.
+
+Holdover and a lost reference
+-----------------------------
+
+When the watchdog's flag rises, or a missed-reference detector sees a second fb edge while the PFD's
+dn is still high, the pump stops and the preset stays open, so C1 keeps the last lock point through
+the holdover and the return. The stored tap is not closed on again, because a die that warmed since
+calibration would then run the ring fast. The detector is a flip-flop on fb that samples the
+PFD's dn through a minimum buffer (``pfd_dn``). It works only while ``locked`` is high, because
+during calibration the pump is off and fb can outrun the reference, and it catches a gap too short
+for the watchdog about 40 ns after the first missing edge.
+
+From the loss until ``locked`` returns, ``hold_stretch`` sets the comparator's stretch latch, and
+set wins over release there. The release's 1 µs wait restarts while ``hold_stretch`` is high or
+``locked`` is low. A depth of 0 counts as 1 while the clock is held stretched, and it reaches the
+selector only through a full ``word_load`` pair. While the reference is stopped the logic's
+reference domain has no clock, so a small loader on fb lifts the depth to 1 then, and the reference
+domain takes the depth over after the return and loads the programmed depth back after the release
+(``rtl/README.md``). After the return the sequencer waits 16 cycles and for the depth of at least 1,
+and then enables the pump with the preset still open.
+
+The trim ends with ``trim_mode`` low for six cycles, so that every core has sampled again, and then
+pulses ``clear`` and ``release`` together. ``selector_run`` rises four cycles later, so a core that
+held a trip on its last trial leaves no stretch behind.
 
 Preset ladder
 -------------
@@ -167,7 +191,19 @@ so the copy resolves for 0.68 to 0.91 ns, not the 1 ns that the plan asks for.
 
 ``rstb`` is an asynchronous run request. A synchroniser in the toggle releases the selector in two
 steps: two flip-flops on φ0 release the path select, and a third on the following φ4 releases the
-latches, the paths and the toggle 4Δ later.
+latches, the paths and the toggle 4Δ later. The three flip-flops are clocked from the buffers that
+clock cores c and d (``clk_c`` on φ0 and ``clk_d`` on φ4), not from the selector's phase lines, so
+every phase line carries the same load. The selector takes these two clocks as ports ``aux0`` and
+``aux4``.
+
+Each path's target register takes the fired cell on the pulse, and the path's adder, decode and
+pick must settle before the latches open on the next pulse, 4 to 5 steps later. At ss the target
+bits change about 60 ps apart, and the ripple adder passes the intermediate sum on, so in the states
+where a path arms the same cell again its pick leaves that cell for about 0.6 ns and comes back. The
+target registers therefore have a wide output stage, and the decode gates and the inverter before
+the wide pick gates are two and four times the minimum. The least time from a cell's arming to its
+own phase edge over whole cycles of W = 4.25, 4.5 and 4.75 is printed by the word bench (273 ps at
+ss, word bench runs of 35e350b, schematic).
 
 Bandgap-referenced bias
 -----------------------

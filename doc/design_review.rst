@@ -561,27 +561,33 @@ open and stand in ``signoff/pending`` under the key given there.
        stored tap runs the ring about 19% fast in holdover
      - tape-out risk
      - the pump stops and the preset stays open, so C1 holds the last lock point
-     - logic bench case of a drifted ring and an outage, with a project row on the narrowest
-       half-period (to come, ``review_L14``)
+     - logic bench case of a ring drifted 10% fast and a 20 µs outage, row
+       ``holdover_drift_half_period``, and the fault ``holdover_closes_preset`` (present, model)
    * - L15
      - The run synchroniser's flip-flops load φ0 and φ4 by 6 to 11 fF more than the other phase
        lines, 7 to 20 ps of step error
      - blocks
      - the synchroniser is clocked from the comparator cores' buffers on φ0 and φ4
-     - selector bench edge placement before and after (to come, ``review_L15``)
+     - selector bench edge placement before and after at every corner: 14.5, 33.8 and 16.8 ps
+       before, 12.3, 22.3 and 7.6 ps after (tt, ss, ff, schematic, run with the change of L21);
+       the vco bench's phase spacing with the loads of the whole IP, row ``ring_phase_spacing``
+       (present)
    * - L16
      - The trim ends with a core holding a trip, which sets the stretch latch for about 1 µs of
        most starts
      - loses function
      - the release is pulsed with the clear that ends the trim
-     - comparator case with a held trip at the end of the trim (to come, ``review_L16``)
+     - logic bench trim-end checks; ``comparator_cases`` row ``trim_end_stretching`` at every
+       corner (present)
    * - L17
      - A holdover return or a short gap recloses the loop at an arbitrary phase, and the
        proportional kick gives a 1.07 ns half-period at ss
      - blocks
      - stretch from the loss of the reference until ``locked``, and a missed-reference detector
        at the PFD
-     - model cases of a return at the worst phase and a short gap (to come, ``review_L17``)
+     - logic bench rows ``holdover_return_half_period`` and ``reference_gap_half_period``, the
+       faults ``missed_reference_ignored`` and ``stopped_depth_not_forced``, and the
+       ``comparator_cases`` row ``lost_reference_stretch`` on transistors (present)
    * - L18
      - Two output edges are committed before a stretch is known, so the latency at W = 6 reaches
        8.07 ns at tt and 8.51 ns at ss
@@ -626,19 +632,22 @@ open and stand in ``signoff/pending`` under the key given there.
      - tape-out
      - the preset stays open through the holdover and its return, and the clock is stretched
        until ``locked``
-     - logic bench case of a warm-up and an outage (to come, ``review_L23``)
+     - logic bench row ``holdover_warm_half_period`` (ring 11% fast during a 100 µs outage) and
+       the return cases of L17 (present, model)
    * - L24
      - A 0.3 µs gap is never flagged, and the proportional kick after it runs the ring 12.7% fast
      - tape-out
      - a missed-reference detector and the watchdog set the stretch, and the release waits for
        ``locked``
-     - model cases of a return and a short gap (to come, ``review_L24``)
+     - logic bench rows ``reference_gap_half_period`` (0.30 to 0.32 µs gap at 16 phases) and
+       ``holdover_return_half_period``; Icarus tests of the detector (present)
    * - L25
      - A buffer of the synchroniser's own on φ0 and φ4 still loads those lines by 3 to 10 ps
      - blocks
      - the synchroniser uses the comparator cores' buffers, and any single-phase load leaves the
        same device on every line
-     - selector bench edge placement, mux bench (to come, ``review_L25``)
+     - selector bench edge placement (present); the multiplexer bench with the lines loaded as
+       the selector loads them (to come with the drawn multiplexer, ``review_L25``)
    * - L26
      - The late rotate's select, copied 4Δ before the armed cell, resolves for only 0.25 to
        0.55 ns
