@@ -542,6 +542,15 @@ def narrowest(corner, data, window):
     return waveform.min_pulse(*data["v(clk_out)"], corner.vdd / 2, *window) * 1e9
 
 
+def duty_figures(t, v, level, start, stop, step=RING_PERIOD / 8):
+    """Mean high and low times of the tile clock in phase steps, and high minus low in ps."""
+    high, low = waveform.pulse_widths(t, v, level, start, stop)
+    if not high.size or not low.size:
+        fail("the tile clock gave no whole high and low time in the window")
+    return {"duty_high_steps": high.mean() / step, "duty_low_steps": low.mean() / step,
+            "duty_difference_ps": (high.mean() - low.mean()) * 1e12}
+
+
 def supply_power(corner, data, window):
     total = 0.0
     for source in ("i(vvdda)", "i(vvddd)"):
@@ -594,6 +603,9 @@ def in_lock(corner, calibration, start, word):
     if not stepped:
         return result
     result["power_mw"] = supply_power(corner, data, window)
+    result |= duty_figures(*data["v(clk_out)"], corner.vdd / 2, *window)
+    say(f"{name}: the tile clock is high for {result['duty_high_steps']:.3f} steps and low for "
+        f"{result['duty_low_steps']:.3f} steps on average, {result['duty_difference_ps']:+.1f} ps apart")
 
     # Take the charge of the cycle before the step as the baseline of a loop in lock.
     def charge(window):

@@ -54,24 +54,31 @@ Xa4 n0 aux4 vdda 0 phasebuf
 Xa5 p1 aux5 vdda 0 phasebuf
 Xa6 n2 aux6 vdda 0 phasebuf
 Xa7 p3 aux7 vdda 0 phasebuf
-Ca0 aux0 0 15f
-Ca1 aux1 0 15f
-Ca2 aux2 0 15f
-Ca3 aux3 0 15f
-Ca4 aux4 0 15f
-Ca5 aux5 0 15f
-Ca6 aux6 0 15f
-Ca7 aux7 0 15f
 
-* Phase line loads, 25 fF of wire and 15 fF of selector gates
-C0 ph0 0 40f
-C1 ph1 0 40f
-C2 ph2 0 40f
-C3 ph3 0 40f
-C4 ph4 0 40f
-C5 ph5 0 40f
-C6 ph6 0 40f
-C7 ph7 0 40f
+* Line loads as in the whole IP
+* The gates on each line are given as the capacitance that draws the same charge from a phase
+* buffer over a 400 MHz cycle, measured at tt on the schematics of the blocks. Wires are as in the
+* phase-locked ring and the comparator.
+* clk_c: 25 fF of wire, divider 8.3 fF, comparator core 10.8 fF
+Ca0 aux0 0 44.1f
+* clk_a, clk_d and clk_b: 20 fF of wire, comparator core 10.8 fF
+Ca2 aux2 0 30.8f
+Ca4 aux4 0 30.8f
+Ca6 aux6 0 30.8f
+* The dummy taps on aux1, aux3, aux5 and aux7 drive nothing in the phase-locked ring.
+
+* Phase lines: 25 fF of wire, phase mux 14.2 fF with its own wire, stretch copy flop 5.4 fF
+C0 ph0 0 44.6f
+C1 ph1 0 44.6f
+C2 ph2 0 44.6f
+C3 ph3 0 44.6f
+C4 ph4 0 44.6f
+C5 ph5 0 44.6f
+C6 ph6 0 44.6f
+C7 ph7 0 44.6f
+* The toggle's run synchroniser clocks two flip-flops on ph0 and one on ph4.
+Csync0 ph0 0 7.9f
+Csync4 ph4 0 3.8f
 
 * Ring nodes held during the operating point and released at time 0
 .ic v(p0)={lp0*vdd} v(n0)={ln0*vdd} v(p1)={lp1*vdd} v(n1)={ln1*vdd}
@@ -95,7 +102,7 @@ C7 ph7 0 40f
 .control
 set num_threads=1
 set noaskquit
-save ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda#branch xbias.vbp xbias.vbn xbias.ad xbias.atail xbias.na xbias.nb xbias.ta xbias.tb xbias.qb
+save ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 p0 n1 p2 n3 n0 p1 n2 p3 vdda#branch xbias.vbp xbias.vbn xbias.ad xbias.atail xbias.na xbias.nb xbias.ta xbias.tb xbias.qb
 let vhalf = vddv/2
 compose vlist values 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
 let npts = length(vlist)
@@ -270,6 +277,131 @@ if bestb >= 0
     end
     let perrps = perr*1e12
     echo phase_error_ps = $&perrps
+  end
+  destroy all
+end
+
+* Phase spacing at 400 MHz
+* Cap the steps at 5 ps, so that an edge between two time points is placed well within 1 ps.
+* Each spacing is a mean over eight ring cycles from 28 ns, after the starve bias has settled, and
+* its error is taken against an eighth of the period measured there. The loop holds that period at
+* 2.5 ns, so the open ring's small offset from 400 MHz at vctrl_400 is not a spacing error.
+if bestb >= 0
+  echo "phase spacing run at vctrl $&bestv"
+  tran 5p 56n 0 5p
+  let npt = length(time)
+  let told = time[0,npt-2]
+  let tnew = time[1,npt-2+1]
+  let ncyc = 8
+  let nedge = ncyc + 1
+  let tspace = 28n
+  set psep = _ps
+  foreach group 1 2
+    if $group = 1
+      set sigs = ( ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 )
+    else
+      set sigs = ( p0 n1 p2 n3 n0 p1 n2 p3 )
+    end
+
+    * Find each phase's rising and falling edge in every cycle
+    let rise = vector(8*nedge)
+    let fall = vector(8*nedge)
+    let lost = 0
+    let q = 0
+    foreach name $sigs
+      let sig = v($name)
+      let above = sig gt vhalf
+      let vold = sig[0,npt-2]
+      let vnew = sig[1,npt-2+1]
+      let up = (above[1,npt-2+1] - above[0,npt-2]) gt 0.5
+      let down = (above[0,npt-2] - above[1,npt-2+1]) gt 0.5
+      let tcross = told + (vhalf - vold)*(tnew - told)/(vnew - vold + 1 - up - down)
+      let c = 0
+      let tlast = tspace
+      while c < nedge
+        let idx = q*nedge + c
+        if q = 0
+          let late = up*(tcross gt tlast)
+          let tr = vecmin(tcross*late + 1 - late)
+          let late = down*(tcross gt tr)
+          let tf = vecmin(tcross*late + 1 - late)
+          let tlast = tr + 50p
+        else
+          let late = up*(tcross gt rise[c])
+          let tr = vecmin(tcross*late + 1 - late)
+          let late = down*(tcross gt fall[c])
+          let tf = vecmin(tcross*late + 1 - late)
+        end
+        if tr > 1e-3 or tf > 1e-3
+          let lost = 1
+        end
+        let rise[idx] = tr
+        let fall[idx] = tf
+        let c = c + 1
+      end
+      let q = q + 1
+    end
+
+    * Compare each adjacent spacing with a step, phase 7 closing on the next cycle's phase 0
+    let tcyc = (rise[ncyc] - rise[0])/ncyc
+    let rerr = 0
+    let ferr = 0
+    let skew = 0
+    let rstep = vector(8)
+    let q = 0
+    while q < 8
+      let rsum = 0
+      let fsum = 0
+      let hsum = 0
+      let c = 0
+      while c < ncyc
+        let i0 = q*nedge + c
+        let i1 = i0 + nedge
+        if q = 7
+          let i1 = c + 1
+        end
+        let rsum = rsum + rise[i1] - rise[i0]
+        let fsum = fsum + fall[i1] - fall[i0]
+        let hsum = hsum + fall[i0] - rise[i0]
+        let c = c + 1
+      end
+      let rstep[q] = rsum/ncyc
+      if abs(rsum/ncyc - tcyc/8) > rerr
+        let rerr = abs(rsum/ncyc - tcyc/8)
+      end
+      if abs(fsum/ncyc - tcyc/8) > ferr
+        let ferr = abs(fsum/ncyc - tcyc/8)
+      end
+      let skew = skew + (hsum/ncyc - tcyc/2)/8
+      let q = q + 1
+    end
+
+    * Print the figures only when every edge was found
+    if lost > 0
+      echo "the phase spacing run lost an edge"
+    else
+      let rerrps = rerr*1e12
+      let ferrps = ferr*1e12
+      let skewps = skew*1e12
+      if $group = 1
+        let fspace = 1/tcyc/1e6
+        echo spacing_frequency_mhz = $&fspace
+        let q = 0
+        while q < 8
+          let next = q + 1 - 8*floor((q + 1)/8)
+          let sps = rstep[q]*1e12
+          echo spacing_$&q$&next$psep = $&sps
+          let q = q + 1
+        end
+        echo spacing_error_ps = $&rerrps
+        echo fall_spacing_error_ps = $&ferrps
+        echo line_high_skew_ps = $&skewps
+      else
+        echo node_spacing_error_ps = $&rerrps
+        echo node_fall_spacing_error_ps = $&ferrps
+        echo node_high_skew_ps = $&skewps
+      end
+    end
   end
   destroy all
 end

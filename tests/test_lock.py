@@ -96,6 +96,38 @@ def test_settled_needs_twenty_divider_edges():
         lock.settled(*edges_with_errors([0.0] * 19))
 
 
+# Tile clock duty
+
+def square_wave(high, low, cycles, start=1e-9, edge=20e-12, points=40):
+    """A trapezoid clock with the given high and low times between half-level crossings."""
+    times, levels, moment = [0.0], [0.0], start
+    for _ in range(cycles):
+        for width, level in ((high, 1.0), (low, 0.0)):
+            ramp = np.linspace(moment - edge / 2, moment + edge / 2, points)
+            times += list(ramp)
+            levels += list(np.linspace(1 - level, level, points))
+            moment += width
+    return np.array(times), np.array(levels)
+
+
+def test_duty_figures_on_a_known_clock():
+    step = lock.RING_PERIOD / 8
+    t, v = square_wave(4.047 * step, 3.953 * step, 40)
+    found = lock.duty_figures(t, v, 0.5, 5e-9, t[-1])
+    print(f"high {found['duty_high_steps']:.4f} steps, low {found['duty_low_steps']:.4f} steps, "
+          f"{found['duty_difference_ps']:+.2f} ps apart")
+    assert found["duty_high_steps"] == pytest.approx(4.047, abs=1e-4)
+    assert found["duty_low_steps"] == pytest.approx(3.953, abs=1e-4)
+    assert found["duty_difference_ps"] == pytest.approx(0.094 * step * 1e12, abs=0.05)
+
+
+def test_duty_figures_need_a_whole_high_and_low_time():
+    step = lock.RING_PERIOD / 8
+    t, v = square_wave(4 * step, 4 * step, 40)
+    with pytest.raises(SystemExit):
+        lock.duty_figures(t, v, 0.5, 5e-9, 5e-9 + 3 * step)
+
+
 # Streamed runs in ngspice
 
 def stream(tmp_path, vectors, saved=None, stop="100n"):
