@@ -76,7 +76,8 @@ C4 ph4 0 44.6f
 C5 ph5 0 44.6f
 C6 ph6 0 44.6f
 C7 ph7 0 44.6f
-* The toggle's run synchroniser clocks two flip-flops on ph0 and one on ph4.
+* The toggle's run synchroniser clocks two flip-flops on ph0 and one on ph4. These two loads
+* must move with those clocks if they are taken from other lines.
 Csync0 ph0 0 7.9f
 Csync4 ph4 0 3.8f
 
