@@ -2,7 +2,13 @@
 
 ## What failed
 
-The `vco` bench measures the eight phase lines ph0 to ph7 with the ring at its 400 MHz band and vctrl, over eight ring cycles from 28 ns with 5 ps steps. Each line is loaded as in the whole IP, with the gates given as the capacitance that draws the same charge from a phase buffer (see the table below). With these loads the worst adjacent rising-edge spacing was 14.4 ps off an eighth of the period at tt, against the 8 ps of the `ring_phase_spacing` row. Phase 0 came about 14 ps late and phase 4 about 7 ps late.
+The `vco` bench measures the eight phase lines ph0 to ph7 with the ring at its 400 MHz band and vctrl, over eight ring cycles from 28 ns with 5 ps steps. Each line is loaded as in the whole IP, with the gates given as the capacitance that draws the same charge from a phase buffer (see the table below). With these loads the worst adjacent rising-edge spacing missed the 8 ps of the `ring_phase_spacing` row at every corner. At tt phase 0 came about 14 ps late and phase 4 about 7 ps late.
+
+| Corner | Worst rising spacing error | Worst falling spacing error | Run |
+|---|---|---|---|
+| tt | 14.39 ps | 10.86 ps | `signoff sim signoff/zamfly.toml vco --corner tt` on 1e8d5a8, schematic |
+| ss | 16.35 ps | 14.78 ps | the same at ss on a7ba381, schematic |
+| ff | 12.81 ps | 8.61 ps | the same at ff on a7ba381, schematic |
 
 A transient of the whole IP gave the same pattern, so the bench's loads are not the cause. That run held the pump off and vctrl at 0.8707 V in band 4, ran the selector at W = 4 for 46 ns with 10 ps steps, and was made by hand at tt on the schematic of 4f05b4d. Its worst spacing error was 14.2 ps.
 
@@ -31,7 +37,7 @@ The ring and its buffers are not changed. The synchroniser's flip-flops move to 
 
 ## Pair skew
 
-At vdd/2 each ring node is high for 109.5 ps less than half a period at tt, and each phase line for 64 ps less. So p_i rises and n_i falls at vdd/2 about 109 ps apart on every pair. This skew comes from the shape of the node waveform around vdd/2 and is the same on every node, so it moves no rising edge against another and no falling edge against another. The rising and the falling edges of the ring nodes are each spaced within 0.03 ps with equal loads. The selector times its edges from rising phase edges alone, so the skew is not a spacing error and has no row. The bench prints it as `node_high_skew_ps` and `line_high_skew_ps`.
+At vdd/2 each ring node is high for less than half a period: 109.6 ps less at tt, 80.6 ps at ss and 118.4 ps at ff (the `vco` runs above). Each phase line is high for 54 to 74 ps less. So p_i rises and n_i falls at vdd/2 about 109 ps apart on every pair. This skew comes from the shape of the node waveform around vdd/2 and is the same on every node, so it moves no rising edge against another and no falling edge against another. The rising and the falling edges of the ring nodes are each spaced within 0.03 ps with equal loads. The selector times its edges from rising phase edges alone, so the skew is not a spacing error and has no row. The bench prints it as `node_high_skew_ps` and `line_high_skew_ps`.
 
 ## Tile clock duty
 
