@@ -76,10 +76,9 @@ C4 ph4 0 44.6f
 C5 ph5 0 44.6f
 C6 ph6 0 44.6f
 C7 ph7 0 44.6f
-* The toggle's run synchroniser clocks two flip-flops on ph0 and one on ph4. These two loads
-* must move with those clocks if they are taken from other lines.
-Csync0 ph0 0 7.9f
-Csync4 ph4 0 3.8f
+* The toggle's run synchroniser clocks two flip-flops from aux0 (clk_c) and one from aux4 (clk_d)
+Csync0 aux0 0 7.9f
+Csync4 aux4 0 3.8f
 
 * Ring nodes held during the operating point and released at time 0
 .ic v(p0)={lp0*vdd} v(n0)={ln0*vdd} v(p1)={lp1*vdd} v(n1)={ln1*vdd}

@@ -655,6 +655,59 @@ open and stand in ``signoff/pending`` under the key given there.
      - the copy is taken about 6.5Δ ahead
      - the late rotate's own review before it is built (to come, with L18)
 
+Review of the holdover and lost-reference change
+------------------------------------------------
+
+One reviewer, who had no part in the change, read the specification and the change as built (the
+logic of the holdover, the missed-reference detector, ``hold_stretch``, the depth of at least 1 and
+the trim end, and the comparator, PLL and synchroniser netlists), worked cases by hand and ran two
+small Icarus testbenches of the unchanged register and depth loaders. Nothing on transistors was
+simulated. The cases of a 0.3 µs gap, a trim that ends with a core holding a trip,
+``hold_stretch`` during a trim and a loss while the release is pending showed no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L27
+     - With depth 0 programmed, a word write accepted at the second or third reference edge after
+       the return stops the register loader while the fb domain holds depth 1, each side waits
+       for the other, and the holdover never ends
+     - blocks
+     - while the fb domain holds the depth, the loader raises the depth with the word already
+       presented and loads the new word after the hand-back
+     - Icarus test of writes at each of the first six edges after the return (to come,
+       ``review_L27``)
+   * - L28
+     - In the first two edges after a return the loader can present a new word while the fb
+       domain's ``word_load`` is high, so the selector can take a word that is still switching
+     - minor
+     - a pending load counts as busy for the fb loader, and a new word starts loading three cycles
+       after the write
+     - Icarus test of a write just before the stop and just after the return, with the return
+       swept over a reference period (to come, ``review_L28``)
+   * - L29
+     - A stop inside the nine cycles of a load, also the reload of depth 0 after each holdover,
+       leaves the outage at depth 0, and the warm case then gives a 1.081 ns half-period on the
+       slow set
+     - minor
+     - the fb domain lifts depth 0 whatever the loader's state, and masks a loader frozen with its
+       pulse high
+     - logic bench or Icarus case with the stop at each cycle of the reload (to come,
+       ``review_L29``)
+   * - L30
+     - The detector samples ``pfd_dn`` on the fb edge that raises dn, so a clock-tree delay of
+       about 0.45 ns reads dn high on every edge in lock and flags a loss at every lock
+     - blocks
+     - sample ``pfd_dn`` on the falling edge of fb, 10 ns clear of the dn pulse in lock
+     - Icarus detector tests and the logic bench with the falling-edge sampling (to come,
+       ``review_L30``); a hold check in the logic's flow when it is built
+
 Review of the lock bench runs
 -----------------------------
 
