@@ -56,6 +56,12 @@ def arming_slack(data, level, start, stop):
     return slack
 
 
+def run_length(deck_stop, word):
+    """Stop a little over one whole cycle of phases, paths and fraction after the start, or at the deck's stop."""
+    period = 2 * word * STEP
+    return min(deck_stop, START + (waveform.cycle_periods(word) + 2) * period)
+
+
 def measure(corner, data):
     """Mean frequency and its error against 1600/W MHz, the edges out of pattern and the narrowest pulse.
 
@@ -85,7 +91,9 @@ def main():
     corner = Corner()
     say(f"corner {corner.name}, {corner.vdd:g} V, W = {corner.word:g}")
     lines = bench_lines()
-    stop = stop_time(lines)
+    stop = run_length(stop_time(lines), corner.word)
+    lines = [re.sub(r"^(\.tran\s+\S+\s+)\S+", lambda found: f"{found[1]}{stop * 1e9:.4g}n", line, flags=re.IGNORECASE)
+             for line in lines]
     text = deck(corner, "word bench", "\n".join(lines) + "\n" + stream_control(VECTORS))
 
     # Follow the selector's run, so that its progress shows

@@ -54,3 +54,14 @@ def test_arming_slack_window():
 def test_arming_slack_without_armings_fails():
     with pytest.raises(SystemExit):
         word.arming_slack(phases_and_armings({}), VDD / 2, 0, 40e-9)
+
+
+def test_run_length_holds_a_whole_cycle():
+    for value in (4, 4.25, 4.5, 4.75, 5.25, 5.75, 6):
+        stop = word.run_length(90e-9, value)
+        cycle = word.waveform.cycle_periods(value) * 2 * value * STEP
+        assert word.START + cycle < stop <= 90e-9
+
+
+def test_run_length_keeps_a_shorter_deck():
+    assert word.run_length(40e-9, 4.75) == 40e-9
