@@ -24,12 +24,12 @@ The toggle's run synchroniser clocks two flip-flops from ph0 and one from ph4 (r
 | Load | Lines | Charge-equivalent load, tt (ss, ff) | Spacing error alone, tt |
 |---|---|---|---|
 | None beyond 40 fF a line | every line | | 0.010 ps |
-| Run synchroniser, its own flip-flops | ph0, ph4 | 7.9 and 3.8 fF (7.2 and 4.1, 8.3 and 3.8) | 12.0 ps |
+| Run synchroniser flip-flops | ph0, ph4 | 7.9 and 3.8 fF (7.2 and 4.1, 8.3 and 3.8) | 12.0 ps |
 | Phase mux, in reset | every line | 14.2 fF (14.1, 15.8), with 1.1 fF more on the line of the armed cell | 2.0 ps |
 | Stretch copy flip-flops | every line | 5.4 fF (4.9, 5.8) | 0.004 ps |
 | Divider and comparator cores on the second buffers | aux0, aux2, aux4, aux6 | 19.1 fF on clk_c, 10.8 fF on the others | 0.018 ps |
 
-The phase mux's extra load sits on the line whose cell is armed, and the selector only takes edges from armed cells, so every edge that it uses carries the same delay. The bench leaves that load out. The second buffer isolates the ring nodes from the divider and the comparator, and the dummy taps that drive nothing leave the ring as even as the loaded ones.
+The phase mux's extra load sits on the line whose cell is armed, and the selector only takes edges from armed cells, so every edge that it uses carries the same delay. The bench leaves that load out. The second buffer isolates the ring nodes from the divider and the comparator, so the dummy taps on aux1, aux3, aux5 and aux7, which drive nothing, do not unbalance the ring either.
 
 ## Fix
 
@@ -37,7 +37,7 @@ The ring and its buffers are not changed. The synchroniser's flip-flops move to 
 
 ## Pair skew
 
-At vdd/2 each ring node is high for less than half a period: 109.6 ps less at tt, 80.6 ps at ss and 118.4 ps at ff (the `vco` runs above). Each phase line is high for 54 to 74 ps less. So p_i rises and n_i falls at vdd/2 about 109 ps apart on every pair. This skew comes from the shape of the node waveform around vdd/2 and is the same on every node, so it moves no rising edge against another and no falling edge against another. The rising and the falling edges of the ring nodes are each spaced within 0.03 ps with equal loads. The selector times its edges from rising phase edges alone, so the skew is not a spacing error and has no row. The bench prints it as `node_high_skew_ps` and `line_high_skew_ps`.
+At vdd/2 each ring node is high for less than half a period: 109.6 ps less at tt, 80.6 ps at ss and 118.4 ps at ff (the `vco` runs above). Each phase line is high for 54 to 74 ps less. So at tt p_i rises and n_i falls at vdd/2 about 109 ps apart on every pair. This skew comes from the shape of the node waveform around vdd/2 and is the same on every node, so it moves no rising edge against another and no falling edge against another. The rising and the falling edges of the ring nodes are each spaced within 0.03 ps with equal loads. The selector times its edges from rising phase edges alone, so the skew is not a spacing error and has no row. The bench prints it as `node_high_skew_ps` and `line_high_skew_ps`.
 
 ## Tile clock duty
 
