@@ -33,7 +33,7 @@ The phase mux's extra load sits on the line whose cell is armed, and the selecto
 
 ## Fix
 
-The ring and its buffers are not changed. The synchroniser's flip-flops move to clk_c and clk_d in the change for review row L15, and with the bench's 7.9 and 3.8 fF moved to aux0 and aux4 the spacing run reads 0.006 ps at tt. Dummy flip-flops on the other six phase lines would also balance them, but once the synchroniser leaves ph0 and ph4 those dummies would put the same error back, so none are added. When the L15 change is merged, you must move `Csync0` and `Csync4` in the `vco` bench to aux0 and aux4 to match it.
+The ring and its buffers are not changed. The synchroniser's flip-flops move to clk_c and clk_d in the change for review row L15, and with the bench's 7.9 and 3.8 fF moved to aux0 and aux4 a copy of the spacing run reads 0.006 ps at tt, 0.006 ps at ss and 0.013 ps at ff (by hand on the schematic of a7ba381). Dummy flip-flops on the other six phase lines would also balance them, but once the synchroniser leaves ph0 and ph4 those dummies would put the same error back, so none are added. When the L15 change is merged, you must move `Csync0` and `Csync4` in the `vco` bench to aux0 and aux4 to match it.
 
 ## Pair skew
 
@@ -42,3 +42,5 @@ At vdd/2 each ring node is high for less than half a period: 109.6 ps less at tt
 ## Tile clock duty
 
 The duty error that review row L20 gives (half-periods of 4.047 and 3.953 steps at tt) does not come from the ring. In the whole-IP run above the tile clock was high for 4.030 steps and low for 3.970, 18.5 ps apart. It rose 900.8 ps after the rising edge of ph0 and fell 916.1 ps after that of ph4, so the selector's falling edge is 15.3 ps slower than its rising one, as in the toggle's output skew (toggle_output_skew). Because the synchroniser delays ph0 more than ph4, the time from phase 0 to phase 4 was 6.2 ps short of half a period, which takes 12.4 ps off the difference. Once the lines are balanced, the tile clock's half-periods will therefore differ by about 31 ps at tt unless the toggle's skew is removed.
+
+The lock bench now prints these figures from its in-lock run at W = 4 before the reference step. At tt it gave 4.031 and 3.970 steps, 19.3 ps apart (`signoff sim signoff/zamfly.toml lock --corner tt` on a7ba381, schematic).
