@@ -24,21 +24,23 @@ The toggle's run synchroniser clocks two flip-flops from ph0 and one from ph4 (r
 | Load | Lines | Charge-equivalent load, tt (ss, ff) | Spacing error alone, tt |
 |---|---|---|---|
 | None beyond 40 fF a line | every line | | 0.010 ps |
-| Run synchroniser, its own flip-flops | ph0, ph4 | 7.9 and 3.8 fF (7.2 and 4.1, 8.3 and 3.8) | 12.0 ps |
+| Run synchroniser flip-flops | ph0, ph4 | 7.9 and 3.8 fF (7.2 and 4.1, 8.3 and 3.8) | 12.0 ps |
 | Phase mux, in reset | every line | 14.2 fF (14.1, 15.8), with 1.1 fF more on the line of the armed cell | 2.0 ps |
 | Stretch copy flip-flops | every line | 5.4 fF (4.9, 5.8) | 0.004 ps |
 | Divider and comparator cores on the second buffers | aux0, aux2, aux4, aux6 | 19.1 fF on clk_c, 10.8 fF on the others | 0.018 ps |
 
-The phase mux's extra load sits on the line whose cell is armed, and the selector only takes edges from armed cells, so every edge that it uses carries the same delay. The bench leaves that load out. The second buffer isolates the ring nodes from the divider and the comparator, and the dummy taps that drive nothing leave the ring as even as the loaded ones.
+The phase mux's extra load sits on the line whose cell is armed, and the selector only takes edges from armed cells, so every edge that it uses carries the same delay. The bench leaves that load out. The second buffer isolates the ring nodes from the divider and the comparator, so the dummy taps on aux1, aux3, aux5 and aux7, which drive nothing, do not unbalance the ring either.
 
 ## Fix
 
-The ring and its buffers are not changed. The synchroniser's flip-flops move to clk_c and clk_d in the change for review row L15, and with the bench's 7.9 and 3.8 fF moved to aux0 and aux4 the spacing run reads 0.006 ps at tt. Dummy flip-flops on the other six phase lines would also balance them, but once the synchroniser leaves ph0 and ph4 those dummies would put the same error back, so none are added. When the L15 change is merged, you must move `Csync0` and `Csync4` in the `vco` bench to aux0 and aux4 to match it.
+The ring and its buffers are not changed. The synchroniser's flip-flops move to clk_c and clk_d in the change for review row L15, and with the bench's 7.9 and 3.8 fF moved to aux0 and aux4 a copy of the spacing run reads 0.006 ps at tt, 0.006 ps at ss and 0.013 ps at ff (by hand on the schematic of a7ba381). Dummy flip-flops on the other six phase lines would also balance them, but once the synchroniser leaves ph0 and ph4 those dummies would put the same error back, so none are added. When the L15 change is merged, you must move `Csync0` and `Csync4` in the `vco` bench to aux0 and aux4 to match it.
 
 ## Pair skew
 
-At vdd/2 each ring node is high for less than half a period: 109.6 ps less at tt, 80.6 ps at ss and 118.4 ps at ff (the `vco` runs above). Each phase line is high for 54 to 74 ps less. So p_i rises and n_i falls at vdd/2 about 109 ps apart on every pair. This skew comes from the shape of the node waveform around vdd/2 and is the same on every node, so it moves no rising edge against another and no falling edge against another. The rising and the falling edges of the ring nodes are each spaced within 0.03 ps with equal loads. The selector times its edges from rising phase edges alone, so the skew is not a spacing error and has no row. The bench prints it as `node_high_skew_ps` and `line_high_skew_ps`.
+At vdd/2 each ring node is high for less than half a period: 109.6 ps less at tt, 80.6 ps at ss and 118.4 ps at ff (the `vco` runs above). Each phase line is high for 54 to 74 ps less. So at tt p_i rises and n_i falls at vdd/2 about 109 ps apart on every pair. This skew comes from the shape of the node waveform around vdd/2 and is the same on every node, so it moves no rising edge against another and no falling edge against another. The rising and the falling edges of the ring nodes are each spaced within 0.03 ps with equal loads. The selector times its edges from rising phase edges alone, so the skew is not a spacing error and has no row. The bench prints it as `node_high_skew_ps` and `line_high_skew_ps`.
 
 ## Tile clock duty
 
 The duty error that review row L20 gives (half-periods of 4.047 and 3.953 steps at tt) does not come from the ring. In the whole-IP run above the tile clock was high for 4.030 steps and low for 3.970, 18.5 ps apart. It rose 900.8 ps after the rising edge of ph0 and fell 916.1 ps after that of ph4, so the selector's falling edge is 15.3 ps slower than its rising one, as in the toggle's output skew (toggle_output_skew). Because the synchroniser delays ph0 more than ph4, the time from phase 0 to phase 4 was 6.2 ps short of half a period, which takes 12.4 ps off the difference. Once the lines are balanced, the tile clock's half-periods will therefore differ by about 31 ps at tt unless the toggle's skew is removed.
+
+The lock bench now prints these figures from its in-lock run at W = 4 before the reference step. At tt it gave 4.031 and 3.970 steps, 19.3 ps apart (`signoff sim signoff/zamfly.toml lock --corner tt` on a7ba381, schematic).
