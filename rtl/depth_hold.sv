@@ -7,6 +7,10 @@ module depth_hold (
     input  logic locked,         // reference domain
     input  logic idle_at_zero,   // reference domain, depth 0 presented and no load running
     input  logic taken,          // reference domain, the loader can present the depth again
+    input  logic [1:0] loader_depth,
+    input  logic loader_load,
+    output logic [1:0] depth,
+    output logic word_load,
     output logic force_depth,
     output logic force_load
 );
@@ -93,5 +97,11 @@ module depth_hold (
             endcase
         end
     end
+
+    // Combine both loaders. The reference-domain pulse is masked while the depth is forced,
+    // so a loader stopped with word_load high gives the selector a low fb cycle and then a
+    // clean edge for depth 1.
+    assign depth     = force_depth && loader_depth == 2'd0 ? 2'd1 : loader_depth;
+    assign word_load = (loader_load & ~force_depth) | force_load;
 
 endmodule

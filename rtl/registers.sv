@@ -26,7 +26,7 @@ module registers (
     input  logic        hold,
     output logic        hold_ready,
     input  logic        forced,        // synchronised, depth 1 forced from the fb domain
-    output logic        idle_at_zero,
+    output logic        idle_at_zero,  // depth 0 presented and no new pair waiting
     output logic        taken,
 
     output logic [3:0]  threshold,
@@ -62,6 +62,7 @@ module registers (
     logic        forced_last;
     logic        reload;
     logic        start_load;
+    logic [1:0]  write_wait;
 
     // Check a write against its field
     always_comb begin
@@ -145,13 +146,24 @@ module registers (
     assign depth_target = hold_depth && depth_value == 2'd0 ? 2'd1 : depth_value;
     assign hold_ready   = load_state == IDLE && depth != 2'd0;
 
-    // Hand the depth over with the fb domain, which loads depth 1 itself while the reference is
-    // stopped. A new word waits while the depth is forced, so both loads carry the same pair,
-    // and the pair is loaded again once the force ends.
-    assign idle_at_zero = load_state == IDLE && depth == 2'd0;
+    // Hand the depth over with the fb domain, which loads depth 1 itself whenever the reference
+    // stops at depth 0 with no new pair waiting, in the middle of a load too. While the depth
+    // is forced the loader only raises the depth under the word already presented, so both
+    // loads carry the same word, and a new word is loaded once the force ends.
+    assign idle_at_zero = depth == 2'd0 && word == word_value && write_wait == 2'd0;
     assign taken        = load_state == IDLE && (depth != 2'd0 || !(hold || hold_depth));
-    assign start_load   = !(forced && word != word_value)
-                          && (reload || word != word_value || depth != depth_target);
+    assign start_load   = write_wait == 2'd0
+                          && (forced ? depth != depth_target
+                                     : reload || word != word_value || depth != depth_target);
+
+    // Start a written pair three cycles after the write. forced lags the fb domain by two
+    // reference edges, which are the first two edges after a return, so a load that starts
+    // sooner can present a new word under the fb domain's pulse.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                                                  write_wait <= '0;
+        else if (accept && (reg_addr == WORD_ADDR || reg_addr == DEPTH_ADDR)) write_wait <= 2'd2;
+        else if (write_wait != 2'd0)                                 write_wait <= write_wait - 2'd1;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -177,7 +189,7 @@ module registers (
             case (load_state)
                 IDLE: begin
                     if (start_load) begin
-                        word       <= word_value;
+                        word       <= forced ? word : word_value;
                         depth      <= depth_target;
                         load_state <= SETUP;
                     end

@@ -129,12 +129,13 @@ module zamfly_logic (
         .locked       (locked_ref),
         .idle_at_zero (idle_at_zero),
         .taken        (taken),
+        .loader_depth (depth_loaded),
+        .loader_load  (word_load_ref),
+        .depth        (depth),
+        .word_load    (word_load),
         .force_depth  (force_depth),
         .force_load   (force_load)
     );
-
-    assign depth     = force_depth && depth_loaded == 2'd0 ? 2'd1 : depth_loaded;
-    assign word_load = word_load_ref | force_load;
 
     window_counter window (
         .clk         (ref_clk),

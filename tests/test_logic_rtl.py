@@ -136,3 +136,22 @@ def test_depth_hold_test_sees_a_stale_hand_back(tmp_path):
         (mutant / source.name).write_text(text)
     sources = [*sorted(mutant.glob("*.sv")), ROOT / "tests" / "logic" / "depth_hold_test.sv"]
     assert figure(simulate(tmp_path, "depth_hold_test", sources), "depth_hold_failures") > 0
+
+
+def holdover_loads(folder):
+    """Output of the holdover load test on the RTL."""
+    output = simulate(folder, "holdover_load_test", [*RTL, ROOT / "tests" / "logic" / "holdover_load_test.sv"])
+    print(output)
+    return output
+
+
+def test_word_written_after_the_return_is_loaded_after_the_hand_back(tmp_path):
+    assert figure(holdover_loads(tmp_path), "write_after_return_failures") == 0
+
+
+def test_word_and_depth_hold_around_every_word_load_edge(tmp_path):
+    assert figure(holdover_loads(tmp_path), "return_mid_pulse_failures") == 0
+
+
+def test_stop_during_a_load_still_forces_depth_one(tmp_path):
+    assert figure(holdover_loads(tmp_path), "stop_during_load_failures") == 0

@@ -19,6 +19,10 @@ module depth_hold_test;
         .locked       (locked),
         .idle_at_zero (idle_at_zero),
         .taken        (taken),
+        .loader_depth (2'd0),
+        .loader_load  (1'b0),
+        .depth        (),
+        .word_load    (),
         .force_depth  (force_depth),
         .force_load   (force_load)
     );
