@@ -23,17 +23,15 @@ public:
 
     ~ClosedLoop() { logic_->final(); }
 
-    // Run one reference period: fb edges first, each with dn as it was just before it, then
-    // the reference edge
+    // Run one reference period: fb edges first, each with dn as it stands there, then the
+    // reference edge. The logic samples dn on the falling edge of fb.
     void cycle() {
         ++cycles_;
         double edge = cycles_ * kPeriod;
         pll_.advance(edge);
-        for (bool down : pll_.down_at_edges()) {
-            logic_->pfd_dn = down;
-            logic_->fb = 1;
-            logic_->eval();
-            logic_->fb = 0;
+        for (const Pll::FeedbackEdge& fb_edge : pll_.feedback_edges()) {
+            logic_->pfd_dn = fb_edge.down;
+            logic_->fb = fb_edge.rising;
             logic_->eval();
         }
         comparator_inputs();

@@ -122,6 +122,7 @@ void Pll::reset_detector() {
 void Pll::reset_peak() { peak_ = ring_frequency(); }
 double Pll::peak_frequency() const { return peak_; }
 const std::vector<bool>& Pll::down_at_edges() const { return down_at_edges_; }
+const std::vector<Pll::FeedbackEdge>& Pll::feedback_edges() const { return feedback_edges_; }
 
 // Reference train
 
@@ -231,6 +232,7 @@ void Pll::feedback_edge(double at) {
 std::vector<double> Pll::advance(double until) {
     std::vector<double> edges;
     down_at_edges_.clear();
+    feedback_edges_.clear();
     peak_ = std::max(peak_, ring_frequency());
     while (time_ < until) {
         double reference = next_reference();
@@ -242,9 +244,11 @@ std::vector<double> Pll::advance(double until) {
         if (step > 0) {
             double start_frequency = frequency(controls_.band, vctrl_);
             double gain = phase_gain(step, start_frequency, vctrl_, vz_);
-            if (ring_phase_ + gain >= next_feedback_) {
+            bool rising = next_feedback_ <= next_fall_;
+            double next_edge = rising ? next_feedback_ : next_fall_;
+            if (ring_phase_ + gain >= next_edge) {
                 // Find the divider edge inside the step, Newton's method kept inside a bracket
-                double need = next_feedback_ - ring_phase_;
+                double need = next_edge - ring_phase_;
                 double low = 0, high = step;
                 double tau = step * std::clamp(need / gain, 0.0, 1.0);
                 for (int iteration = 0; iteration < 60; ++iteration) {
@@ -263,12 +267,20 @@ std::vector<double> Pll::advance(double until) {
                 }
                 propagate(tau, vctrl_, vz_);
                 time_ += tau;
-                ring_phase_ = next_feedback_;
+                ring_phase_ = next_edge;
+                peak_ = std::max(peak_, ring_frequency());
+
+                // Record a falling edge with dn as it stands
+                if (!rising) {
+                    next_fall_ += kDivide;
+                    feedback_edges_.push_back({false, down_});
+                    continue;
+                }
                 next_feedback_ += kDivide;
                 edges.push_back(time_);
                 down_at_edges_.push_back(down_);
+                feedback_edges_.push_back({true, down_});
                 feedback_edge(time_);
-                peak_ = std::max(peak_, ring_frequency());
                 continue;
             }
             ring_phase_ += gain;

@@ -52,6 +52,14 @@ public:
     std::vector<double> advance(double until);      // runs to until; fb rising edges in (time(), until]
     const std::vector<bool>& down_at_edges() const; // dn just before each fb edge of the last advance
 
+    // Divider output edges of the last advance in time order, each with dn as it stands there.
+    // The divider's falling edge lies half a division after its rising edge.
+    struct FeedbackEdge {
+        bool rising;
+        bool down;
+    };
+    const std::vector<FeedbackEdge>& feedback_edges() const;
+
     // Ring drift since calibration, as a warm-up gives: every tuning curve scaled by 1 + drift,
     // from time()
     void set_drift(double drift);
@@ -106,11 +114,13 @@ private:
     double vctrl_ = 0, vz_ = 0;
     double ring_phase_ = 0;        // ring cycles
     double next_feedback_ = 8;     // ring phase of the next divider edge
+    double next_fall_ = 4;         // ring phase of the next falling divider edge
     bool up_ = false, down_ = false;
     double up_time_ = 0, down_time_ = 0;
     double reset_end_ = -1;        // end of the running reset pulse, or -1
     std::vector<double> phase_errors_;
     std::vector<bool> down_at_edges_;
+    std::vector<FeedbackEdge> feedback_edges_;
     double drift_ = 0;
     double peak_ = 0;
 

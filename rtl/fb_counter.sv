@@ -52,10 +52,12 @@ module fb_counter (
 
     assign change = beat != beat_last;
 
-    // Sample dn on each fb edge. dn still high from the last fb edge means that no reference
-    // edge came in between. Only a loop in lock is watched, because fb outruns the reference
-    // while the pump is off during calibration.
-    always_ff @(posedge fb or negedge rst_n_fb) begin
+    // Sample dn half an fb period after each rising edge. dn still high then means that no
+    // reference edge came since that rising edge. The falling edge is used because the rising
+    // edge that raises dn in the PFD reaches these flops through the clock tree, and a late
+    // tree would sample the dn pulse of every cycle in lock. Only a loop in lock is watched,
+    // because fb outruns the reference while the pump is off during calibration.
+    always_ff @(negedge fb or negedge rst_n_fb) begin
         if (!rst_n_fb) dn_at_edge <= 1'b0;
         else           dn_at_edge <= pfd_dn;
     end

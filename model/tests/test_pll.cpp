@@ -197,6 +197,32 @@ TEST(dn_is_recorded_at_each_fb_edge) {
     check::near(pll.phase_errors().back(), -10e-9, 1e-12, "the returning reference leads by 10 ns");
 }
 
+TEST(dn_is_recorded_at_each_falling_fb_edge) {
+    Pll pll(flat_blocks(400));
+    Controls controls;
+    controls.band = 4;
+    pll.set(controls);
+    pll.set_filter(0.9, 0.9);
+
+    // A reference 2 ns ahead leaves dn low at every falling edge until it stops
+    pll.set_reference(18e-9, 20e-9);
+    pll.stop_reference(70e-9);
+    pll.advance(125e-9);
+    std::vector<bool> falling;
+    bool alternate = true;
+    bool last_rising = true;
+    for (const Pll::FeedbackEdge& edge : pll.feedback_edges()) {
+        if (!edge.rising) falling.push_back(edge.down);
+        if (edge.rising == last_rising) alternate = false;
+        last_rising = edge.rising;
+    }
+    check::expect(alternate, "rising and falling fb edges alternate");
+    check::expect(falling.size() == 6, "six falling fb edges in 125 ns");
+    for (size_t k = 0; k < falling.size() && k < 3; ++k)
+        check::expect(!falling[k], "dn low at falling edge " + std::to_string(k));
+    check::expect(falling.size() == 6 && falling[4] && falling[5], "dn high at the falling edges after the reference stopped");
+}
+
 TEST(peak_frequency_catches_a_pulse) {
     Blocks blocks = check::round_blocks();
     Pll pll(blocks);

@@ -11,9 +11,13 @@ module detector_test;
     logic up = 1'b0;
     logic dn = 1'b0;
     logic pfd_dn;
+    logic fb_tree = 1'b0;
+    real  tree_delay = 0.0;
     logic rst_n_ref;
     logic beat, acknowledge, lost, top, ref_lost, request_fb, request;
-    real  fb_half = 10.0;
+    logic grid = 1'b0;
+    real  fb_delay = 3.0;
+    bit   fb_fast = 1'b0;
     int   failures = 0;
     int   losses = 0;
     int   fb_edges = 0;
@@ -30,7 +34,7 @@ module detector_test;
     );
 
     fb_counter fb_domain (
-        .fb          (fb),
+        .fb          (fb_tree),
         .rst_n       (rst_n),
         .heartbeat   (beat),
         .acknowledge (acknowledge),
@@ -43,15 +47,25 @@ module detector_test;
 
     bit_sync request_sync (.clk(ref_clk), .rst_n(rst_n_ref), .in(request_fb), .out(request));
 
-    // 50 MHz reference that can stop, and fb at the rate the test sets
-    always #10 if (ref_running || ref_clk) ref_clk = ~ref_clk;
-    always #(fb_half) fb = ~fb;
+    // 50 MHz reference that can stop, and fb at a set delay from its grid or 5% fast
+    always #10 grid = ~grid;
+    always @(grid) if (ref_running || ref_clk) ref_clk = grid;
+    always @(posedge grid) begin
+        if (!fb_fast) begin
+            fb <= #(fb_delay) 1'b1;
+            fb <= #(fb_delay + 10.0) 1'b0;
+        end
+    end
+    always #9.5 if (fb_fast) fb = ~fb;
 
     // Phase detector with a 0.5 ns reset and 0.2 ns to the buffered dn
     always @(posedge ref_clk) up <= 1'b1;
     always @(posedge fb) dn <= 1'b1;
     always @(posedge up or posedge dn) if (up && dn) #0.5 {up, dn} = 2'b00;
     assign #0.2 pfd_dn = dn;
+
+    // Delay fb to the logic by its clock tree
+    always @(fb) fb_tree <= #(tree_delay) fb;
 
     // Drop lock on each answered loss, as the reference domain does
     always @(posedge fb) fb_edges++;
@@ -106,7 +120,6 @@ module detector_test;
 
         // Lock with fb a little behind the reference, then a little ahead
         $display("detector_test: fb 3 ns after the reference, in lock");
-        #3 fb_half = 10.0;
         repeat (50) @(posedge ref_clk);
         locked = 1'b1;
         quiet_run(1000, "while both run in lock");
@@ -114,17 +127,26 @@ module detector_test;
         gap(300);
 
         $display("detector_test: fb 3 ns before the reference, in lock");
-        fb_half = 7.0;
-        @(posedge fb) fb_half = 10.0;
+        fb_delay = 17.0;
         repeat (50) @(posedge ref_clk);
         locked = 1'b1;
         quiet_run(1000, "while both run in lock");
         $display("detector_test: gap of 0.1 us");
         gap(100);
 
+        // Reach the logic's flops while the PFD's dn pulse is still high
+        $display("detector_test: fb 3 ns before the reference, 0.45 ns of clock tree to the logic, in lock");
+        tree_delay = 0.45;
+        repeat (50) @(posedge ref_clk);
+        locked = 1'b1;
+        quiet_run(1000, "with the clock tree delay in lock");
+        $display("detector_test: gap of 0.1 us with the clock tree delay");
+        gap(100);
+        tree_delay = 0.0;
+
         // fb outruns the reference during calibration, with the pump off
         $display("detector_test: fb 5 percent fast, not locked");
-        fb_half = 9.5;
+        fb_fast = 1'b1;
         quiet_run(2000, "while fb outruns the reference out of lock");
 
         $display("detector_failures = %0d", failures);
