@@ -121,13 +121,12 @@ public:
         bool pumping = logic_->pump_en;
         pll_.reset_peak();
 
-        // Clock the fb domain with dn as it was just before each fb edge
+        // Clock the fb domain with dn as it stands at each fb edge, which the logic samples
+        // on the falling edge
         pll_.advance(until);
-        for (bool down : pll_.down_at_edges()) {
-            logic_->pfd_dn = down;
-            logic_->fb = 1;
-            logic_->eval();
-            logic_->fb = 0;
+        for (const Pll::FeedbackEdge& fb_edge : pll_.feedback_edges()) {
+            logic_->pfd_dn = fb_edge.down;
+            logic_->fb = fb_edge.rising;
             logic_->eval();
         }
         comparator(time_, until);
@@ -1127,6 +1126,45 @@ Sweep gap_case(const std::string& folder, const std::string& name) {
     return sweep;
 }
 
+// A word written at each of the first six reference edges after a 5 us holdover at depth 0
+void write_after_return_case(const std::string& folder) {
+    say("case word written at each of the first six edges after a 5 us holdover, depth 0, typical blocks");
+    Blocks blocks = Blocks::read(folder + "/blocks_typical.txt");
+    Bench bench(blocks);
+    bench.duty_error = duty_error("typical");
+    if (!start_locked(bench, "typical", 0)) return;
+
+    constexpr double kGap = 5e-6;
+    const double back = kPeriod + kGap;
+    for (int edge = 1; edge <= 6; ++edge) {
+        int word = 17 + edge;
+        auto& logic = bench.logic();
+
+        // Hold reg_we over reference edge `edge` after the return
+        auto write = [&logic, back, edge, word](double since) {
+            double at = since - back;
+            if (std::fabs(at - (edge - 2) * kPeriod) < kPeriod / 2) {
+                logic.reg_addr = 0;
+                logic.reg_wdata = word;
+                logic.reg_we = 1;
+            } else if (std::fabs(at - (edge - 1) * kPeriod) < kPeriod / 2) {
+                logic.reg_we = 0;
+                logic.reg_wdata = 0;
+            }
+        };
+        Sweep sweep;
+        Holdover holdover = outage(bench, kGap, 0, false, sweep, write);
+        std::string label = format("write at edge %.0f after the return", edge);
+        double closed = holdover.closed - holdover.back;
+        check(holdover.closed >= 0 && closed <= 1e-6,
+              label + format(": the pump runs again %.2f us after the return, within 1 us", closed * 1e6));
+        check(held_through(holdover, 200e-6) == 0, label + ": the stretch is held until the release");
+        check(bench.logic().word == word && bench.logic().depth == 0 && bench.read(0) == word,
+              label + format(": word %.0f and depth 0 are loaded after the release (%.0f, %.0f)", word,
+                             bench.logic().word, bench.logic().depth));
+    }
+}
+
 // Run-time cases on one loop. Its bench is destroyed before the next one is built, because
 // Verilator deadlocks when a model is destroyed while another context lives.
 void run_time_cases(const std::string& folder) {
@@ -1200,6 +1238,8 @@ int main(int argc, char** argv) {
         calibration_gap_case(folder, "typical", "in the count at the second point", second_point, 6e-6, 2e-6);
 
         run_time_cases(folder);
+
+        write_after_return_case(folder);
 
         // Losses of the reference in lock at each corner's parameters
         Worst drift, holdover, gap, warm;

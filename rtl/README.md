@@ -46,7 +46,7 @@ Every count in steps 2 to 8 starts at least 20 µs after the last tap change, be
 
 A window that misses 256 by two or more drops `locked`, and four right windows assert it again.
 
-Two fb-domain circuits flag a lost reference, because the reference-domain logic has no clock while the reference is stopped. The watchdog takes a bit that `heartbeat.sv` toggles every 4 reference cycles through two flip-flops on fb, and flags a loss after 16 fb edges without a change (about 0.4 µs from the last reference edge). The missed-reference detector is a flip-flop clocked by fb that samples the buffered PFD output `pfd_dn`. dn is still high at an fb edge only when no reference edge came since the last fb edge, so a loss is flagged one fb edge after that sample, about 40 ns after the first missing reference edge. The detector is enabled only while `locked` (brought onto fb by two flip-flops) is high, because during calibration the pump is off and fb can outrun the reference. It is disarmed at each loss until `locked` has been seen low, so one loss is never flagged twice.
+Two fb-domain circuits flag a lost reference, because the reference-domain logic has no clock while the reference is stopped. The watchdog takes a bit that `heartbeat.sv` toggles every 4 reference cycles through two flip-flops on fb, and flags a loss after 16 fb edges without a change (about 0.4 µs from the last reference edge). The missed-reference detector is a flip-flop that samples the buffered PFD output `pfd_dn` on the falling edge of fb, half an fb period after the rising edge that raised dn. In lock dn is then 10 ns clear of its pulse on either side, whatever the insertion delay of the logic's fb clock tree. A rising edge would sample inside that pulse whenever the tree delays fb by more than the PFD's delay to `pfd_dn`. dn is still high at the falling edge only when no reference edge came since the rising edge, so a loss is flagged at the next rising edge, about 30 ns after the first missing reference edge. Note that a phase error of more than about 9.5 ns with fb ahead is also flagged, which never occurs in lock. The detector is enabled only while `locked` (brought onto fb by two flip-flops) is high, because during calibration the pump is off and fb can outrun the reference. It is disarmed at each loss until `locked` has been seen low, so one loss is never flagged twice.
 
 Both set the same flag and toggle the same request. The flag alone forces `locked` and `pump_en` low and holds the stretch, while the preset stays open, so C1 keeps the last lock point. The stored tap is not used again after calibration, because a die that has warmed since then locks far from it (about +19% at the tap after a warm-up from -40 to 125 °C at ss). A held C1 only droops, so the ring errs slow. `preset_code` and `selector_run` keep their values, and the clock keeps running.
 
@@ -68,7 +68,7 @@ The flag is cleared only by the answer to its own request, which the reference d
 
 | Port | Direction | Use |
 |---|---|---|
-| `pfd_dn` | input | buffered dn of the PFD, sampled on fb |
+| `pfd_dn` | input | buffered dn of the PFD, sampled on the falling edge of fb |
 | `hold_stretch` | output | high from a lost reference until `locked` returns; it sets the comparator's stretch latch, and set dominates release |
 
 The loop recloses at an arbitrary reference phase, and its first pump pulses can run the ring several percent fast for a few hundred ns. `hold_stretch` is therefore the OR of the fb-domain flag and the sequencer's hold, so it rises within one fb edge of the flag and stays high until `locked` returns. While `hold_stretch` is high or `locked` is low, the release's 1 µs wait is held at zero, so the release comes at least 1 µs after lock.
@@ -77,11 +77,13 @@ A depth of 0 would stretch nothing, so it counts as 1 from the loss until the st
 
 | Loader | Clock | When | Action |
 |---|---|---|---|
-| `depth_hold.sv` | fb | flag raised in lock, reference-domain loader idle at depth 0 | lifts `depth` from 0 to 1, pulses `word_load` four fb cycles high and four low |
-| `registers.sv` | ref | hold or flag seen, until the stretch is released after lock | loads (word, 1) as an ordinary load; the sequencer keeps the pump off until it has ended |
+| `depth_hold.sv` | fb | flag raised in lock at depth 0 with no new pair waiting, in any state of the reference-domain loader | lifts `depth` from 0 to 1, masks the reference-domain `word_load`, pulses `word_load` four fb cycles high and four low |
+| `registers.sv` | ref | hold or flag seen, until the stretch is released after lock | loads (word, 1) as an ordinary load, with the word already presented while the fb domain holds the depth; the sequencer keeps the pump off until it has ended |
 | `registers.sv` | ref | stretch released after lock | loads the programmed depth 0 back |
 
-The fb-domain loader is needed because the reference domain has no clock while the reference is stopped, and it can act safely then because the reference-domain loader's outputs stand still. In the logic bench the selector held depth 1 0.08 µs after the last reference edge. The fb domain gives the depth back once the reference domain has shown that it wants the hold and has loaded a depth of at least 1 itself. Until then a new word waits, so that two loads running at once carry the same pair, and the pair is loaded again when the fb domain lets go. A reference that stops in the middle of a register load (within nine cycles of a write) leaves the outage at the programmed depth.
+The fb-domain loader is needed because the reference domain has no clock while the reference is stopped, and it can act safely then because the reference-domain loader's outputs stand still. It acts in the middle of a reference-domain load too, the reload of depth 0 after a release included. A load stopped with its `word_load` high is masked while the depth is forced, so the selector sees `word_load` low for one fb cycle and then a clean edge for depth 1. In the logic bench the selector held depth 1 0.08 µs after the last reference edge.
+
+The fb domain gives the depth back once the reference domain has shown that it wants the hold and has loaded a depth of at least 1 itself. Until then the reference-domain loader only raises the depth under the word already presented, so that two loads running at once carry the same word. A word written meanwhile waits and is loaded when the fb domain lets go. The reference domain sees the force two reference edges late, and those are the first two edges after a return, so a written pair is presented only three cycles after the write is accepted. A pair that is waiting to be presented also keeps the fb domain out, because that domain would load the old word. A reference that stops within three cycles of a word or depth write, or during a load with a second write waiting, therefore leaves the outage at the programmed depth.
 
 ## Stretch release
 
@@ -100,7 +102,7 @@ While the selector runs, the logic clears `trip_seen` each time it reads it set 
 | 4 | status | 13:0 | 0 | read only: 0 locked, 1 cal_fail, 2 stretching, 3 refused write, 6:4 band, 8:7 pump code, 13:9 preset code |
 | 5 | trip count | 15:0 | 0 | read only, trips read from `trip_seen`, never cleared |
 
-A new word or depth reaches the selector as a pair. The logic presents both on `word` and `depth`, raises `word_load` one cycle later for four cycles and keeps it low for four more. Both outputs hold from one load to the next, and a write during a load is loaded after it.
+A new word or depth reaches the selector as a pair. The logic presents both on `word` and `depth` three cycles after the write is accepted, raises `word_load` one cycle later for four cycles and keeps it low for four more. Both outputs hold from one load to the next, and a write during a load is loaded after it.
 
 ## Verification
 
@@ -123,8 +125,9 @@ Each cold start is checked for the band, the pump code against the Kvco at the l
 | `arithmetic_test.sv` | known answers of the multiplier and the divider | |
 | `reset_test.sv` | unknown outputs after reset | a flip-flop without reset |
 | `watchdog_test.sv` | gaps of 2 and 1 µs, one answered loss each | a 64-edge timeout |
-| `detector_test.sv` | gaps of 0.1 and 0.3 µs in lock with fb 3 ns on either side of the reference, and fb 5% fast out of lock | a detector that ignores `locked`, and one that never fires |
-| `depth_hold_test.sv` | the fb-domain depth load and its pulse, the hand-back after a stale `taken`, no load out of lock or with the loader busy | a hand-back on a stale `taken` |
+| `detector_test.sv` | gaps of 0.1 and 0.3 µs in lock with fb 3 ns on either side of the reference, the same with fb reaching the logic 0.45 ns after the PFD, and fb 5% fast out of lock | a detector that ignores `locked`, and one that never fires |
+| `depth_hold_test.sv` | the fb-domain depth load and its pulse, the hand-back after a stale `taken`, no load out of lock or with a pair waiting | a hand-back on a stale `taken` |
+| `holdover_load_test.sv` | a word written at each of the first six reference edges after a return, a write just before the stop or just after the return with the return swept over a reference period in 1 ns steps, and a stop at each cycle of a load of depth 0 after a release and after a write | |
 
 ### Losses of the reference in lock
 
