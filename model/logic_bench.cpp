@@ -1156,8 +1156,8 @@ void write_after_return_case(const std::string& folder) {
         Holdover holdover = outage(bench, kGap, 0, false, sweep, write);
         std::string label = format("write at edge %.0f after the return", edge);
         double closed = holdover.closed - holdover.back;
-        check(holdover.closed >= 0 && closed <= 1e-6,
-              label + format(": the pump runs again %.2f us after the return, within 1 us", closed * 1e6));
+        std::string when = holdover.closed >= 0 ? format("%.2f us after the return", closed * 1e6) : "never";
+        check(holdover.closed >= 0 && closed <= 1e-6, label + ": the pump runs again " + when + ", within 1 us");
         check(held_through(holdover, 200e-6) == 0, label + ": the stretch is held until the release");
         check(bench.logic().word == word && bench.logic().depth == 0 && bench.read(0) == word,
               label + format(": word %.0f and depth 0 are loaded after the release (%.0f, %.0f)", word,
