@@ -81,7 +81,7 @@ A depth of 0 would stretch nothing, so it counts as 1 from the loss until the st
 | `registers.sv` | ref | hold or flag seen, until the stretch is released after lock | loads (word, 1) as an ordinary load, with the word already presented while the fb domain holds the depth; the sequencer keeps the pump off until it has ended |
 | `registers.sv` | ref | stretch released after lock | loads the programmed depth 0 back |
 
-The fb-domain loader is needed because the reference domain has no clock while the reference is stopped, and it can act safely then because the reference-domain loader's outputs stand still. It acts in the middle of a reference-domain load too, the reload of depth 0 after a release included. A load stopped with its `word_load` high is masked while the depth is forced, so the selector sees `word_load` low for one fb cycle and then a clean edge for depth 1. In the logic bench the selector held depth 1 0.08 µs after the last reference edge.
+The fb-domain loader is needed because the reference domain has no clock while the reference is stopped, and it can act safely then because the reference-domain loader's outputs stand still. It acts in the middle of a reference-domain load too, the reload of depth 0 after a release included. A load stopped with its `word_load` high is masked while the depth is forced, so the selector sees `word_load` low for one fb cycle and then a clean edge for depth 1. In the logic bench of commit e079029 (model) the selector held depth 1 0.06 µs after the last reference edge of the 20 µs gap.
 
 The fb domain gives the depth back once the reference domain has shown that it wants the hold and has loaded a depth of at least 1 itself. Until then the reference-domain loader only raises the depth under the word already presented, so that two loads running at once carry the same word. A word written meanwhile waits and is loaded when the fb domain lets go. The reference domain sees the force two reference edges late, and those are the first two edges after a return, so a written pair is presented only three cycles after the write is accepted. A pair that is waiting to be presented also keeps the fb domain out, because that domain would load the old word. A reference that stops within three cycles of a word or depth write, or during a load with a second write waiting, therefore leaves the outage at the programmed depth.
 
@@ -118,7 +118,7 @@ You run `make logic`, which builds the Verilated logic and `build/model/logic_be
 | `band_gap` | 1.8 V | wide band steps, one band just outside 450 MHz and the next just inside 350 MHz |
 | `unreachable` | 1.71 V | no band within 12.5% at vmid |
 
-Each cold start is checked for the band, the pump code against the Kvco at the lock point, the preset within one tap and 15 mV of the lock point, and the trim. The bench also watches every count: the band search counts at vdda/2, the second point is code 18, every count starts at least 10 µs after a tap change with vctrl within 1 mV of the tap, and the final tap is held 20 µs. It then checks refused writes, word and depth written during a stretch, a trip during `clear` and one between the read and the clear, the release 1 µs after the last trip, the band override, loss of lock on a 60 ns reference step, a reference that stops for 20 µs and returns, one that stops for good, and reference gaps of 0.15 µs and 2 µs during the band search and 2 µs during a gain count. The sequence case checks that the trim ends with a core holding a trip, that `clear` and `release` rise together at least three cycles after `trim_mode` falls, and that the selector starts unstretched. In the holdover cases the preset must stay open, the stretch must be held from the loss until the release, the selector must hold a depth of at least 1 within 0.4 µs of the last reference edge and when the pump starts again, `hold_stretch` must fall as `locked` returns, and the release must come 1 to 1.2 µs after it. It prints `failures`, the number of failed checks, and `unreachable_band_flagged`. The reset test drives every input, samples every output in reset and after the release, and prints `reset_unknowns`. `make unit` also compares the committed parameter sets with their generator and runs these Icarus tests, and each test but the first on a copy with a planted change that it must catch:
+Each cold start is checked for the band, the pump code against the Kvco at the lock point, the preset within one tap and 15 mV of the lock point, and the trim. The bench also watches every count: the band search counts at vdda/2, the second point is code 18, every count starts at least 10 µs after a tap change with vctrl within 1 mV of the tap, and the final tap is held 20 µs. It then checks refused writes, word and depth written during a stretch, a trip during `clear` and one between the read and the clear, the release 1 µs after the last trip, the band override, loss of lock on a 60 ns reference step, a reference that stops for 20 µs and returns, one that stops for good, a word written at each of the first six reference edges after a 5 µs holdover at depth 0 (the pump must run again within 1 µs of the return and the word must be loaded after the release), and reference gaps of 0.15 µs and 2 µs during the band search and 2 µs during a gain count. The sequence case checks that the trim ends with a core holding a trip, that `clear` and `release` rise together at least three cycles after `trim_mode` falls, and that the selector starts unstretched. In the holdover cases the preset must stay open, the stretch must be held from the loss until the release, the selector must hold a depth of at least 1 within 0.4 µs of the last reference edge and when the pump starts again, `hold_stretch` must fall as `locked` returns, and the release must come 1 to 1.2 µs after it. It prints `failures`, the number of failed checks, and `unreachable_band_flagged`. The reset test drives every input, samples every output in reset and after the release, and prints `reset_unknowns`. `make unit` also compares the committed parameter sets with their generator and runs these Icarus tests, and each test but the first on a copy with a planted change that it must catch:
 
 | Test | Cases | Must catch |
 |---|---|---|
@@ -140,17 +140,17 @@ The bench then loses the reference in lock on the `typical`, `slow` and `fast` s
 | gap: 14 reference periods plus the return phase (0.30 to 0.32 µs), under the watchdog's 16 fb edges | 0 | 16, both detector states |
 | warm: the ring drifts 11% fast on the held vctrl during a 100 µs outage, as a warm-up from 25 to 125 °C does | 0 | 1, both detector states |
 
-The logic bench of commit a229e21 gave these figures from the model. Each is the worst of the three sets.
+The logic bench of commit e079029 gave these figures from the model. Each is the worst of the three sets.
 
 | Figure | Value | Row |
 |---|---|---|
-| `drift_half_period_ns` | 1.415 ns | `holdover_drift_half_period`, at least 1.1 ns |
-| `drift_peak_error_pct`, `drift_low_error_pct` | +8.9%, -15.2% | |
-| `return_half_period_ns` | 1.279 ns | `holdover_return_half_period`, at least 1.1 ns |
-| `return_peak_mhz` | 433.0 MHz | |
-| `gap_half_period_ns` | 1.279 ns | `reference_gap_half_period`, at least 1.1 ns |
-| `gap_peak_mhz` | 426.2 MHz | |
-| `warm_half_period_ns` | 1.279 ns | `holdover_warm_half_period`, at least 1.1 ns |
-| `warm_peak_error_pct` | +10.2% | |
+| `drift_half_period_ns` | 1.414 ns | `holdover_drift_half_period`, at least 1.1 ns |
+| `drift_peak_error_pct`, `drift_low_error_pct` | +9.0%, -15.5% | |
+| `return_half_period_ns` | 1.268 ns | `holdover_return_half_period`, at least 1.1 ns |
+| `return_peak_mhz` | 432.5 MHz | |
+| `gap_half_period_ns` | 1.268 ns | `reference_gap_half_period`, at least 1.1 ns |
+| `gap_peak_mhz` | 409.0 MHz | |
+| `warm_half_period_ns` | 1.268 ns | `holdover_warm_half_period`, at least 1.1 ns |
+| `warm_peak_error_pct` | +10.5% | |
 
-While the pump was off in the first three cases, the ring ran 0.7 to 11.5% slow, the larger figures in the tail of the dn current that flows until the flag stops the pump. At depth 0 the narrowest half-period lies in the first 0.1 µs after the loss, before depth 1 has been loaded, while the ring runs slow. Once the pump ran again the narrowest half-period was 1.37 to 1.50 ns in every case and set.
+While the pump was off in the first three cases, the ring ran 0.5 to 9.3% slow, the larger figures in the tail of the dn current that flows until the flag stops the pump. At depth 0 the narrowest half-period lies in the first 0.1 µs after the loss, before depth 1 has been loaded, while the ring runs slow. Once the pump ran again the narrowest half-period was 1.37 to 1.52 ns in every case and set.
