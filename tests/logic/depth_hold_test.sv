@@ -109,7 +109,7 @@ module depth_hold_test;
         locked = 1'b1;
         idle_at_zero = 1'b0;
         repeat (4) @(posedge fb);
-        expect_no_force("no force while the reference-domain loader is busy or above depth 0");
+        expect_no_force("no force while a pair is waiting or the depth is above 0");
 
         $display("depth_hold_failures = %0d", failures);
         $finish;
