@@ -1,18 +1,18 @@
 // Stretch depth over a stopped reference
 
 module depth_hold (
-    input  logic fb,
-    input  logic rst_n,
-    input  logic ref_lost,       // fb domain
-    input  logic locked,         // reference domain
-    input  logic idle_at_zero,   // reference domain, depth 0 presented and no load running
-    input  logic taken,          // reference domain, the loader can present the depth again
-    input  logic [1:0] loader_depth,
-    input  logic loader_load,
-    output logic [1:0] depth,
-    output logic word_load,
-    output logic force_depth,
-    output logic force_load
+    input  logic       fb,
+    input  logic       rst_n,
+    input  logic       ref_lost,       // fb domain
+    input  logic       locked,         // reference domain
+    input  logic       idle_at_zero,   // reference domain, depth 0 presented and no new pair waiting
+    input  logic       taken,          // reference domain, the loader can present the depth again
+    input  logic [1:0] loader_depth,   // reference-domain loader
+    input  logic       loader_load,
+    output logic [1:0] depth,          // both loaders, to the selector
+    output logic       word_load,
+    output logic       force_depth,
+    output logic       force_load
 );
 
     // As the reference domain's load: four fb cycles high, then four low

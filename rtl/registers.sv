@@ -160,9 +160,12 @@ module registers (
     // reference edges, which are the first two edges after a return, so a load that starts
     // sooner can present a new word under the fb domain's pulse.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                                                  write_wait <= '0;
-        else if (accept && (reg_addr == WORD_ADDR || reg_addr == DEPTH_ADDR)) write_wait <= 2'd2;
-        else if (write_wait != 2'd0)                                 write_wait <= write_wait - 2'd1;
+        if (!rst_n)
+            write_wait <= '0;
+        else if (accept && (reg_addr == WORD_ADDR || reg_addr == DEPTH_ADDR))
+            write_wait <= 2'd2;
+        else if (write_wait != 2'd0)
+            write_wait <= write_wait - 2'd1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
