@@ -46,7 +46,7 @@ Every count in steps 2 to 8 starts at least 20 µs after the last tap change, be
 
 A window that misses 256 by two or more drops `locked`, and four right windows assert it again.
 
-Two fb-domain circuits flag a lost reference, because the reference-domain logic has no clock while the reference is stopped. The watchdog takes a bit that `heartbeat.sv` toggles every 4 reference cycles through two flip-flops on fb, and flags a loss after 16 fb edges without a change (about 0.4 µs from the last reference edge). The missed-reference detector is a flip-flop that samples the buffered PFD output `pfd_dn` on the falling edge of fb, half an fb period after the rising edge that raised dn. In lock dn is then 10 ns clear of its pulse on either side, whatever the insertion delay of the logic's fb clock tree. A rising edge would sample inside that pulse whenever the tree delays fb by more than the PFD's delay to `pfd_dn`. dn is still high at the falling edge only when no reference edge came since the rising edge, so a loss is flagged at the next rising edge, about 30 ns after the first missing reference edge. Note that a phase error of more than about 9.5 ns with fb ahead is also flagged, which never occurs in lock. The detector is enabled only while `locked` (brought onto fb by two flip-flops) is high, because during calibration the pump is off and fb can outrun the reference. It is disarmed at each loss until `locked` has been seen low, so one loss is never flagged twice.
+Two fb-domain circuits flag a lost reference, because the reference-domain logic has no clock while the reference is stopped. The watchdog takes a bit that `heartbeat.sv` toggles every 4 reference cycles through two flip-flops on fb, and flags a loss after 16 fb edges without a change (about 0.4 µs from the last reference edge). The missed-reference detector is a flip-flop that samples the buffered PFD output `pfd_dn` on the falling edge of fb, half an fb period after the rising edge that raised dn. In lock dn is then 10 ns clear of its pulse on either side, whatever the insertion delay of the logic's fb clock tree. A rising edge would sample inside that pulse whenever the tree delays fb by more than the PFD's delay to `pfd_dn`. dn is still high at the falling edge only when no reference edge came since the rising edge, so a loss is flagged at the next rising edge, about 20 ns after the first missing reference edge. Note that a phase error of more than about 9.5 ns with fb ahead is also flagged, which never occurs in lock. The detector is enabled only while `locked` (brought onto fb by two flip-flops) is high, because during calibration the pump is off and fb can outrun the reference. It is disarmed at each loss until `locked` has been seen low, so one loss is never flagged twice.
 
 Both set the same flag and toggle the same request. The flag alone forces `locked` and `pump_en` low and holds the stretch, while the preset stays open, so C1 keeps the last lock point. The stored tap is not used again after calibration, because a die that has warmed since then locks far from it (about +19% at the tap after a warm-up from -40 to 125 °C at ss). A held C1 only droops, so the ring errs slow. `preset_code` and `selector_run` keep their values, and the clock keeps running.
 

@@ -10,4 +10,4 @@ The sample and the event that raised it came from the same clock edge, which is 
 
 ## Fix
 
-`pfd_dn` is sampled on the falling edge of fb, 10 ns clear of the dn pulse in lock, and a missing reference edge is flagged 10 ns sooner. The loop model now reports both divider edges with dn as it stands at each, and the harness and the logic bench clock the logic on both. The detector test then gives `detector_failures = 0`. While rewriting that test, its fb phases were found to differ from their labels (0 ns and 13 ns ahead of the reference in place of 3 ns after and before), because the reference could restart off its grid. fb is now placed at a set delay from a fixed grid that the reference follows.
+`pfd_dn` is sampled on the falling edge of fb, 10 ns clear of the dn pulse in lock, and a missing reference edge is flagged at the next rising edge, 20 ns sooner than before. The loop model now reports both divider edges with dn as it stands at each, and the harness and the logic bench clock the logic on both. The detector test then gives `detector_failures = 0`. While rewriting that test, its fb phases were found to differ from their labels (0 ns and 13 ns ahead of the reference in place of 3 ns after and before), because the reference could restart off its grid. fb is now placed at a set delay from a fixed grid that the reference follows.
