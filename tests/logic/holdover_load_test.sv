@@ -41,7 +41,6 @@ module holdover_load_test;
     realtime     last_load = 0;
     realtime     changed = 0;
     realtime     settle_until = -1;
-    realtime     last_edge = 0;
 
     bit_sync #(.WIDTH(2)) inputs_sync (
         .clk   (ref_clk),
@@ -151,8 +150,7 @@ module holdover_load_test;
         settle_until = $realtime + 15;
     end
 
-    always @(posedge ref_clk) last_edge = $realtime;
-
+    // Count a check, and print it unless it is one of the 40 returns of the sweep that passed
     task automatic expect_true(input bit condition, input string what);
         if (!condition) failures[section]++;
         if (!condition || section != RETURN_MID_PULSE)
