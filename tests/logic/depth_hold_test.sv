@@ -19,6 +19,10 @@ module depth_hold_test;
         .locked       (locked),
         .idle_at_zero (idle_at_zero),
         .taken        (taken),
+        .loader_depth (2'd0),
+        .loader_load  (1'b0),
+        .depth        (),
+        .word_load    (),
         .force_depth  (force_depth),
         .force_load   (force_load)
     );
@@ -105,7 +109,7 @@ module depth_hold_test;
         locked = 1'b1;
         idle_at_zero = 1'b0;
         repeat (4) @(posedge fb);
-        expect_no_force("no force while the reference-domain loader is busy or above depth 0");
+        expect_no_force("no force while a pair is waiting or the depth is above 0");
 
         $display("depth_hold_failures = %0d", failures);
         $finish;
