@@ -600,13 +600,18 @@ open and stand in ``signoff/pending`` under the key given there.
      - margin
      - the spur from the pump current's 50 MHz component through the filter, with the ripple
        printed beside it
-     - model bench ``reference_spur_dbc`` and the lock bench's ripple (to come, ``review_L19``)
+     - model bench ``reference_spur_dbc`` (-90.0, -63.1 and -71.1 dBc at tt, ss and ff) and the
+       lock bench's ``ripple_spur_dbc``, row ``reference_spur_ripple`` (-64.5, -71.7 and -64.6 dBc);
+       the two differ by up to 25 dB, see ``reference_spur_pump_current.md`` (present)
    * - L20
      - φ0 and φ4 of the real ring are about 24 ps off half a period, so the tile clock's
        alternate half-periods differ by 29 ps at tt
      - blocks
      - the vco bench prints the phase spacing, and the ring and its buffers are balanced
-     - vco bench phase spacing and the lock bench's duty cycle (to come, ``review_L20``)
+     - vco bench row ``ring_phase_spacing`` at every corner (0.008, 0.006 and 0.013 ps with the
+       synchroniser moved), the lock bench's duty figures at W = 4; the remaining duty error is the
+       toggle's fall-to-rise skew (``ring_phase_spacing.md``, ``toggle_output_skew.md``, row
+       ``selector_edge_placement``) (present)
    * - L21
      - W = 4.25 held at ss loses an edge about every 13 ns, and the word bench reads -25% there
      - loses function
@@ -681,16 +686,16 @@ simulated. The cases of a 0.3 µs gap, a trim that ends with a core holding a tr
      - blocks
      - while the fb domain holds the depth, the loader raises the depth with the word already
        presented and loads the new word after the hand-back
-     - Icarus test of writes at each of the first six edges after the return (to come,
-       ``review_L27``)
+     - Icarus test ``holdover_load_test.sv``, writes at each of the first six edges after the
+       return, and a logic bench case (present)
    * - L28
      - In the first two edges after a return the loader can present a new word while the fb
        domain's ``word_load`` is high, so the selector can take a word that is still switching
      - minor
      - a pending load counts as busy for the fb loader, and a new word starts loading three cycles
        after the write
-     - Icarus test of a write just before the stop and just after the return, with the return
-       swept over a reference period (to come, ``review_L28``)
+     - ``holdover_load_test.sv``, a write just before the stop and just after the return with the
+       return swept over a reference period in 1 ns steps (present)
    * - L29
      - A stop inside the nine cycles of a load, also the reload of depth 0 after each holdover,
        leaves the outage at depth 0, and the warm case then gives a 1.081 ns half-period on the
@@ -698,15 +703,16 @@ simulated. The cases of a 0.3 µs gap, a trim that ends with a core holding a tr
      - minor
      - the fb domain lifts depth 0 whatever the loader's state, and masks a loader frozen with its
        pulse high
-     - logic bench or Icarus case with the stop at each cycle of the reload (to come,
-       ``review_L29``)
+     - ``holdover_load_test.sv``, the stop at each cycle of the reload after a release and after
+       a write (present, Icarus only; a stop within 3 cycles of a write still keeps the programmed
+       depth, ``holdover_depth_window``)
    * - L30
      - The detector samples ``pfd_dn`` on the fb edge that raises dn, so a clock-tree delay of
        about 0.45 ns reads dn high on every edge in lock and flags a loss at every lock
      - blocks
      - sample ``pfd_dn`` on the falling edge of fb, 10 ns clear of the dn pulse in lock
-     - Icarus detector tests and the logic bench with the falling-edge sampling (to come,
-       ``review_L30``); a hold check in the logic's flow when it is built
+     - ``detector_test.sv`` with fb reaching the logic 0.45 ns late, and the logic bench with the
+       falling-edge sampling (present); a hold check in the logic's flow when it is built
 
 Review of the lock bench runs
 -----------------------------
