@@ -77,7 +77,7 @@ make test
 | Command | What it runs |
 |---|---|
 | `make loop CORNER=ss W=4` | whole IP on transistors from the preset codes until it has settled |
-| `make word W=5.25` | selector at one word, mean frequency and narrowest pulse |
+| `make word W=5.25` | selector at one word over a whole cycle of phases, paths and fraction: mean frequency, half-periods out of pattern, least arming slack and narrowest pulse |
 | `make droop` | comparator and selector under a supply dip |
 | `make lock`, `make selector`, `make comparator`, `make vco`, `make pump` | one bench at `CORNER` |
 | `make lock_cap` | the lock bench with its runs capped at 25 ps steps in place of 20 ps, to compare |
