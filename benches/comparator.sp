@@ -175,9 +175,11 @@ print stretch_in_trim
 alter vmode dc = 0
 echo comparator: threshold ramp
 
-* Stop once every core has tripped, since the ramp only deepens after that
+* Stop once every core has tripped, since the ramp only deepens after that.
+* Steps of at most 20 ps: at 50 ps a core's regeneration can be crossed in two steps and its decision flip
+* (cores c and d at ff tripped 15 mV early); 20 ps gives the trips of a 10 ps run within 1 uV.
 stop when time > 7.5n when v(trip_a) > $vhalf when v(trip_b) > $vhalf when v(trip_c) > $vhalf when v(trip_d) > $vhalf
-tran 50p 112.5n 0 50p
+tran 20p 112.5n 0 20p
 delete all
 meas tran vtile0 find v(vtile) at=6.5n
 meas tran vavg0 find v(vavg) at=6.5n
