@@ -125,8 +125,9 @@ foreach bit 4 3 2 1 0
   alter vtc$bit dc = $vsup
   alter vtd$bit dc = $vsup
 
-* Read each core's third decision, the first after the preamplifier has settled within 0.1 mV
-  tran 50p 8n
+* Read each core's third decision, the first after the preamplifier has settled within 0.1 mV.
+* Steps of at most 20 ps, as in the ramp: at 50 ps one mismatch sample at ff kept a wrong bit and tripped at 66 mV.
+  tran 20p 8n 0 20p
   meas tran dec_a find v(trip_a) at=6.0n
   meas tran dec_d find v(trip_d) at=6.625n
   meas tran dec_b find v(trip_b) at=7.25n

@@ -106,7 +106,9 @@ def tuning_gain(values, band, vctrl):
 def calibrate(corner):
     """Measure the blocks, let the logic pick its codes around the model of them, and time the receiver."""
     model_bench.build()
-    path = blocks.measure(corner)
+
+    # Give the tuning curves a worker of their own, since they set the time of the block runs
+    path = blocks.measure(corner, jobs=3)
     logs = simulate_all(corner, {"refbuf": deck(corner, "refbuf bench", bench_body("refbuf")),
                                  "mux_load": mux_load_deck(corner)})
     receiver = figures(logs["refbuf"])

@@ -616,10 +616,9 @@ open and stand in ``signoff/pending`` under the key given there.
      - W = 4.25 held at ss loses an edge about every 13 ns, and the word bench reads -25% there
      - loses function
      - the arming closes with margin in every state of the fraction and of both paths
-     - word bench rows ``word_fraction_edges`` and ``word_frequency_w4p25`` at W = 4.25 at every
-       corner over whole cycles of phases, paths and fraction, with the least arming slack printed;
-       W = 4.5 and 4.75 run at every corner outside CI (``word_fraction_corners``);
-       ``selector_fraction_arming.md`` (present)
+     - word bench row ``word_fraction_edges`` at W = 4.25, 4.5 and 4.75 and row
+       ``word_frequency_w4p25`` at W = 4.25, at every corner over whole cycles of phases, paths and
+       fraction, with the least arming slack printed; ``selector_fraction_arming.md`` (present)
    * - L22
      - No run of ten reference cycles had every analog block on transistors, and the W = 5.25
        window was too short and started away from lock

@@ -21,4 +21,4 @@ The cell was armed 62 ps before its phase rose, inside the flip-flop's setup, so
 
 ## Fix
 
-The target registers got a wider slave and output stage (`accumulator_record_flop`), and the adders' sum outputs, the target inverters, the decode NAND gates and their inverters were doubled, with the inverter in front of the pick gates four times the minimum. On the same deck the pick came back 1.60 ns after the pulse and cell 2 was armed 276 ps before its phase rose, with no lost edge in 50 ns. The word bench now prints the half-periods out of pattern (`edge_errors`) and the least arming slack over whole cycles of phases, paths and fraction, and the rows `word_fraction_edges` and `word_frequency_w4p25` judge them at W = 4.25 at every corner. With `signoff sim word` on the schematic of 35e350b every corner gave 0 edges out of pattern at W = 4.25, 4.5 and 4.75, frequency errors under 0.007%, and a least arming slack of 615, 645 and 645 ps at tt, 273, 459 and 398 ps at ss, and 785, 783 and 783 ps at ff.
+The target registers got a wider slave and output stage (`accumulator_record_flop`), and the adders' sum outputs, the target inverters, the decode NAND gates and their inverters were doubled, with the inverter in front of the pick gates four times the minimum. On the same deck the pick came back 1.60 ns after the pulse and cell 2 was armed 276 ps before its phase rose, with no lost edge in 50 ns. The word bench now prints the half-periods out of pattern (`edge_errors`) and the least arming slack over whole cycles of phases, paths and fraction, and the row `word_fraction_edges` judges them at W = 4.25, 4.5 and 4.75 and the row `word_frequency_w4p25` at W = 4.25, at every corner. With `signoff sim word` on the schematic of 35e350b every corner gave 0 edges out of pattern at W = 4.25, 4.5 and 4.75, frequency errors under 0.007%, and a least arming slack of 615, 645 and 645 ps at tt, 273, 459 and 398 ps at ss, and 785, 783 and 783 ps at ff.
