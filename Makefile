@@ -6,6 +6,9 @@ STEP ?= phase
 SIGNOFF ?= signoff
 CONFIG := signoff/zamfly.toml
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+# The layout scripts need the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # A whole-IP ngspice run holds about 2.7 GB, so sign-off runs at most six benches at once in 24 GB.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
@@ -79,7 +82,19 @@ model:
 model-test:
 	$(MAKE) -C model test
 
-layout datasheet:
+# Draw the phase mux, extract it, and print its area and phase-line loads
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/phase_mux.gds
+	@echo "make: drawing the phase mux (log in build/layout/magic.log)"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/phase_mux.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/phase_mux.gds || { tail -20 build/layout/magic.log; echo "make: no GDS written"; exit 1; }
+	@echo "make: extracting build/extracted/phase_mux.spice"
+	@$(SIGNOFF) extract signoff/phase_mux.toml phase_mux
+	@$(LAYOUT_PYTHON) layout/wire_loads.py build/extracted/phase_mux.spice --gds build/layout/phase_mux.gds
+
+datasheet:
 	@echo "make: the $@ target is not built yet (see signoff/pending)"; exit 2
 
 clean:
