@@ -63,8 +63,8 @@ logic:
 unit:
 	$(PYTHON) -m pytest -v tests
 
-# Pass the tests: unit tests, then every sign-off configuration
-test: unit
+# Pass the tests: unit tests, the layout from its script, then every sign-off configuration
+test: unit layout
 	@echo "make: open items in signoff/pending"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@set -e; for config in signoff/*.toml; do \

@@ -281,11 +281,12 @@ def tile_source(drops, vdd):
     return "pwl(" + " ".join(f"{t:.5f}n {vdd - d / 1000:.6f}" for t, d in points) + ")"
 
 
-def pulses(edges, vdd, width, rise=0.1):
+def pulses(edges, vdd, width, rise=0.1, first_width=None):
     """PWL of logic pulses rising at the given times in ns."""
     points = [(0.0, 0.0)]
-    for time in sorted(edges):
-        points += [(time, 0.0), (time + rise, vdd), (time + width, vdd), (time + width + rise, 0.0)]
+    for count, time in enumerate(sorted(edges)):
+        length = first_width if count == 0 and first_width is not None else width
+        points += [(time, 0.0), (time + rise, vdd), (time + length, vdd), (time + length + rise, 0.0)]
     return "pwl(" + " ".join(f"{t:.5f}n {v:g}" for t, v in points) + ")"
 
 
@@ -650,8 +651,10 @@ class Plan:
 
 def dip_run(corner, name, plan):
     tile = tile_source(plan.drops, corner.vdd)
+    # Open with a release after the clear, as in the delay runs, since at ss cores b and d hold a trip
+    # from their operating point until 3.0 ns and the stretch would stay set through the lead-in
     body = phase_lines() + comparator_lines(tile, pulses([1.0], corner.vdd, 2.0),
-                                            pulses([1.0] + plan.releases, corner.vdd, 2.0))
+                                            pulses([OPENING_RELEASE] + plan.releases, corner.vdd, 2.0, first_width=1.0))
     body += selector_lines(plan.word, plan.depth, plan.loads, corner.vdd)
     body += ["* Wire estimate", "Cw_stretching stretching vss 10f"]
     vectors = ["clk_out", "vtile", "vavg", "stretching"]

@@ -43,7 +43,8 @@ def main():
     corner = Corner()
     say(f"corner {corner.name}, {corner.vdd:g} V")
     build()
-    path = blocks.measure(corner)
+    # Give the tuning curves a worker of their own, since they set the time of the block runs
+    path = blocks.measure(corner, jobs=3)
     found = run_model("loop", path)
     for name in FIGURES:
         if name not in found:

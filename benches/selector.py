@@ -82,7 +82,7 @@ def deck(corner, case):
         lines[0],
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "spice" / "selector.spice"}"',
-        *body,
+        simulation.flat_mux_names(corner.netlist, "\n".join(body)),
         # Load the header last, so that its vdd overrides the deck's default.
         f'.include "{corner.header}"',
         ".end",

@@ -63,13 +63,23 @@ class Corner:
         self.word = float(os.environ.get("SIGNOFF_WORD", "4"))
 
 
+def flat_mux_names(netlist, text):
+    """Deck text with the phase mux's inner nets named as in its extracted netlist, where that is the one included.
+
+    The extraction is flat, so the schematic's xcell0.x becomes xcell0_x inside the phase_mux subcircuit.
+    """
+    if not re.search(r"\bxcell0_x\b", Path(netlist).read_text()):
+        return text
+    return re.sub(r"(xphase_mux\.xcell\d)\.(\w+)", r"\1_\2", text)
+
+
 def deck(corner, title, body):
     """A deck of the project's cells and the corner's models around one body."""
     return "\n".join([
         title,
         f'.include "{corner.netlist}"',
         *(f'.include "{ROOT / "spice" / name}"' for name in ("pll.spice", "selector.spice", "zamfly.spice")),
-        body,
+        flat_mux_names(corner.netlist, body),
         # Load the header last, so that its vdd overrides a default in the body.
         f'.include "{corner.header}"',
         ".end",
