@@ -125,6 +125,7 @@ def test_recovered():
 
 def test_deck_drops_own_includes(tmp_path, monkeypatch):
     corner = SimpleNamespace(netlist=tmp_path / "cells.spice", header=tmp_path / "header.spice")
+    corner.netlist.write_text(".subckt phase_mux_cell d en enb ph clr armedb q vddd vss\n.ends\n")
     text = selector.deck(corner, "a")
     lines = text.splitlines()
     assert lines[0].startswith("Selector case a")
@@ -183,3 +184,18 @@ def test_falling_after_start_keeps_falls_after_first_rise():
 def test_falling_after_start_no_rise():
     with pytest.raises(ValueError):
         selector.falling_after_start(np.array([]), np.array([0.4e-9]))
+
+
+def test_deck_names_inner_nets_of_the_schematic(tmp_path):
+    corner = SimpleNamespace(netlist=tmp_path / "cells.spice", header=tmp_path / "header.spice")
+    corner.netlist.write_text(".subckt phase_mux_cell d en enb ph clr armedb q vddd vss\n.ends\n")
+    text = selector.deck(corner, "a")
+    assert "v(xselector.xphase_mux.xcell0.x)=0" in text
+
+
+def test_deck_names_inner_nets_of_the_extracted_mux(tmp_path):
+    corner = SimpleNamespace(netlist=tmp_path / "cells.spice", header=tmp_path / "header.spice")
+    corner.netlist.write_text(".subckt phase_mux ph0 vddd vss\nX12 d0 latch_enb xcell0_x vddd sky130_fd_pr__pfet_01v8\n.ends\n")
+    text = selector.deck(corner, "a")
+    assert "v(xselector.xphase_mux.xcell0_x)=0" in text and "xcell0.x" not in text
+    assert "v(xselector.xphase_mux.d0)" in text
