@@ -90,6 +90,8 @@ layout:
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/phase_mux.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/phase_mux.gds || { tail -20 build/layout/magic.log; echo "make: no GDS written"; exit 1; }
+	@echo "make: writing build/layout/phase_mux_lvs.spice, the schematic without its wire estimates"
+	@grep -v -e '^Cw_' -e '^\* wire estimates' spice/phase_mux.spice > build/layout/phase_mux_lvs.spice
 	@echo "make: extracting build/extracted/phase_mux.spice"
 	@$(SIGNOFF) extract signoff/phase_mux.toml phase_mux
 	@$(LAYOUT_PYTHON) layout/wire_loads.py build/extracted/phase_mux.spice --gds build/layout/phase_mux.gds

@@ -144,4 +144,26 @@ Xline2 q4 q5 line2 vddd vss phase_mux_nor2_pair
 Xline3 q6 q7 line3 vddd vss phase_mux_nor2_pair
 Xpulse line0 line1 line2 line3 pulse vddd vss phase_mux_nand4_pulse
 
+* wire estimates
+Cw_ph0 ph0 vss 4f
+Cw_ph1 ph1 vss 4f
+Cw_ph2 ph2 vss 4f
+Cw_ph3 ph3 vss 4f
+Cw_ph4 ph4 vss 4f
+Cw_ph5 ph5 vss 4f
+Cw_ph6 ph6 vss 4f
+Cw_ph7 ph7 vss 4f
+Cw_line0 line0 vss 4f
+Cw_line1 line1 vss 4f
+Cw_line2 line2 vss 4f
+Cw_line3 line3 vss 4f
+Cw_pulse pulse vss 15f
+Cw_armedb0 armedb0 vss 4f
+Cw_armedb1 armedb1 vss 4f
+Cw_armedb2 armedb2 vss 4f
+Cw_armedb3 armedb3 vss 4f
+Cw_armedb4 armedb4 vss 4f
+Cw_armedb5 armedb5 vss 4f
+Cw_armedb6 armedb6 vss 4f
+Cw_armedb7 armedb7 vss 4f
 .ends phase_mux
