@@ -10,8 +10,9 @@ PDK_ROOT ?= /opt/pdk
 # The layout scripts need the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-# A whole-IP ngspice run holds about 2.7 GB, so sign-off runs at most six benches at once in 24 GB.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+# The benches' own runs wait in the memory ledger for their gigabytes, so sign-off can keep a bench on
+# every core; a bench waiting for memory then leaves its core to a small deck.
+JOBS ?= $(shell nproc)
 
 CORNERS := tt ss ff
 WORDS := 4 4.25 4.5 4.75 5 5.25 5.5 5.75 6
