@@ -41,6 +41,29 @@ Run 4, the clean-clone `.ci/run` of 87dea89 (the same lock bench, with the start
 
 Run 2, of 460006c, started at 04:33 UTC with a `make loop` beside it from the start and, for its last 20 minutes, three runs of the lock bench at a 25 ps cap. It took 54.3 minutes and 3.91 core-hours. Its lock bench at ff waited about 16 minutes for memory in its start runs, behind the larger runs of the other benches, and ran 50.3 minutes, which led to the lock bench's priority in the memory ledger. Run 1, of 936a04d (20 ps cap, the W = 5.25 run after the settling run), started at 02:48 UTC with a `make loop` and probe decks of about 10 GB beside it. The kernel killed its lock bench's W = 4 run at ff for lack of memory, so it ended `SIGNOFF FAIL` on the lock rows at ff. It took 39.1 minutes and 3.55 core-hours, with the lock bench at 20.1, 19.0 and 35.8 minutes at tt, ss and ff.
 
+## Over 45 minutes again, after the review repairs
+
+Run 5, the clean-clone `.ci/run` of 26bc6a7, started at 21:29 UTC on 2026-12-22 with a layout script run in Magic beside it for its first 25 minutes. It took 62.0 minutes and 6.11 core-hours (21,771 s user and 243 s system), and ended `SIGNOFF FAIL`: the droop bench at ss, W = 6, stopped because the stretch latch stayed set from the start (see below). The table gives each bench's wall time and, for the project's command benches, the CPU time that they printed.
+
+| Bench | tt | ss | ff |
+| --- | --- | --- | --- |
+| lock | 29.0 min, 47.4 min CPU | 28.8 min, 41.3 min CPU | 40.4 min, 64.5 min CPU |
+| selector | 20.9 min, 10.3 min CPU | 21.1 min, 9.0 min CPU | 20.1 min, 17.7 min CPU |
+| droop, W = 4 | 15.9 min, 11.9 min CPU | 14.2 min, 10.6 min CPU | 14.3 min, 16.1 min CPU |
+| droop, W = 6 | 11.6 min, 14.7 min CPU | 7.2 min, 11.5 min CPU (stopped) | 14.0 min, 18.6 min CPU |
+| word, W = 4.25, 4.5 and 4.75 | 3.5, 2.7 and 3.8 min | 3.0, 2.3 and 3.0 min | 4.6, 3.0 and 5.0 min |
+| model | 1.9 min, 3.2 min CPU | 1.6 min, 2.8 min CPU | 4.0 min, 6.0 min CPU |
+| comparator | 1.1 min | 0.7 min | 1.3 min |
+| comparator, 20 samples | 17.7 min in all | | |
+| comparator_cases | 1.6 min | 1.6 min | 2.0 min |
+| vco | 2.5 min | 2.0 min | 6.3 min |
+
+The lock bench at ff ended 40.4 minutes into the run. Its whole-IP runs took 6.4 s of wall time a simulated nanosecond at W = 4 (242 ns in 26 minutes) and 14 s in the 35 ns start run, about twice the CPU time that the same runs took on their own when the step cap was chosen. The load stayed at 7 to 7.5 on the 8 cores until the lock bench at ff ended, so the run was bound by CPU. Against run 3 the CPU time grew by 2.3 core-hours: about 0.9 from new work (the word bench at three fractions and three corners, the comparator's trim search and ramp at 20 ps steps, the vco bench's phase spacing runs, the comparator_cases deck and the logic faults), and the rest from the lock, droop and selector benches, which ran more slowly beside each other. After the lock bench at ff ended, 21 minutes went to the word runs, the vco deck at ff (6.3 minutes, started 50 minutes into the run) and the faults (6 minutes), with the load falling to 3.
+
+The droop bench's dip runs pulsed the clear and the release together at 1 to 3.1 ns. At ss, cores b and d hold a trip from their operating point until 3.0 ns, so the stretch latch stayed set until the next release at 30 ns, and the output was stretched before the crossing. The dip runs now open with a release at 3.0 to 4.1 ns, after the clear, as the delay runs already did, and the stretch latch clears at 3.62 ns at ss (scratch run of that deck). `signoff sim droop --corner ss --at word=6` then gave a latency of 8.518 ns and a narrowest pulse of 1.828 ns, the figures of the pending row.
+
+Changes since run 5: the lock and model benches measure their blocks three at a time, so the tuning curves no longer wait behind the other decks; sign-off runs a bench on every core (`JOBS` is the core count), since the memory ledger holds back the runs that do not fit; and the vco rows come ahead of the word rows, so the vco deck at ff no longer starts last. A CI run that ends within 45 minutes with every bench is not shown yet, and it stands in `signoff/pending` as `ci_time`.
+
 ## Step cap
 
 The lock bench ran once more at each corner with its loop runs capped at 25 ps in place of 20 ps (`make lock_cap`, from the working tree of 73a0e6a, whose lock bench gives the same figures as 460006c), and its figures are compared with those of runs 2 and 3 below. A figure has converged when it moves by less than a tenth of its distance to the nearest limit.
