@@ -13,7 +13,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 CORNERS := tt ss ff
 WORDS := 4 4.25 4.5 4.75 5 5.25 5.5 5.75 6
 
-.PHONY: loop word droop lock lock_cap selector comparator vco pump logic unit test model model-test layout datasheet clean
+.PHONY: loop word droop lock lock_cap selector comparator vco pump logic flow unit test model model-test layout datasheet clean
 
 GOALS := $(or $(MAKECMDGOALS),loop)
 
@@ -55,6 +55,10 @@ lock lock_cap selector comparator vco pump:
 # Run the logic bench around the model and the reset test
 logic:
 	$(PYTHON) benches/logic.py
+
+# Run the stock OpenROAD flow on the logic and time the routed design at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # Test the measurement code
 unit:
