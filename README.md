@@ -42,7 +42,7 @@ The figures below come from the clean-clone `.ci/run` of commit 73a0e6a on 2026-
 | Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic, not met |
 | Edge placement error (project row) | at most 8 ps | 14.5 ps | 33.8 ps | 16.8 ps | schematic, not met |
 
-The random jitter, the figure of merit, the phase step of the drawn multiplexer and the logic's flow are not built. The selector's project rows on the stretch depth, the depth change, the first edge, the resolution, the edge placement and the fired-cell record, and the stretch latency at W = 6, stay unmet with their recorded attempts (see `signoff/pending` and `doc/failures/`). The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff (selector bench).
+The random jitter, the figure of merit and the phase step of the drawn multiplexer are not built. The logic's flow met its setup, hold and route rows in the flow bench of commit 881d132, outside the CI runs above (see `rtl/README.md`). The selector's project rows on the stretch depth, the depth change, the first edge, the resolution, the edge placement and the fired-cell record, and the stretch latency at W = 6, stay unmet with their recorded attempts (see `signoff/pending` and `doc/failures/`). The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff (selector bench).
 
 ### CI time
 
@@ -54,7 +54,7 @@ Run 3 took 36.8 minutes of wall time and 3.84 core-hours of CPU (13,696 s user, 
 
 ## Set-up
 
-You need the `signoff` command, ngspice, Verilator, Icarus Verilog, g++, Python 3 with NumPy and the SKY130 kit under `PDK_ROOT`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands on the list in `signoff/pending`, which also names every part of the specification that is not built yet.
+You need the `signoff` command, ngspice, Verilator, Icarus Verilog, g++, Python 3 with NumPy, the SKY130 kit under `PDK_ROOT`, and Yosys, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands on the list in `signoff/pending`, which also names every part of the specification that is not built yet.
 
 Run the main job, the whole IP on transistors from the logic's preset codes with a 2 ns phase error until it has settled, at a corner and word of your choice (the defaults are `CORNER=tt W=4`):
 
@@ -83,6 +83,7 @@ make test
 | `make lock_cap` | the lock bench with its runs capped at 25 ps steps in place of 20 ps, to compare |
 | `make model CORNER=tt STEP=phase` | measures the blocks at the corner, runs the logic's cold start in the model, then prints the model's phase or frequency step response |
 | `make logic` | the logic bench around the model, and the reset test in Icarus |
+| `make flow` | the stock OpenROAD flow on the logic, then its routed timing at the slow and fast corners and its route violations |
 | `make model-test` | builds the model and runs its own tests |
 | `make unit` | unit tests of the measurement code, the model and the logic |
 | `make test` | unit tests, then `signoff run` on each configuration |
@@ -95,6 +96,7 @@ A corner other than `tt`, `ss` or `ff`, or a word outside 4 to 6 in quarter step
 |---|---|
 | `spice/` | one block a file, each a hand-written subcircuit of kit devices; `pll.spice`, `selector.spice` and `zamfly.spice` wire them |
 | `rtl/` | the control logic in SystemVerilog, described in `rtl/README.md` |
+| `flow/` | the logic's flow settings and constraints, and the script that runs the flow and times the routed design |
 | `model/` | the event-driven C++ loop model around the Verilated logic, its measurement code and its tests |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |

@@ -154,3 +154,13 @@ The logic bench of commit e079029 gave these figures from the model. Each is the
 | `warm_peak_error_pct` | +10.5% | |
 
 While the pump was off in the first three cases, the ring ran 0.5 to 9.3% slow, the larger figures in the tail of the dn current that flows until the flag stops the pump. At depth 0 the narrowest half-period lies in the first 0.1 µs after the loss, before depth 1 has been loaded, while the ring runs slow. Once the pump ran again the narrowest half-period was 1.37 to 1.52 ns in every case and set.
+
+## Implementation
+
+You run `make flow`, which takes the logic through the stock OpenROAD flow on sky130hd in `build/flow/` on two cores (`flow/config.mk`, `flow/constraint.sdc`). It then extracts the routed design and times it at the slow corner (ss, 100 °C, 1.60 V, maximum parasitics) and at the fast corner (ff, -40 °C, 1.95 V, minimum parasitics), one corner at a time with a 5% derate, and prints the worse corner's slacks and the sum of the detailed router's DRC violations, antenna violations and unrouted nets. The flow bench of commit 881d132 (`signoff sim signoff/zamfly.toml flow --corner tt`) placed 4,113 cells of 39,312 µm² in a core of 88,648 µm² (44%, fill and taps apart) and took 7.1 minutes of wall time and 12.5 minutes of CPU.
+
+| Figure | Slow | Fast | Row |
+|---|---|---|---|
+| Setup slack | 4.228 ns | 4.803 ns | `setup_slack`, at least 0 |
+| Hold slack | 0.315 ns | 0.099 ns | `hold_slack`, at least 0 |
+| Route violations | 0 | | `route_violations`, 0 |
