@@ -97,8 +97,10 @@ layout:
 	@$(SIGNOFF) extract signoff/phase_mux.toml phase_mux
 	@$(LAYOUT_PYTHON) layout/wire_loads.py build/extracted/phase_mux.spice --gds build/layout/phase_mux.gds
 
+# Build doc/datasheet.md and its plots from the last sign-off run (RUN, and COMMIT when RUN is not in this tree)
+RUN ?= build/signoff/zamfly
 datasheet:
-	@echo "make: the $@ target is not built yet (see signoff/pending)"; exit 2
+	@$(PYTHON) doc/datasheet.py $(RUN) $(if $(COMMIT),--commit $(COMMIT))
 
 clean:
 	rm -rf build
