@@ -86,8 +86,9 @@ make test
 | `make model-test` | builds the model and runs its own tests |
 | `make unit` | unit tests of the measurement code, the model and the logic |
 | `make test` | unit tests, then `signoff run` on each configuration |
+| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off run in `build/signoff/zamfly` (`RUN=folder COMMIT=hash` for another run) |
 
-A corner other than `tt`, `ss` or `ff`, or a word outside 4 to 6 in quarter steps, stops with a one-line error before anything runs. `make layout` and `make datasheet` are not built yet and say so.
+A corner other than `tt`, `ss` or `ff`, or a word outside 4 to 6 in quarter steps, stops with a one-line error before anything runs.
 
 ## Layout of the project
 
@@ -98,5 +99,5 @@ A corner other than `tt`, `ss` or `ff`, or a word outside 4 to 6 in quarter step
 | `model/` | the event-driven C++ loop model around the Verilated logic, its measurement code and its tests |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design review, changes to the plan, the crossings and the notes on design failures |
+| `doc/` | the datasheet and its plots, design review, changes to the plan, the crossings and the notes on design failures |
 | `tests/` | unit tests, with the inputs the project writes in `tests/cases/` and outside files in `tests/fixtures/` |
