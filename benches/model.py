@@ -50,6 +50,12 @@ def main():
         if name not in found:
             fail(f"zamfly_model loop printed no {name}")
         print(f"{name} = {found[name]:.6g}")
+
+    # Time the logic's cold start, from reset to locked, for the datasheet
+    start = run_model("cold-start", path)
+    if start.get("locked") != 1 or "lock_time_us" not in start:
+        fail("the model's cold start did not lock or printed no lock_time_us")
+    print(f"lock_time_us = {start['lock_time_us']:.6g}")
     return 0
 
 
