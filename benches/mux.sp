@@ -17,7 +17,8 @@ Phase multiplexer step bench
 .param gap=150p
 
 * Least arming slack of the selector, from the corner's supply
-* Least over W = 4.25, 4.5 and 4.75 in the word bench on the schematic of 35e350b
+* Least over W = 4.25, 4.5 and 4.75 in the word bench on the schematic of 35e350b. The corner's
+* .param vdd, which signoff appends after this deck, also sets this expression.
 .param lead={vdd < 1.75 ? 273p : vdd > 1.85 ? 783p : 615p}
 .param arm={lead-50p}
 .param open={first-arm-25p}
