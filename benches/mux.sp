@@ -2,8 +2,11 @@ Phase multiplexer step bench
 .param vdd=1.8
 .options method=trap klu
 
-* Accumulator cells that load the phase, armedb and pulse lines as in the selector
+* Accumulator cells that load the phase, armedb and pulse lines as in the selector, and the phase
+* buffers and toggle around the mux, for a configuration that lists the mux alone
 .include ../spice/accumulator.spice
+.include ../spice/phasebuf.spice
+.include ../spice/toggle.spice
 
 * Schedule
 * Firing n takes cell 5n mod 8 at the rise of its phase, first + 5n delta, so every cell fires once

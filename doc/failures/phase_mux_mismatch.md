@@ -26,4 +26,8 @@ The nominal figure is systematic. Cells 2 to 5 drive the inner inputs of the pul
 
 ## Fix
 
-None yet. Mismatch sigma falls with the square root of gate area, so the stages that set each delay would need roughly ten times their gate area to reach 1.2 ps, in the phase buffers and in the cells alike, or each phase would need a trim. Neither has been tried. The row stays open, and the drawn multiplexer will be judged by the same bench.
+None yet. Mismatch sigma falls with the square root of gate area, so the stages that set each delay would need roughly ten times their gate area to reach 1.2 ps, in the phase buffers and in the cells alike, or each phase would need a trim. Neither has been tried. The row stays open.
+
+## The drawn multiplexer
+
+The same bench in `signoff/phase_mux.toml`, which simulates the extracted multiplexer, gave 2.12 ps nominal at tt with a common delay of 745 ps, against 463 ps on the schematic, and 11.34 to 29.76 ps over the 20 samples at tt, all over 8 ps (`signoff run signoff/phase_mux.toml` on the tree of commit 3df8e3d with the bench added). The wiring loads of the drawn block slow every stage, so the same device mismatch gives a larger spread of delay.
