@@ -1,5 +1,6 @@
 // Loop model command line
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <cstdlib>
 #include <map>
@@ -31,7 +32,8 @@ const char* kUsage =
     "       zamfly_model settle BLOCKS --band B --pump-code C --preset-code P --error SECONDS --cycles N\n"
     "       zamfly_model loop BLOCKS\n"
     "       zamfly_model spur WORD\n"
-    "       zamfly_model step phase|frequency BLOCKS\n";
+    "       zamfly_model step phase|frequency BLOCKS\n"
+    "       zamfly_model transfer ICP KVCO R1 C1 C2 FREQUENCY...\n";
 
 struct Usage : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -198,6 +200,23 @@ int step_command(const std::vector<std::string>& args) {
     return 0;
 }
 
+int transfer_command(const std::vector<std::string>& args) {
+    if (args.size() < 6) throw Usage("transfer takes the pump current, the ring gain, R1, C1, C2 and at least one frequency");
+    Loop loop;
+    loop.icp = number(args[0], "pump current");
+    loop.kvco = number(args[1], "ring gain");
+    loop.r1 = number(args[2], "R1");
+    loop.c1 = number(args[3], "C1");
+    loop.c2 = number(args[4], "C2");
+    for (size_t i = 5; i < args.size(); ++i) {
+        double frequency = number(args[i], "frequency");
+        if (!(frequency > 0)) throw Usage("a frequency must be positive");
+        std::complex<double> h = closed_loop(loop, frequency);
+        std::printf("h_real_%zu = %.12g\nh_imag_%zu = %.12g\n", i - 5, h.real(), i - 5, h.imag());
+    }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -211,6 +230,7 @@ int main(int argc, char** argv) {
         if (command == "loop") return loop_command(args);
         if (command == "spur") return spur_command(args);
         if (command == "step") return step_command(args);
+        if (command == "transfer") return transfer_command(args);
         throw Usage("unknown command " + command);
     } catch (const Usage& problem) {
         std::fprintf(stderr, "zamfly_model: %s\n%s", problem.what(), kUsage);
