@@ -13,12 +13,12 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 CORNERS := tt ss ff
 WORDS := 4 4.25 4.5 4.75 5 5.25 5.5 5.75 6
 
-.PHONY: loop word droop lock lock_cap selector comparator vco pump logic unit test model model-test layout datasheet clean
+.PHONY: loop word droop lock lock_cap selector comparator vco pump noise logic unit test model model-test layout datasheet clean
 
 GOALS := $(or $(MAKECMDGOALS),loop)
 
 # Refuse a corner or word outside the specification before anything runs
-ifneq ($(filter loop word droop lock lock_cap selector comparator vco pump model,$(GOALS)),)
+ifneq ($(filter loop word droop lock lock_cap selector comparator vco pump noise model,$(GOALS)),)
   ifneq ($(words $(CORNER)) $(filter $(CORNER),$(CORNERS)),1 $(CORNER))
     $(error CORNER must be one of $(CORNERS), not '$(CORNER)')
   endif
@@ -49,7 +49,7 @@ droop:
 	@$(FOLLOW) $(SIGNOFF) sim $(CONFIG) droop --corner $(CORNER) --out build/droop/$(CORNER)
 
 # Run one block bench at one corner
-lock lock_cap selector comparator vco pump:
+lock lock_cap selector comparator vco pump noise:
 	@$(FOLLOW) $(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/$@/$(CORNER)
 
 # Run the logic bench around the model and the reset test

@@ -427,6 +427,61 @@ def ring_noise(corner, calibration, isf):
             "gamma_dc": dc * charge, "gamma_rms": rms * charge}
 
 
+# Bias through the ring tail, a second way
+
+TAIL_STEP = 0.5e-6
+TAIL_RUN = 60e-9
+
+
+def tail_body(body):
+    """The ring body with the bias block's tail output passing a zero-volt probe on its way to the ring."""
+    body, count = re.subn(r"(?m)^(Xbias ipump) itail ", r"\1 itail_bias ", body)
+    if count != 1:
+        fail("the vco bench's bias block has no single line 'Xbias ipump itail ...'")
+    return body + "\nVtail itail_bias itail 0\nHtail stail 0 Vtail 1"
+
+
+def tail_check(corner, isf, jobs):
+    """Ring phase noise from the bias block's tail current, from the ring's gain to that current and the current's noise.
+
+    The impulse sensitivity weights the same source through every ring node, so the two must agree.
+    """
+    body = tail_body(isf["body"])
+    levels = {"p0": 1, "n0": 0, "p1": 0, "n1": 1, "p2": 1, "n2": 0, "p3": 0, "n3": 1}
+    start = " ".join(f"v({node})={levels[node] * corner.vdd:g}" for node in NODES)
+    decks = {}
+    for name, extra in (("tail_low", -TAIL_STEP), ("tail_high", TAIL_STEP)):
+        text = "\n".join([body, f"Iextra itail 0 dc {extra:g}", f".ic {start}", ".options method=trap gminsteps=0",
+                          f".tran 1p {TAIL_RUN:g} 0 {STEP_CAP:g}", ".save v(p0)", ".control", "set num_threads=1", "run",
+                          f"write {name}.raw", ".endc"])
+        decks[name] = blocks.block_deck(corner, f"noise {name}", text)
+
+    # Hold the ring as at the first instant of the held runs, and take the tail current's noise
+    data = isf["reference"]
+    moment = waveform.crossings(*data["v(p0)"], corner.vdd / 2, "rise")[-3]
+    holds = [f"Vhold_{node} {node} 0 dc {float(np.interp(moment, *data[f'v({node})'])):.6f}" for node in NODES]
+    decks["tail_noise"] = blocks.block_deck(corner, "noise tail current", "\n".join(
+        [body, *holds, ".options gminsteps=0", ".control", "set num_threads=1", "op",
+         f"noise v(stail) vc {sweep()} 1", "write tail_noise.raw noise1.all", ".endc"]))
+    simulate_all(corner, decks, jobs=jobs)
+
+    frequencies = []
+    for name in ("tail_low", "tail_high"):
+        try:
+            edges = waveform.crossings(*waveform.read_raw(corner.folder / f"{name}.raw", ["v(p0)"])["v(p0)"], corner.vdd / 2, "rise")
+            frequencies.append(waveform.mean_frequency(edges[edges > TAIL_RUN / 2]))
+        except ValueError as err:
+            fail(f"{name}: {err}")
+    gain = (frequencies[1] - frequencies[0]) / (2 * TAIL_STEP)
+    vectors = read_raw(corner.folder / "tail_noise.raw")
+    frequency, density = vectors["frequency"], vectors["onoise_spectrum"] ** 2
+    phase = gain ** 2 * density / frequency ** 2
+    say(f"the ring gains {gain * 1e-12:.2f} MHz/uA of tail current, whose noise from the bias block is "
+        f"{math.sqrt(np.interp(1e6, frequency, density)) * 1e12:.1f} pA/rtHz at 1 MHz: "
+        f"{noise_math.dbc(np.interp(1e6, frequency, phase)):.1f} dBc/Hz at 1 MHz from the tail alone")
+    return frequency, phase
+
+
 # Pump and filter
 
 def pump_deck(corner, calibration):
@@ -919,6 +974,7 @@ def main():
         powered = pool.submit(loop_power, corner, calibration, delay)
         ring = ring_noise(corner, calibration, isf)
         pump = pump_and_filter(corner, calibration)
+        tail = tail_check(corner, isf, JOBS - 1)
         power = powered.result()
 
     # Report the ring
@@ -932,6 +988,9 @@ def main():
     for key, (white, flicker) in ring["spectra"].items():
         say(f"free ring at 1 MHz from the {key} sources: white {noise_math.dbc(np.interp(1e6, frequency, white)):.1f} dBc/Hz, "
             f"flicker {noise_math.dbc(np.interp(1e6, frequency, flicker)):.1f} dBc/Hz")
+    bias = float(noise_math.dbc(np.interp(1e6, frequency, sum(ring["spectra"]["bias"]))))
+    say(f"the bias block through the ring tail: {bias:.1f} dBc/Hz at 1 MHz from the impulse sensitivity, "
+        f"{noise_math.dbc(np.interp(1e6, *tail)):.1f} dBc/Hz from the tail current's noise and the ring's gain to it")
     corner_offset = flicker_corner(frequency, *ring["spectra"]["cell"])
     say(f"the ring cells' own flicker meets their white noise at {corner_offset * 1e-3:.0f} kHz" if corner_offset
         else "the ring cells' own flicker stays under their white noise over the whole sweep")

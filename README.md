@@ -80,6 +80,7 @@ make test
 | `make word W=5.25` | selector at one word over a whole cycle of phases, paths and fraction: mean frequency, half-periods out of pattern, least arming slack and narrowest pulse |
 | `make droop` | comparator and selector under a supply dip |
 | `make lock`, `make selector`, `make comparator`, `make vco`, `make pump` | one bench at `CORNER` |
+| `make noise` | the ring's impulse sensitivity, the device noise of every source group and the loop's shaping at tt: estimated random jitter at the tile clock and figure of merit |
 | `make lock_cap` | the lock bench with its runs capped at 25 ps steps in place of 20 ps, to compare |
 | `make model CORNER=tt STEP=phase` | measures the blocks at the corner, runs the logic's cold start in the model, then prints the model's phase or frequency step response |
 | `make logic` | the logic bench around the model, and the reset test in Icarus |
