@@ -42,7 +42,23 @@ The figures below come from the clean-clone `.ci/run` of commit 73a0e6a on 2026-
 | Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic, not met |
 | Edge placement error (project row) | at most 8 ps | 14.5 ps | 33.8 ps | 16.8 ps | schematic, not met |
 
-The random jitter, the figure of merit, the phase step of the drawn multiplexer and the logic's flow are not built. The selector's project rows on the stretch depth, the depth change, the first edge, the resolution, the edge placement and the fired-cell record, and the stretch latency at W = 6, stay unmet with their recorded attempts (see `signoff/pending` and `doc/failures/`). The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff (selector bench).
+The phase step of the drawn multiplexer and the logic's flow are not built. The random jitter and the figure of merit miss, as the next section shows. The selector's project rows on the stretch depth, the depth change, the first edge, the resolution, the edge placement and the fired-cell record, and the stretch latency at W = 6, stay unmet with their recorded attempts (see `signoff/pending` and `doc/failures/`). The duty cycle at W = 4 is 50.2% at tt, 51.1% at ss and 50.1% at ff (selector bench).
+
+### Random jitter
+
+The noise bench estimates the random jitter of the tile clock at W = 4 from the ring's impulse sensitivity and the device noise of .noise runs, shaped by the model's closed loop. ngspice has no periodic noise analysis, so the figures are estimates and come from no noise transient. The figures below come from `make noise` at tt on c74847f (schematic, loop shaping from the model), in 4.3 minutes of wall time.
+
+| Figure | Limit | tt |
+|---|---|---|
+| Random jitter, 10 kHz to 25 MHz | at most 15 ps | 135.9 ps, not met |
+| Figure of merit (stretch) | at most -210 dB | -193.4 dB, with 2.48 mW |
+| Free ring phase noise at 1 MHz | -97 dBc/Hz in the budget | -72.7 dBc/Hz, -88.7 dBc/Hz without the bias block |
+| Ring thermal and flicker | 8 ps budget | 25.3 ps |
+| Pump, filter resistor and bias | 4 ps budget | 133.6 ps |
+| Reference, receiver, PFD and divider | 3 ps budget | 0.16 ps |
+| Phase buffers, mux, toggle and output buffer | 2 ps budget | 0.18 ps |
+
+The loop power is that of every block on vdda, the PLL and the droop comparator, in lock. The bias block's tail current noise sets the figure through the ring's tail, and the ring's own control chain comes next (`doc/failures/noise_jitter.md`). The ring's impulse sensitivity is the same at all eight nodes, with Γ_rms 0.68 and Γ_dc -0.089 for a node charge swing q_max of 100.7 fC.
 
 ### CI time
 
