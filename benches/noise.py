@@ -379,48 +379,49 @@ def ring_noise(corner, calibration, isf):
     if not capacitance > 0:
         fail(f"the held ring gave a node capacitance of {capacitance} F")
 
-    # Local sources, cycle by cycle: white adds in power over the cycle, flicker in amplitude
-    frequency = None
-    white, flicker = 0.0, {}
+    # Local sources, sample by sample over the cycle: white adds in power, flicker in amplitude
+    frequency, samples, white, flicker = None, [], [], {}
     for index in range(INSTANTS):
         for node in NODES:
             vectors = read_raw(corner.folder / f"held_{index}_{node}.raw")
+            if frequency is not None and not np.allclose(vectors["frequency"], frequency):
+                fail("the held ring's noise runs used different frequencies")
             frequency = vectors["frequency"]
-            weight = weights[index][node]
+            samples.append(weights[index][node])
+            total = np.zeros_like(frequency)
             for path, (wide, slow) in device_densities(vectors).items():
-                if not path.startswith(f"xring.{cells[node]}."):
-                    continue
-                white = white + weight ** 2 * wide
-                device = path.split(".", 2)[2]
-                flicker[device] = flicker.get(device, 0) + weight * np.sqrt(slow)
-    samples = INSTANTS * len(NODES)
-    groups = {"cell": (len(NODES) * white / samples, len(NODES) * sum((amplitude / samples) ** 2 for amplitude in flicker.values()))}
+                if path.startswith(f"xring.{cells[node]}."):
+                    total = total + wide
+                    flicker.setdefault(path.split(".", 2)[2], []).append(slow)
+            white.append(total)
+    if any(len(rows) != len(samples) for rows in flicker.values()):
+        fail("the ring cells do not all hold the same devices")
+    spectra = {"cell": (len(NODES) * noise_math.white_phase_noise(samples, white, frequency),
+                        len(NODES) * sum(noise_math.slow_phase_noise(samples, rows, frequency) for rows in flicker.values()))}
 
-    # Shared sources reach every node together, so their kicks add at each instant
+    # Shared sources reach every node together, so their kicks add at each instant, already in the weighted sum
     shared = {}
     for index in range(INSTANTS):
         vectors = read_raw(corner.folder / f"held_{index}_sum.raw")
         if not np.allclose(vectors["frequency"], frequency):
             fail("the held ring's noise runs used different frequencies")
         for path, (wide, slow) in device_densities(vectors).items():
-            group = ring_group(path, cells)
-            if group == "cell":
-                continue
-            entry = shared.setdefault(path, [group, 0, 0])
-            entry[1] = entry[1] + wide / INSTANTS
-            entry[2] = entry[2] + np.sqrt(slow) / INSTANTS
-    for path, (group, wide, slow) in shared.items():
-        total = groups.setdefault(group, (0, 0))
-        groups[group] = (total[0] + wide, total[1] + slow ** 2)
-    groups.pop("bench", None)
-
-    # Phase noise of each group, rad^2/Hz
-    radians = (2 * np.pi * frequency) ** 2
-    spectra = {group: (wide / radians, slow / radians) for group, (wide, slow) in groups.items()}
-    top = sorted(((float(np.interp(1e6, frequency, wide + slow ** 2)), path) for path, (group, wide, slow) in shared.items()),
-                 reverse=True)[:3]
-    say("largest shared sources at 1 MHz: " + ", ".join(f"{path} ({noise_math.dbc(value / (2 * np.pi * 1e6) ** 2):.1f} dBc/Hz)"
-                                                          for value, path in top))
+            if ring_group(path, cells) != "cell":
+                rows = shared.setdefault(path, ([], []))
+                rows[0].append(wide)
+                rows[1].append(slow)
+    plain = np.ones(INSTANTS)
+    by_path = {}
+    for path, (wide, slow) in shared.items():
+        if len(wide) != INSTANTS:
+            fail(f"{path} is missing from some of the held ring's runs")
+        by_path[path] = (noise_math.white_phase_noise(plain, wide, frequency), noise_math.slow_phase_noise(plain, slow, frequency))
+        group = ring_group(path, cells)
+        if group != "bench":
+            total = spectra.get(group, (0, 0))
+            spectra[group] = (total[0] + by_path[path][0], total[1] + by_path[path][1])
+    top = sorted(((float(np.interp(1e6, frequency, wide + slow)), path) for path, (wide, slow) in by_path.items()), reverse=True)[:3]
+    say("largest shared sources at 1 MHz: " + ", ".join(f"{path} ({noise_math.dbc(value):.1f} dBc/Hz)" for value, path in top))
     dc, rms = noise_math.fourier_dc_rms(coefficients)
     charge = capacitance * isf["swing"]
     return {"frequency": frequency, "spectra": spectra, "kvco": kvco, "capacitance": capacitance, "q_max": charge,
@@ -685,11 +686,11 @@ def edge_noise(corner, name, body, stop, starts, finish, rate, excluded=()):
         return moments[-1] if moments.size else -1
     start = max(starts, key=latest)
     excluded = [*excluded, *(start[3] if len(start) > 3 else ())]
-    starts = waveform.crossings(time, data[:, nodes[start[0]]], half, start[1])
-    starts = starts[starts < end]
-    if not starts.size:
+    openings = waveform.crossings(time, data[:, nodes[start[0]]], half, start[1])
+    openings = openings[openings < end]
+    if not openings.size:
         fail(f"{name}: {start[0]} never crossed mid-level before {finish[0]}")
-    begin = starts[-1]
+    begin = openings[-1]
 
     # Find the gate nets that cross in the window, and their slopes
     sources = {word.lower() for line in body.splitlines() if (words := line.split()) and words[0][0] in "Vv" for word in words[1:3]}

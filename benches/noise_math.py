@@ -166,37 +166,37 @@ def fourier_dc_rms(coefficients):
 
 # Ring phase noise from the impulse sensitivity (Hajimiri and Lee)
 
-def white_phase_noise(weights, densities, frequency):
-    """S_phi of white sources, rad^2/Hz: mean over the cycle's samples of (Gamma/q_max)^2 i_n^2/df, over (2 pi f)^2.
-
-    weights are Gamma/q_max (rad/C) at the samples, densities the one-sided current densities (A^2/Hz)
-    at the same samples, so the mean is the cyclostationary Gamma_rms^2 i_n^2 of one node.
-    """
+def _samples(weights, densities, frequency):
     weights = _vector(weights, "weights")
-    densities = _vector(densities, "densities")
-    if weights.shape != densities.shape:
-        raise ValueError("every density needs its weight")
     frequency = _vector(frequency, "frequency")
-    if np.any(frequency <= 0):
-        raise ValueError("offsets must be positive")
-    return np.mean(weights ** 2 * densities) / (2 * np.pi * frequency) ** 2
-
-
-def slow_phase_noise(weights, densities, frequency):
-    """S_phi of a slow (flicker) source, rad^2/Hz: the source stays put over a cycle, so its kicks add.
-
-    densities holds one row a sample, each the source's density at every offset; the effective
-    sensitivity is the cycle mean of Gamma/q_max times the noise amplitude, Gamma_dc in the plain case.
-    """
-    weights = _vector(weights, "weights")
     densities = np.asarray(densities, dtype=float)
-    frequency = _vector(frequency, "frequency")
     if densities.shape != (weights.size, frequency.size):
         raise ValueError("densities need one row a sample and one column an offset")
     if not np.all(np.isfinite(densities)) or np.any(densities < 0):
         raise ValueError("densities must be finite and not negative")
     if np.any(frequency <= 0):
         raise ValueError("offsets must be positive")
+    return weights, densities, frequency
+
+
+def white_phase_noise(weights, densities, frequency):
+    """S_phi of a white source, rad^2/Hz: the cycle's mean of (Gamma/q_max)^2 i_n^2/df, over (2 pi f)^2.
+
+    weights are Gamma/q_max (rad/C) at samples spread evenly over the cycle, and densities holds
+    the one-sided current density (A^2/Hz) of each sample at each offset, so the mean is the
+    cyclostationary Gamma_rms^2 i_n^2 of one node.
+    """
+    weights, densities, frequency = _samples(weights, densities, frequency)
+    return np.mean(weights[:, None] ** 2 * densities, axis=0) / (2 * np.pi * frequency) ** 2
+
+
+def slow_phase_noise(weights, densities, frequency):
+    """S_phi of a slow (flicker) source, rad^2/Hz: the source stays put over a cycle, so its kicks add.
+
+    The effective sensitivity is the cycle's mean of Gamma/q_max times the noise amplitude, which
+    is Gamma_dc when the amplitude does not change over the cycle.
+    """
+    weights, densities, frequency = _samples(weights, densities, frequency)
     amplitude = np.mean(weights[:, None] * np.sqrt(densities), axis=0)
     return amplitude ** 2 / (2 * np.pi * frequency) ** 2
 
@@ -210,11 +210,6 @@ def dbc(phase_density):
 
 
 # Sources outside the ring
-
-def thermal_density(ohms, kelvin):
-    """Voltage density 4kTR of a resistor, V^2/Hz."""
-    return 4 * BOLTZMANN * _positive(kelvin, "temperature") * _positive(ohms, "resistance")
-
 
 def pump_time_density(white, flicker, on_time, current, period):
     """Timing density at the detector input, s^2/Hz, from the pump's output current densities (A^2/Hz).
@@ -285,14 +280,6 @@ def integrate(frequency, density, low, high, points=4001):
     grid = offset_grid(low, high, points)
     values = resample(frequency, density, grid)
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
-
-
-def jitter(frequency, dbc_per_hz, low, high, carrier):
-    """Rms time jitter in s of a carrier from its L(f) in dBc/Hz, integrated from low to high."""
-    frequency = _vector(frequency, "frequency", 2)
-    dbc_per_hz = _vector(dbc_per_hz, "L(f)", 2)
-    phase = 2 * 10 ** (dbc_per_hz / 10)
-    return math.sqrt(integrate(frequency, phase, low, high)) / (2 * np.pi * _positive(carrier, "carrier"))
 
 
 def phase_jitter(frequency, phase_density, low, high, carrier):

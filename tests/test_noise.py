@@ -42,7 +42,8 @@ def steps(*kicks):
 def test_white_floor_gives_known_jitter():
     frequency = np.logspace(3, 9, 13)
     expected = math.sqrt(2 * 1e-12 * (25e6 - 1e4)) / (2 * math.pi * CARRIER)
-    found = noise_math.jitter(frequency, np.full(13, -120.0), 1e4, 25e6, CARRIER)
+    # L(f) is half of S_phi
+    found = noise_math.phase_jitter(frequency, np.full(13, 2 * 10 ** (-120 / 10)), 1e4, 25e6, CARRIER)
     print(f"-120 dBc/Hz from 10 kHz to 25 MHz at 400 MHz: {found * 1e15:.2f} fs, expected {expected * 1e15:.2f} fs")
     assert found == pytest.approx(expected, rel=1e-6)
 
@@ -113,7 +114,7 @@ def test_opposite_halves_cancel_the_flicker():
     dc, rms = noise_math.fourier_dc_rms(coefficients)
     frequency = np.array([1e4, 1e6])
     flicker = noise_math.slow_phase_noise(gamma, np.full((32, 2), 1e-22), frequency)
-    white = noise_math.white_phase_noise(gamma, np.full(32, 1e-22), frequency)
+    white = noise_math.white_phase_noise(gamma, np.full((32, 2), 1e-22), frequency)
     print(f"dc {dc:.3g}, rms {rms:.3g} rad/C, flicker {flicker}, white {white} rad^2/Hz")
     assert abs(dc) < 1e-3 * rms
     assert rms == pytest.approx(1e13 / math.sqrt(2), rel=1e-9)
@@ -124,7 +125,7 @@ def test_hajimiri_white_and_flicker():
     # Gamma_rms^2 i^2/(2 q^2 w^2) for white noise, Gamma_dc^2 in its place for flicker.
     q_max, gamma = 100e-15, 0.5 + np.sin(2 * np.pi * np.arange(32) / 32)
     frequency = np.array([1e6])
-    white = noise_math.white_phase_noise(gamma / q_max, np.full(32, 4e-24), frequency)
+    white = noise_math.white_phase_noise(gamma / q_max, np.full((32, 1), 4e-24), frequency)
     slow = noise_math.slow_phase_noise(gamma / q_max, np.full((32, 1), 4e-24), frequency)
     expected = 10 * math.log10(np.mean(gamma ** 2) * 4e-24 / (2 * q_max ** 2 * (2 * math.pi * 1e6) ** 2))
     print(f"white {noise_math.dbc(white)[0]:.2f} dBc/Hz against {expected:.2f}")
@@ -149,10 +150,6 @@ def test_pump_and_edge_timing():
     edge = noise_math.edge_time_density(1e-23, 0, 50e-12, 100e-6, 400e6)
     assert edge == pytest.approx(1e-23 * 50e-12 / 100e-6 ** 2 / 400e6)
     assert noise_math.control_to_phase(1e-16, 300e6, np.array([1e6]))[0] == pytest.approx(9e-12)
-
-
-def test_filter_resistor_density():
-    assert noise_math.thermal_density(15e3, 300) == pytest.approx(4 * 1.380649e-23 * 300 * 15e3)
 
 
 def test_closed_loop_passes_low_and_stops_high():
@@ -194,9 +191,11 @@ def test_model_transfer_refuses_bad_input(model, arguments):
 # Missing or garbled input
 
 @pytest.mark.parametrize("call", [
-    lambda: noise_math.jitter([1e3, 1e9], [-120, float("nan")], 1e4, 25e6, CARRIER),
-    lambda: noise_math.jitter([1e3, 1e9], [-120], 1e4, 25e6, CARRIER),
-    lambda: noise_math.jitter([1e5, 1e9], [-120, -130], 1e4, 25e6, CARRIER),
+    lambda: noise_math.phase_jitter([1e3, 1e9], [1e-12, float("nan")], 1e4, 25e6, CARRIER),
+    lambda: noise_math.phase_jitter([1e3, 1e9], [1e-12], 1e4, 25e6, CARRIER),
+    lambda: noise_math.phase_jitter([1e5, 1e9], [1e-12, 1e-13], 1e4, 25e6, CARRIER),
+    lambda: noise_math.white_phase_noise([1e13, 2e13], [[1e-22], [-1e-22]], [1e6]),
+    lambda: noise_math.slow_phase_noise([1e13, 2e13], [[1e-22, 1e-22]], [1e4, 1e6]),
     lambda: noise_math.phase_jitter([1e3, 1e9], [1e-12, -1e-12], 1e4, 25e6, CARRIER),
     lambda: noise_math.sensitivity([1e-12], [0.0], PERIOD),
     lambda: noise_math.sensitivity([1e-12, 2e-12], [1e-15], PERIOD),
@@ -206,7 +205,7 @@ def test_model_transfer_refuses_bad_input(model, arguments):
     lambda: noise_math.phase_shifts(ring_edges(), ring_edges(cycles=4), [9e-9], PERIOD),
     lambda: noise_math.phase_shifts(ring_edges(), [edges[1:] for edges in ring_edges()], [10e-9], PERIOD),
     lambda: noise_math.kick_phases([[5e-9]], [1e-9], PERIOD),
-], ids=["nan", "short", "outside the band", "negative density", "zero charge", "charges missing", "too few kicks",
+], ids=["nan", "short", "outside the band", "negative current density", "one sample short", "negative density", "zero charge", "charges missing", "too few kicks",
         "text", "zero jitter", "kick past the run", "lost crossing", "kick before the first edge"])
 def test_bad_input_fails(call):
     with pytest.raises(ValueError) as raised:
