@@ -46,7 +46,7 @@ The phase step of the drawn multiplexer and the logic's flow are not built. The 
 
 ### Random jitter
 
-The noise bench estimates the random jitter of the tile clock at W = 4 from the ring's impulse sensitivity and the device noise of .noise runs, shaped by the model's closed loop. ngspice has no periodic noise analysis, so the figures are estimates and come from no noise transient. The figures below come from `make noise` at tt on c74847f (schematic, loop shaping from the model), in 4.3 minutes of wall time.
+The noise bench estimates the random jitter of the tile clock at W = 4 from the ring's impulse sensitivity and the device noise of .noise runs, shaped by the model's closed loop. ngspice has no periodic noise analysis, so the figures are estimates and come from no noise transient. The figures below come from `make noise` at tt on d85dc32 (schematic, loop shaping from the model), in 4.3 minutes of wall time.
 
 | Figure | Limit | tt |
 |---|---|---|

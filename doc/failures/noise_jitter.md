@@ -2,7 +2,7 @@
 
 ## What failed
 
-The noise bench of c74847f at tt (`make noise`, schematic) estimates 135.9 ps rms of random jitter at the tile clock, W = 4, from 10 kHz to 25 MHz, against the 15 ps of the `jitter` row. The figure of merit is -193.4 dB with 2.48 mW of loop power, against the -210 dB of the stretch row. Both figures are estimates from the ring's simulated impulse sensitivity and the device noise of .noise runs, shaped by the model's closed loop. They do not come from a noise transient.
+The noise bench of d85dc32 at tt (`make noise`, schematic) estimates 135.9 ps rms of random jitter at the tile clock, W = 4, from 10 kHz to 25 MHz, against the 15 ps of the `jitter` row. The figure of merit is -193.4 dB with 2.48 mW of loop power, against the -210 dB of the stretch row. Both figures are estimates from the ring's simulated impulse sensitivity and the device noise of .noise runs, shaped by the model's closed loop. They do not come from a noise transient.
 
 | Source | Shaping | Jitter | Budget of its group |
 |---|---|---|---|
