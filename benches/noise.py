@@ -1010,6 +1010,15 @@ def main():
         say(f"  {GROUP_NAMES[group]:<52} {math.sqrt(variance) * 1e12:8.3f} ps, budget {BUDGET[group]:g} ps")
     jitter = math.sqrt(sum(groups.values()))
     fom = noise_math.figure_of_merit(jitter, power)
+
+    # Write the tile clock's phase noise by source group for the datasheet, in dBc/Hz
+    spectra = {group: np.zeros_like(grid) for group in BUDGET}
+    for _, group, _, density in sources:
+        spectra[group] += density
+    table = np.column_stack([grid] + [noise_math.dbc(spectra[group]) for group in BUDGET]
+                            + [noise_math.dbc(sum(spectra.values()))])
+    header = ",".join(["frequency_hz"] + [GROUP_NAMES[group].replace(",", "") for group in BUDGET] + ["total"])
+    np.savetxt(corner.folder / "phase_noise.csv", table, delimiter=",", header=header, comments="", fmt="%.6g")
     say(f"estimated random jitter {jitter * 1e12:.2f} ps rms and figure of merit {fom:.1f} dB with {power * 1e3:.3f} mW "
         f"(schematic, estimates from impulse sensitivity and .noise, not from a noise transient)")
 

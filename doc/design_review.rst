@@ -651,8 +651,11 @@ open and stand in ``signoff/pending`` under the key given there.
      - blocks
      - the synchroniser uses the comparator cores' buffers, and any single-phase load leaves the
        same device on every line
-     - selector bench edge placement (present); the multiplexer bench with the lines loaded as
-       the selector loads them (to come with the drawn multiplexer, ``review_L25``)
+     - selector bench edge placement (present); the ``mux`` bench, whose phase lines carry the
+       loop's wire estimate, an accumulator copy flip-flop and a second buffer on each ring node as in
+       the whole IP, rows ``phase_step_corners`` (schematic, met) and ``phase_step`` (schematic and
+       extracted, not met with mismatch) (present); the selector's own runs with the drawn
+       multiplexer's loads wait for its timing at ss (``review_L25``, ``layout``)
    * - L26
      - The late rotate's select, copied 4Δ before the armed cell, resolves for only 0.25 to
        0.55 ns
