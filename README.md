@@ -70,7 +70,7 @@ Run 3 took 36.8 minutes of wall time and 3.84 core-hours of CPU (13,696 s user, 
 
 ## Set-up
 
-You need the `signoff` command, ngspice, Verilator, Icarus Verilog, g++, Python 3 with NumPy, the SKY130 kit under `PDK_ROOT`, and Yosys, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands on the list in `signoff/pending`, which also names every part of the specification that is not built yet.
+You need the `signoff` command, ngspice, Verilator, Icarus Verilog, g++, Magic, Python 3 with NumPy and matplotlib, the SKY130 kit under `PDK_ROOT`, and Yosys, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`. The layout plot also needs the klayout module of `PYTHON_EXE`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands on the list in `signoff/pending`, which also names every part of the specification that is not built yet.
 
 Run the main job, the whole IP on transistors from the logic's preset codes with a 2 ns phase error until it has settled, at a corner and word of your choice (the defaults are `CORNER=tt W=4`):
 
@@ -86,7 +86,7 @@ Pass the tests (the measurement code's unit tests, then `signoff run` on every c
 make test
 ```
 
-`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 3.4 GB, because every kit device carries its own model copy. `make test` therefore runs at most six benches at once (`JOBS`), and every large run first reserves its memory in a ledger that all benches on the machine share, waiting while others hold too much. A larger run that waits keeps smaller ones from taking the room it needs. The lock bench's chain of runs sets the time of the whole run, so its simulations run at normal priority and those of the other command benches at `nice 10`.
+`.ci/run` installs the packages that the tests use and then runs `make test`. A whole-IP ngspice run holds about 3.4 GB, because every kit device carries its own model copy. `make test` runs one bench a core (`JOBS`), and every large run first reserves its memory in a ledger that all benches on the machine share, waiting while others hold too much, so a bench that waits leaves its core to a small deck. A larger run that waits keeps smaller ones from taking the room it needs. The lock bench's chain of runs sets the time of the whole run, so its simulations run at normal priority and those of the other command benches at `nice 10`.
 
 ## Commands
 
@@ -103,7 +103,8 @@ make test
 | `make flow` | the stock OpenROAD flow on the logic, then its routed timing at the slow and fast corners and its route violations |
 | `make model-test` | builds the model and runs its own tests |
 | `make unit` | unit tests of the measurement code, the model and the logic |
-| `make test` | unit tests, then `signoff run` on each configuration |
+| `make layout` | draws the phase mux from `layout/phase_mux.tcl` in Magic, extracts it and prints its area and the wiring capacitance of each phase line |
+| `make test` | unit tests, the layout, then `signoff run` on each configuration |
 | `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off run in `build/signoff/zamfly` (`RUN=folder COMMIT=hash` for another run) |
 
 A corner other than `tt`, `ss` or `ff`, or a word outside 4 to 6 in quarter steps, stops with a one-line error before anything runs.
@@ -114,9 +115,10 @@ A corner other than `tt`, `ss` or `ff`, or a word outside 4 to 6 in quarter step
 |---|---|
 | `spice/` | one block a file, each a hand-written subcircuit of kit devices; `pll.spice`, `selector.spice` and `zamfly.spice` wire them |
 | `rtl/` | the control logic in SystemVerilog, described in `rtl/README.md` |
+| `layout/` | the Magic script that draws the phase mux, and the script that sums its extracted phase-line loads |
 | `flow/` | the logic's flow settings and constraints, and the script that runs the flow and times the routed design |
 | `model/` | the event-driven C++ loop model around the Verilated logic, its measurement code and its tests |
 | `benches/` | ngspice decks and the scripts of the command benches |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`zamfly.toml` for the IP, `phase_mux.toml` for the drawn mux), their locked limits and the pending list |
 | `doc/` | the datasheet and its plots, design review, changes to the plan, the crossings and the notes on design failures |
 | `tests/` | unit tests, with the inputs the project writes in `tests/cases/` and outside files in `tests/fixtures/` |
