@@ -31,3 +31,7 @@ The pair-line bundle now lies at the left edge of the block, so the clock and cl
 The extracted layout of make layout at 619a138 gives 42.2 to 42.8 fF on the pair lines (a spread of 1.5%) and 27.59 to 27.68 fF on the phase lines (a spread of 0.30%).
 
 If you add a wire under a bundle, run it across the whole bundle. A wire that ends under the bundle loads some tracks and not others.
+
+## Timing at the slow corner
+
+With this drawing's extracted netlist the selector loses edges at ss, so the loop still simulates the schematic. The attempts at that failure are in `phase_mux_extracted_timing.md`.
