@@ -14,35 +14,46 @@ zamfly is a per-tile clock generator IP for a many-core SoC on SKY130 at 1.8 V, 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 73a0e6a on 2026-12-22 with an empty HOME on 8 cores and nothing else on the machine (run 3), which ended `SIGNOFF OPEN`. The run of 460006c before it (run 2) gave the same figures in every row. Every transistor figure comes from the schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The lock rows come from three runs a corner, capped at 20 ps steps: the settling run of the PLL with the phase mux as a measured load (lock and model agreement), and two runs of the whole IP with every analog block on transistors, started exactly in lock (W = 4 with the 200 ps reference step, and W = 5.25). A dash means not measured, and the reason stands in `signoff/pending`.
+The figures below come from the clean-clone `.ci/run` of commit f35781d on 2026-12-22 (run 6 of `doc/failures/ci_time.md`), which ended `SIGNOFF OPEN` for both configurations. Every transistor figure of the loop comes from the schematic netlists with junction areas and estimated wire loads: the phase mux is drawn, but the loop still simulates its schematic, because the selector loses edges at ss with the extracted mux (see `doc/failures/phase_mux_extracted_timing.md`). The one figure from the extracted mux is its phase step in `signoff/phase_mux.toml`. The lock rows come from three runs a corner, capped at 20 ps steps: the settling run of the PLL with the phase mux as a measured load (lock and model agreement), and two runs of the whole IP with every analog block on transistors, started exactly in lock (W = 4 with the 200 ps reference step, and W = 5.25). A blank means not measured, and every row not met stands in `signoff/pending` with its reason. The datasheet (`make datasheet`, `doc/datasheet.md`) gives every row with its tables and plots.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock, worst phase error over the last 20 cycles of the settling run | at most 200 ps | 82.5 ps | 98.1 ps | 90.5 ps | schematic, PLL |
-| Model against the transistors after the 2 ns start error | at most 20% | 12.5% | 15.1% | 12.8% | model and schematic |
+| Lock, worst phase error over the last 20 cycles of the settling run | at most 200 ps | 84.3 ps | 95.4 ps | 90.6 ps | schematic, PLL |
+| Model against the transistors after the 2 ns start error | at most 20% | 11.1% | 16.5% | 12.9% | model and schematic |
 | Ring cycles per divider cycle, error | 0 | 0 | 0 | 0 | schematic, whole IP |
-| Correction after a 200 ps reference step | 0.5 to 2 | 0.97 | 1.00 | 0.99 | schematic, whole IP |
-| Frequency error at W = 4, in lock | at most 0.1% | 0.011% | 0.023% | 0.003% | schematic, whole IP |
-| Frequency error at W = 5.25, in lock | at most 0.1% | 0.001% | 0.001% | 0.003% | schematic, whole IP |
-| Narrowest pulse in lock | at least 1.1 ns | 1.24 ns | 1.21 ns | 1.25 ns | schematic, whole IP |
-| Power at W = 4 in lock | at most 24 mW | 6.22 mW | | | schematic, whole IP |
-| Loop bandwidth | 1 to 4 MHz | 1.97 MHz | 2.53 MHz | 1.40 MHz | model |
+| Correction after a 200 ps reference step | 0.5 to 2 | 0.99 | 1.00 | 1.01 | schematic, whole IP |
+| Frequency error at W = 4, in lock | at most 0.1% | 0.013% | 0.026% | 0.005% | schematic, whole IP |
+| Frequency error at W = 5.25, in lock | at most 0.1% | 0.005% | 0.006% | 0.004% | schematic, whole IP |
+| Narrowest pulse in lock | at least 1.1 ns | 1.23 ns | 1.20 ns | 1.25 ns | schematic, whole IP |
+| Power at W = 4 in lock | at most 24 mW | 6.24 mW | | | schematic, whole IP |
+| Loop bandwidth | 1 to 4 MHz | 1.99 MHz | 2.54 MHz | 1.40 MHz | model |
 | Jitter peaking | at most 1.5 dB | 0.67 dB | 0.47 dB | 1.04 dB | model |
-| Reference spur at the ring (stretch) | at most -35 dBc | -96.0 dBc | -62.9 dBc | -71.0 dBc | model, from the pump's net charge |
-| Narrowest pulse, selector bench | at least 1.1 ns | 1.23 ns | 1.18 ns | 1.24 ns | schematic |
-| Spur offset against the first-order spur law | at most 1% | 0.11% | 0.04% | 0.02% | schematic and model |
-| Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 47.2 mV | 44.1 mV | 49.2 mV | schematic |
-| Trip with mismatch, 20 samples at tt | 35 to 65 mV | 46.4 to 50.9 mV | | | schematic |
-| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.49 ns | 7.30 ns | 6.38 ns | schematic |
-| First stretched edge after the crossing, W = 6 | at most 8 ns | 8.07 ns | 8.51 ns | 7.63 ns | schematic, not met |
-| Narrowest pulse while a stretch starts and is released | at least 1.1 ns | 1.23 ns | 1.19 ns | 1.24 ns | schematic |
+| Random jitter, 10 kHz to 25 MHz, W = 4 | at most 15 ps | 135.9 ps, not met | | | estimate from impulse sensitivity and .noise, schematic |
+| Figure of merit (stretch) | at most -210 dB | -193.4 dB, not met | | | estimate, schematic |
+| Reference spur at the ring (stretch) | at most -35 dBc | -89.8 dBc | -63.1 dBc | -71.1 dBc | model, from the pump current |
+| Reference spur from the settling run's vctrl (stretch, project row) | at most -35 dBc | -64.4 dBc | -71.7 dBc | -64.6 dBc | schematic, PLL |
+| Narrowest pulse, selector bench | at least 1.1 ns | 1.22 ns | 1.17 ns | 1.24 ns | schematic |
+| Spur offset against the first-order spur law | at most 1% | 0.08% | 0.26% | 0.02% | schematic and model |
+| Phase step, nominal devices | at most 8 ps | 2.86 ps | 3.86 ps | 2.00 ps | schematic, mux bench |
+| Phase step, 20 mismatch samples at tt | at most 8 ps | 5.1 to 18.4 ps, not met | | | schematic, mux bench |
+| Phase step of the drawn mux, 20 mismatch samples at tt | at most 8 ps | over 8 ps, not met | | | extracted mux, `signoff/phase_mux.toml` |
+| Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 46.9 mV | 44.4 mV | 49.5 mV | schematic |
+| Trip with mismatch, 20 samples at tt | 35 to 65 mV | 46.1 to 49.2 mV | | | schematic |
+| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.50 ns | 6.96 ns | 6.39 ns | schematic |
+| First stretched edge after the crossing, W = 6 | at most 8 ns | 7.75 ns | 8.52 ns, not met | 7.64 ns | schematic |
+| Narrowest pulse while a stretch starts and is released | at least 1.1 ns | 1.23 ns | 1.20 ns | 1.24 ns | schematic |
 | Failed checks of the logic bench | 0 | 0 | | | model |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL |
 | Calibration failure flagged | 1 | 1 | | | model |
-| Stretch copy resolution time (project row) | at least 1 ns | 0.81 ns | 0.68 ns | 0.91 ns | schematic, not met |
-| Edge placement error (project row) | at most 8 ps | 14.5 ps | 33.8 ps | 16.8 ps | schematic, not met |
+| Setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 4.23 ns | | | stock flow, routed |
+| Hold slack of the routed logic | at least 0 ns | 0.099 ns | | | stock flow, routed |
+| Route violations of the logic | 0 | 0 | | | stock flow, routed |
+| Lost or extra edges at W = 4.25, 4.5 and 4.75 (project row) | 0 | 0 | 0 | 0 | schematic, word bench |
+| Ring phase spacing (project row) | at most 8 ps | 0.008 ps | 0.006 ps | 0.013 ps | schematic |
+| Stretch copy resolution time (project row) | at least 1 ns | 0.82 ns | 0.72 ns | 0.92 ns | schematic, not met |
+| Edge placement error (project row) | at most 8 ps | 12.3 ps | 22.3 ps | 7.6 ps | schematic, not met at tt and ss |
 
-The phase step of the drawn multiplexer misses with mismatch, and the random jitter and the figure of merit miss, as the next section shows. The logic's flow met its setup, hold and route rows in the flow bench of commit 881d132 (see `rtl/README.md`). The selector's project rows on the stretch depth, the depth change, the first edge, the resolution, the edge placement and the fired-cell record, and the stretch latency at W = 6, stay unmet with their recorded attempts (see `signoff/pending` and `doc/failures/`).
+The selector's project rows on the stretch depth, the depth change, the first edge, the resolution, the edge placement and the fired-cell record, and the stretch latency at W = 6, stay unmet with their recorded attempts (see `signoff/pending` and `doc/failures/`). The drawn mux passes DRC and LVS (5866 µm²).
 
 ### Random jitter
 
@@ -62,7 +73,7 @@ The loop power is that of every block on vdda, the PLL and the droop comparator,
 
 ### CI time
 
-Run 3 took 36.8 minutes of wall time and 3.84 core-hours of CPU (13,696 s user, 112 s system), within the 45 minutes that a run must end in, but not within the 30 that the specification aims at. The lock bench at ff set that time (28.8 minutes), and the faults ran in the last 3 minutes. On a machine of 2 cores the run's CPU time is close to the 4 core-hours that its 120 minutes hold there. The clean-clone run of 87dea89 (run 4), the last commit with code in it, ended `SIGNOFF OPEN` with the same figures in every row in 37.8 minutes and 3.79 core-hours, the lock bench at ff again the longest at 28.5 minutes. The bench times, the earlier runs and the comparison of the lock figures at 20 and 25 ps steps are in `doc/failures/ci_time.md`, and the loop runs' own costs in `doc/failures/lock_bench_time.md`.
+Run 6, the clean-clone `.ci/run` of f35781d, took 65.2 minutes of wall time and 6.81 core-hours of CPU (24,245 s user, 282 s system) on 8 cores, over the 45 minutes that a run must end in and the 30 that the specification aims at. The lock bench at ff took 34.5 minutes, and the other benches wait for memory behind its whole-IP runs, so the selector bench took up to 40.1 minutes of wall time for at most 13.6 minutes of CPU. The run before it, of 26bc6a7 without the mux, noise and flow benches, took 62.0 minutes. Both stand in `signoff/pending` (`ci_time`, `selector_time`), and the bench times are in `doc/failures/ci_time.md`.
 
 ### Main job
 

@@ -62,7 +62,26 @@ The lock bench at ff ended 40.4 minutes into the run. Its whole-IP runs took 6.4
 
 The droop bench's dip runs pulsed the clear and the release together at 1 to 3.1 ns. At ss, cores b and d hold a trip from their operating point until 3.0 ns, so the stretch latch stayed set until the next release at 30 ns, and the output was stretched before the crossing. The dip runs now open with a release at 3.0 to 4.1 ns, after the clear, as the delay runs already did, and the stretch latch clears at 3.62 ns at ss (scratch run of that deck). `signoff sim droop --corner ss --at word=6` then gave a latency of 8.518 ns and a narrowest pulse of 1.828 ns, the figures of the pending row.
 
-Changes since run 5: the lock and model benches measure their blocks three at a time, so the tuning curves no longer wait behind the other decks; sign-off runs a bench on every core (`JOBS` is the core count), since the memory ledger holds back the runs that do not fit; and the vco rows come ahead of the word rows, so the vco deck at ff no longer starts last. A CI run that ends within 45 minutes with every bench is not shown yet, and it stands in `signoff/pending` as `ci_time`.
+Changes since run 5: the lock and model benches measure their blocks three at a time, so the tuning curves no longer wait behind the other decks; sign-off runs a bench on every core (`JOBS` is the core count), since the memory ledger holds back the runs that do not fit; and the vco rows come ahead of the word rows, so the vco deck at ff no longer starts last. Run 6 below shows the effect.
+
+## Run 6, with the mux, noise and flow benches
+
+Run 6, the clean-clone `.ci/run` of f35781d, started at 23:47 UTC on 2026-12-22, with a helper's layout work (two word bench runs at a time) beside it for its first 30 minutes. It ended `SIGNOFF OPEN` for both configurations after 65.2 minutes and 6.81 core-hours (24,245 s user and 282 s system). Against run 5 it adds the `mux` bench (three corners and 20 samples at tt), the `noise` bench, the logic's `flow` bench and `signoff/phase_mux.toml`, which runs before `signoff/zamfly.toml` and took 4 minutes, and it runs a bench on every core.
+
+| Bench | tt | ss | ff |
+| --- | --- | --- | --- |
+| lock | 25.9 min, 39.7 min CPU | 24.2 min, 35.0 min CPU | 34.5 min, 57.0 min CPU |
+| selector | 40.1 min, 9.1 min CPU | 36.8 min, 7.3 min CPU | 39.4 min, 13.6 min CPU |
+| droop, W = 4 | 23.5 min, 11.0 min CPU | 7.4 min, 9.0 min CPU | 10.1 min, 16.3 min CPU |
+| droop, W = 6 | 24.7 min, 13.4 min CPU | 13.1 min, 11.5 min CPU | 17.5 min, 18.7 min CPU |
+| word, W = 4.25, 4.5 and 4.75 | 4.5, 3.1 and 4.7 min | 3.5, 2.8 and 4.6 min | 6.3, 4.6 and 6.1 min |
+| model | 1.3 min, 2.8 min CPU | 1.2 min, 3.0 min CPU | 4.6 min, 5.4 min CPU |
+| noise | 8.3 min, 9.5 min CPU | | |
+| flow | 7.5 min, 13.4 min CPU | | |
+| vco | 2.4 min | 1.9 min | 6.0 min |
+| comparator_cases | 2.1 min | 1.8 min | 2.5 min |
+
+The lock bench at ff ended 34.5 minutes into its configuration's run, 6 minutes sooner than in run 5, because its block runs no longer wait behind one another. With a bench on every core, though, more benches waited for memory behind the lock bench's whole-IP runs: the selector bench took 36.8 to 40.1 minutes of wall time for 7.3 to 13.6 minutes of CPU, over half of its 60-minute time-out, and the droop bench at tt 23.5 and 24.7 minutes, over half of its 40. The faults took the last 5.5 minutes. The run is over the 45 minutes that it must end in, and stands in `signoff/pending` as `ci_time`, with the selector's and the droop bench's wall times as `selector_time`.
 
 ## Step cap
 
