@@ -655,7 +655,9 @@ open and stand in ``signoff/pending`` under the key given there.
        loop's wire estimate, an accumulator copy flip-flop and a second buffer on each ring node as in
        the whole IP, rows ``phase_step_corners`` (schematic, met) and ``phase_step`` (schematic and
        extracted, not met with mismatch) (present); the selector's own runs with the drawn
-       multiplexer's loads wait for its timing at ss (``review_L25``, ``layout``)
+       multiplexer's loads wait for its timing at ss (``review_L25``, ``layout``); the lock bench with
+       the extracted multiplexer at tt and ff met every lock row (runs lockx_tt and lockx_ff,
+       ``phase_mux_extracted_timing.md``)
    * - L26
      - The late rotate's select, copied 4Δ before the armed cell, resolves for only 0.25 to
        0.55 ns

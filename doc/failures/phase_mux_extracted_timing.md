@@ -59,6 +59,21 @@ Every figure below comes from the word bench at ss (1.71 V) on an extracted layo
 
 At the typical and fast corners the extracted mux works. At W = 4.25 the word bench gave no lost edge with 358.8 ps of arming slack at tt and 620.1 ps at ff (runs v3_tt_w425 and v3_ff_w425, drawing of changes 1 to 4).
 
+## The lock bench with the drawn mux
+
+The lock bench was run at tt and ff with the first drawing's extracted netlist in place of the mux schematic (`signoff sim` of the tree of d79cf80 with the mux's layout key added to a copy of the loop's configuration, runs lockx_tt and lockx_ff). The mux loads each phase line with 42 to 46 fF, against 16.2 fF for the schematic with its estimates. Every lock row was still met, and the figures moved little against the schematic figures of CI run 6 (f35781d). The power rose with the wiring load. The bench was not run at ss, where the selector loses edges with the extracted mux.
+
+| Figure | tt, schematic | tt, extracted mux | ff, schematic | ff, extracted mux |
+| --- | --- | --- | --- | --- |
+| Lock phase error | 84.3 ps | 84.8 ps | 90.6 ps | 89.7 ps |
+| Model against transistors | 11.1% | 11.1% | 12.9% | 12.7% |
+| Count error | 0 | 0 | 0 | 0 |
+| Correction ratio | 0.990 | 0.996 | 1.014 | 0.974 |
+| Frequency error, W = 4 | 0.0131% | 0.0127% | 0.0053% | 0.0049% |
+| Frequency error, W = 5.25 | 0.0050% | 0.0048% | 0.0039% | 0.0002% |
+| Narrowest pulse in lock | 1.232 ns | 1.232 ns | 1.246 ns | 1.246 ns |
+| Power at W = 4 | 6.24 mW | 7.01 mW | | 7.77 mW |
+
 ## Status
 
 The selector still loses edges at ss with the extracted mux, so this failure is open. The changes above cut the pair-line load by 40% and the coupling between the latch enables by half, and they passed DRC and LVS, but no run with the drawn wiring kept every edge at ss. These are the first four attempts at this failure.
