@@ -70,25 +70,12 @@ def sweep():
 def read_raw(path):
     """name -> vector of a real, binary ngspice raw file of any analysis."""
     try:
-        content = Path(path).read_bytes()
-    except OSError as err:
+        columns, data = waveform.raw_table(Path(path).read_bytes(), path, scale=None)
+    except (OSError, ValueError) as err:
         fail(f"cannot read {path}: {err}")
-    split = content.find(waveform.RAW_DATA)
-    if split < 0:
-        fail(f"{path} has no binary data")
-    header = content[:split].decode(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
-        start = header.index("Variables:") + 1
-    except (StopIteration, ValueError):
-        fail(f"{path} has no readable variable list")
-    names = [fields[1] for line in header[start:start + count] if len(fields := line.split()) >= 2]
-    body = content[split + len(waveform.RAW_DATA):]
-    data = np.frombuffer(body[:len(body) // 8 * 8], dtype="<f8")
-    if len(names) != count or data.size < 2 * count:
-        fail(f"{path} holds fewer than two records of its {count} variables")
-    data = data[:data.size // count * count].reshape(-1, count)
-    return {name: data[:, index] for index, name in enumerate(names)}
+    if len(data) < 2:
+        fail(f"{path} holds fewer than two records of its {len(columns)} variables")
+    return {name: data[:, index] for name, index in columns.items()}
 
 
 def device_densities(vectors):

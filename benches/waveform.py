@@ -125,11 +125,11 @@ def read_wrdata(path, names):
 RAW_DATA = b"Binary:\n"
 
 
-def raw_table(content, source):
+def raw_table(content, source, scale="time"):
     """The columns by vector name and the complete records of a real, binary ngspice raw file's bytes.
 
     ngspice writes the records while a batch run goes on, so a record cut short at the end of the
-    file is left out.
+    file is left out. The first vector must be the named scale, unless scale is None (any analysis).
     """
     split = content.find(RAW_DATA)
     if split < 0:
@@ -138,7 +138,7 @@ def raw_table(content, source):
     # Read the variables of the header
     header = content[:split].decode(errors="replace").splitlines()
     if not any(line.strip() == "Flags: real" for line in header):
-        raise ValueError(f"{source} is not a real transient raw file")
+        raise ValueError(f"{source} is not a real raw file")
     try:
         start = next(i for i, line in enumerate(header) if line.strip() == "Variables:") + 1
         count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
@@ -147,8 +147,8 @@ def raw_table(content, source):
     variables = [line.split() for line in header[start:start + count]]
     if len(variables) != count or any(len(fields) < 3 for fields in variables):
         raise ValueError(f"{source} lists fewer than its {count} variables")
-    if variables[0][1].lower() != "time":
-        raise ValueError(f"{source} does not start with time")
+    if scale is not None and variables[0][1].lower() != scale:
+        raise ValueError(f"{source} does not start with {scale}")
     columns = {fields[1].lower(): int(fields[0]) for fields in variables}
 
     # Keep the complete records
