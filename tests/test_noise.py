@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import noise  # noqa: E402
 import noise_math  # noqa: E402
 
-MODEL = ROOT / "build" / "model" / "zamfly_model"
 PERIOD = 2.5e-9
 CARRIER = 400e6
 LOOP = noise_math.loop_values(16.9e-6, 282.8e6, 15e3, 80.2e-12, 2.1e-12)
@@ -159,17 +158,9 @@ def test_closed_loop_passes_low_and_stops_high():
     assert gain[1] < 0.1
 
 
-@pytest.fixture(scope="module")
-def model():
-    print("building the model")
-    run = subprocess.run(["make", "-C", str(ROOT / "model"), "model"], capture_output=True, text=True, timeout=900)
-    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
-    return MODEL
-
-
-def test_closed_loop_agrees_with_the_model(model):
+def test_closed_loop_agrees_with_the_model(built_model):
     frequencies = [1e4, 3e5, 1e6, 2e6, 7e6, 2.4e7]
-    run = subprocess.run([str(model), "transfer", *(str(LOOP[name]) for name in ("icp", "kvco", "r1", "c1", "c2")),
+    run = subprocess.run([str(built_model), "transfer", *(str(LOOP[name]) for name in ("icp", "kvco", "r1", "c1", "c2")),
                           *map(str, frequencies)], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", run.stdout)}
@@ -182,8 +173,8 @@ def test_closed_loop_agrees_with_the_model(model):
 
 @pytest.mark.parametrize("arguments", [("transfer", "1e-5", "3e8", "15e3", "8e-11"), ("transfer", "1e-5", "3e8", "15e3", "8e-11", "2e-12", "-1e6"),
                                        ("transfer", "1e-5", "3e8", "15e3", "8e-11", "2e-12", "1 MHz")])
-def test_model_transfer_refuses_bad_input(model, arguments):
-    run = subprocess.run([str(model), *arguments], capture_output=True, text=True, timeout=60)
+def test_model_transfer_refuses_bad_input(built_model, arguments):
+    run = subprocess.run([str(built_model), *arguments], capture_output=True, text=True, timeout=60)
     print(" ".join(arguments), "->", run.returncode, run.stderr.strip().splitlines()[0])
     assert run.returncode != 0
 

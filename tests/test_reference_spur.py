@@ -84,14 +84,6 @@ def test_missing_or_garbled_input_fails(case):
 
 # Model spur from the pump's current
 
-@pytest.fixture(scope="module")
-def built():
-    print("building the model")
-    run = subprocess.run(["make", "-C", str(ROOT / "model"), "model"], capture_output=True, text=True, timeout=900)
-    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
-    return MODEL
-
-
 def blocks_file(folder, extra):
     path = folder / "blocks.txt"
     path.write_text(TYPICAL.read_text() + "".join(f"{name} = {value}\n" for name, value in extra.items()))
@@ -104,7 +96,7 @@ def loop_figures(path):
     return run, {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", run.stdout)}
 
 
-def test_model_spur_from_current(built, tmp_path):
+def test_model_spur_from_current(built_model, tmp_path):
     run, found = loop_figures(blocks_file(tmp_path, {"lock_i50": 30e-9, "ring_input": 8.6e-15}))
     assert run.returncode == 0, run.stderr
 
@@ -123,7 +115,7 @@ def test_model_spur_from_current(built, tmp_path):
 
 
 @pytest.mark.parametrize("extra", [{"ring_input": 8.6e-15}, {"lock_i50": 30e-9}, {"lock_i50": 0, "ring_input": 8.6e-15}])
-def test_model_spur_without_its_inputs_fails(built, tmp_path, extra):
+def test_model_spur_without_its_inputs_fails(built_model, tmp_path, extra):
     run, found = loop_figures(blocks_file(tmp_path, extra))
     assert run.returncode != 0
     assert "reference_spur_dbc" not in found
