@@ -36,7 +36,7 @@ The figures below come from the clean-clone `.ci/run` of commit f35781d on 2026-
 | Spur offset against the first-order spur law | at most 1% | 0.08% | 0.26% | 0.02% | schematic and model |
 | Phase step, nominal devices | at most 8 ps | 2.86 ps | 3.86 ps | 2.00 ps | schematic, mux bench |
 | Phase step, 20 mismatch samples at tt | at most 8 ps | 5.1 to 18.4 ps, not met | | | schematic, mux bench |
-| Phase step of the drawn mux, 20 mismatch samples at tt | at most 8 ps | over 8 ps, not met | | | extracted mux, `signoff/phase_mux.toml` |
+| Phase step of the drawn mux, 20 mismatch samples at tt | at most 8 ps | 11.3 to 29.8 ps, not met | | | extracted mux, `signoff/phase_mux.toml` |
 | Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 46.9 mV | 44.4 mV | 49.5 mV | schematic |
 | Trip with mismatch, 20 samples at tt | 35 to 65 mV | 46.1 to 49.2 mV | | | schematic |
 | First stretched edge after the crossing, W = 4 | at most 8 ns | 6.50 ns | 6.96 ns | 6.39 ns | schematic |
