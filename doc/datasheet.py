@@ -12,7 +12,7 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +30,13 @@ NOISE_FILE = Path("spec") / "noise" / "tt" / "phase_noise.csv"
 
 # Benches whose command prints no run time of its own
 UNTIMED = {"logic": "the logic bench prints no run time"}
+
+# Drawn phase mux, from runs outside sign-off
+# These stand beside the figures of a run that simulates the mux's schematic, and drop out once the loop
+# simulates the extracted mux.
+DRAWN_MUX_NOTE = ("With the drawn mux at ss the selector loses edges at W = 4 to 4.75, so the frequency row at "
+                  "W = 4, the narrowest pulse and the first stretched edge fail there, while W = 5.25 to 6 hold.")
+DRAWN_MUX_FIGURES = {"power": "7.01 mW with the drawn mux (lockx_tt of d79cf80)"}
 
 FIGURE_LINE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TOOK_LINE = re.compile(r"(?m)^(\w+): took ([\d.]+) min of wall time and ([\d.]+) min of CPU")
@@ -276,6 +283,15 @@ def specification_rows(run, config, pending, report):
                         f"{line['Worst']} {line['Unit']}".strip(), place(line["Where"]), source_text(spec, netlists),
                         result, stretch, reason or (from_report.get(name, "") if result == "not met" else "")))
     return rows
+
+
+def drawn_mux(rows):
+    """Rows with the drawn mux's figures beside the schematic ones, and the note on the drawn mux."""
+    if any("extracted" in row.source for row in rows):
+        return rows, ""
+    rows = [replace(row, worst=f"{row.worst} (schematic), {DRAWN_MUX_FIGURES[row.name]}")
+            if row.name in DRAWN_MUX_FIGURES and row.result != "not measured" else row for row in rows]
+    return rows, f"No row of this run comes from an extracted layout. {DRAWN_MUX_NOTE} "
 
 
 def specification_table(rows):
@@ -675,7 +691,8 @@ def open_rows(rows):
 
 
 def datasheet(context):
-    commit, report, config, rows = context["commit"], context["report"], context["config"], context["rows"]
+    commit, report, config = context["commit"], context["report"], context["config"]
+    rows, layout_note = drawn_mux(context["rows"])
     corners = corner_names(config)
     sources = context["sources"]
     latency, sweep, first_word = latency_tables(context["latency"], corners)
@@ -684,7 +701,6 @@ def datasheet(context):
     spec, faults = report["checks"]["spec"], report["checks"].get("faults", {})
     run_name = f"the sign-off run of {commit}"
     counts = {result: sum(row.result == result for row in rows) for result in ("met", "not met", "not measured")}
-    extracted = "" if any("extracted" in row.source for row in rows) else "No row of this run comes from an extracted layout. "
     duty_source = " and ".join(dict.fromkeys((sources["selector"], sources["lock"])))
     fault_time = f" and the fault runs {faults['seconds'] / 60:.1f} minutes" if "seconds" in faults else ""
 
@@ -705,7 +721,7 @@ def datasheet(context):
         f"The table holds every row that {run_name} judged, with the worst figure over its corners, words and "
         f"samples, and the result that sign-off gave ({counts['met']} met, {counts['not met']} not met and "
         f"{counts['not measured']} not measured). The source says whether a figure comes from the model, the "
-        f"schematic or an extracted layout. {extracted}A stretch row is printed and gates nothing. The reasons for "
+        f"schematic or an extracted layout. {layout_note}A stretch row is printed and gates nothing. The reasons for "
         "the rows that are not met or not measured are listed at the end.", "",
         specification_table(rows), "",
     ]

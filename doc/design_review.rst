@@ -654,9 +654,9 @@ open and stand in ``signoff/pending`` under the key given there.
      - selector bench edge placement (present); the ``mux`` bench, whose phase lines carry the
        loop's wire estimate, an accumulator copy flip-flop and a second buffer on each ring node as in
        the whole IP, rows ``phase_step_corners`` (schematic, met) and ``phase_step`` (schematic and
-       extracted, not met with mismatch) (present); the selector's own runs with the drawn
-       multiplexer's loads wait for its timing at ss (``review_L25``, ``layout``); the lock bench with
-       the extracted multiplexer at tt and ff met every lock row (runs lockx_tt and lockx_ff,
+       extracted, not met with mismatch) (present); with the drawn multiplexer the selector loses
+       edges at ss at W = 4 to 4.75, so ``frequency_w4`` fails there (``review_L25``, ``layout``),
+       and the lock bench with it at tt and ff met every lock row (runs lockx_tt and lockx_ff,
        ``phase_mux_extracted_timing.md``)
    * - L26
      - The late rotate's select, copied 4Δ before the armed cell, resolves for only 0.25 to

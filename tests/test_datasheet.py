@@ -124,3 +124,27 @@ def test_measured_row_without_values_fails(run):
     (run / "spec" / "values.csv").write_text(VALUES.splitlines()[0] + "\n")
     with pytest.raises(datasheet.DatasheetError, match="no value in values.csv"):
         rows(run)
+
+
+def power_row(worst="6.2426 mW", result="met", source="schematic"):
+    return datasheet.Row("power", "Total supply power at W = 4", "at most 24 mW", worst, "tt", source, result, False)
+
+
+def test_schematic_run_gives_drawn_mux_power_and_note():
+    rows, note = datasheet.drawn_mux([power_row()])
+    assert rows[0].worst == "6.2426 mW (schematic), 7.01 mW with the drawn mux (lockx_tt of d79cf80)"
+    assert note.startswith("No row of this run comes from an extracted layout. With the drawn mux at ss")
+    assert "W = 4 to 4.75" in note
+
+
+def test_extracted_run_drops_drawn_mux_figures():
+    extracted = power_row(source="extracted layout and schematic")
+    rows, note = datasheet.drawn_mux([power_row(), extracted])
+    assert (rows[0].worst, rows[1].worst, note) == ("6.2426 mW", "6.2426 mW", "")
+    rows, note = datasheet.drawn_mux([extracted, power_row()])
+    assert (rows[0].worst, rows[1].worst, note) == ("6.2426 mW", "6.2426 mW", "")
+
+
+def test_unmeasured_power_gets_no_drawn_mux_figure():
+    rows, _ = datasheet.drawn_mux([power_row("not measured", "not measured", "none")])
+    assert rows[0].worst == "not measured"

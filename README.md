@@ -14,7 +14,7 @@ zamfly is a per-tile clock generator IP for a many-core SoC on SKY130 at 1.8 V, 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit f35781d on 2026-12-22 (run 6 of `doc/failures/ci_time.md`), which ended `SIGNOFF OPEN` for both configurations. Every transistor figure of the loop comes from the schematic netlists with junction areas and estimated wire loads: the phase mux is drawn, but the loop still simulates its schematic, because the selector loses edges at ss with the extracted mux (see `doc/failures/phase_mux_extracted_timing.md`). The one figure from the extracted mux is its phase step in `signoff/phase_mux.toml`. The lock rows come from three runs a corner, capped at 20 ps steps: the settling run of the PLL with the phase mux as a measured load (lock and model agreement), and two runs of the whole IP with every analog block on transistors, started exactly in lock (W = 4 with the 200 ps reference step, and W = 5.25). A blank means not measured, and every row not met stands in `signoff/pending` with its reason. The datasheet (`make datasheet`, `doc/datasheet.md`) gives every row with its tables and plots.
+The figures below come from the clean-clone `.ci/run` of commit f35781d on 2026-12-22 (run 6 of `doc/failures/ci_time.md`), which ended `SIGNOFF OPEN` for both configurations. Every transistor figure of the loop comes from the schematic netlists with junction areas and estimated wire loads: the phase mux is drawn, but the loop still simulates its schematic, for the reason given below the table. The figures from the extracted mux are its phase step in `signoff/phase_mux.toml` and the power in the lock bench's run lockx_tt of d79cf80. The lock rows come from three runs a corner, capped at 20 ps steps: the settling run of the PLL with the phase mux as a measured load (lock and model agreement), and two runs of the whole IP with every analog block on transistors, started exactly in lock (W = 4 with the 200 ps reference step, and W = 5.25). A blank means not measured, and every row not met stands in `signoff/pending` with its reason. The datasheet (`make datasheet`, `doc/datasheet.md`) gives every row with its tables and plots.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -22,38 +22,38 @@ The figures below come from the clean-clone `.ci/run` of commit f35781d on 2026-
 | Model against the transistors after the 2 ns start error | at most 20% | 11.1% | 16.5% | 12.9% | model and schematic |
 | Ring cycles per divider cycle, error | 0 | 0 | 0 | 0 | schematic, whole IP |
 | Correction after a 200 ps reference step | 0.5 to 2 | 0.99 | 1.00 | 1.01 | schematic, whole IP |
-| Frequency error at W = 4, in lock | at most 0.1% | 0.013% | 0.026% | 0.005% | schematic, whole IP |
+| Frequency error at W = 4, in lock | at most 0.1% | 0.013% | 0.026%, schematic only; fails with the drawn mux | 0.005% | schematic, whole IP |
 | Frequency error at W = 5.25, in lock | at most 0.1% | 0.005% | 0.006% | 0.004% | schematic, whole IP |
-| Narrowest pulse in lock | at least 1.1 ns | 1.23 ns | 1.20 ns | 1.25 ns | schematic, whole IP |
-| Power at W = 4 in lock | at most 24 mW | 6.24 mW | | | schematic, whole IP |
+| Narrowest pulse in lock | at least 1.1 ns | 1.23 ns | 1.20 ns, schematic only; fails with the drawn mux | 1.25 ns | schematic, whole IP |
+| Power at W = 4 in lock | at most 24 mW | 6.24 mW (schematic), 7.01 mW with the drawn mux (lockx_tt) | | | schematic and extracted mux, whole IP |
 | Loop bandwidth | 1 to 4 MHz | 1.99 MHz | 2.54 MHz | 1.40 MHz | model |
 | Jitter peaking | at most 1.5 dB | 0.67 dB | 0.47 dB | 1.04 dB | model |
 | Random jitter, 10 kHz to 25 MHz, W = 4 | at most 15 ps | 135.9 ps, not met | | | estimate from impulse sensitivity and .noise, schematic |
 | Figure of merit (stretch) | at most -210 dB | -193.4 dB, not met | | | estimate, schematic |
 | Reference spur at the ring (stretch) | at most -35 dBc | -89.8 dBc | -63.1 dBc | -71.1 dBc | model, from the pump current |
 | Reference spur from the settling run's vctrl (stretch, project row) | at most -35 dBc | -64.4 dBc | -71.7 dBc | -64.6 dBc | schematic, PLL |
-| Narrowest pulse, selector bench | at least 1.1 ns | 1.22 ns | 1.17 ns | 1.24 ns | schematic |
+| Narrowest pulse, selector bench | at least 1.1 ns | 1.22 ns | 1.17 ns, schematic only; fails with the drawn mux | 1.24 ns | schematic |
 | Spur offset against the first-order spur law | at most 1% | 0.08% | 0.26% | 0.02% | schematic and model |
 | Phase step, nominal devices | at most 8 ps | 2.86 ps | 3.86 ps | 2.00 ps | schematic, mux bench |
 | Phase step, 20 mismatch samples at tt | at most 8 ps | 5.1 to 18.4 ps, not met | | | schematic, mux bench |
 | Phase step of the drawn mux, 20 mismatch samples at tt | at most 8 ps | 11.3 to 29.8 ps, not met | | | extracted mux, `signoff/phase_mux.toml` |
 | Trip of a 50 mV threshold after trim, worst core | 35 to 65 mV | 46.9 mV | 44.4 mV | 49.5 mV | schematic |
 | Trip with mismatch, 20 samples at tt | 35 to 65 mV | 46.1 to 49.2 mV | | | schematic |
-| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.50 ns | 6.96 ns | 6.39 ns | schematic |
+| First stretched edge after the crossing, W = 4 | at most 8 ns | 6.50 ns | 6.96 ns, schematic only; fails with the drawn mux | 6.39 ns | schematic |
 | First stretched edge after the crossing, W = 6 | at most 8 ns | 7.75 ns | 8.52 ns, not met | 7.64 ns | schematic |
-| Narrowest pulse while a stretch starts and is released | at least 1.1 ns | 1.23 ns | 1.20 ns | 1.24 ns | schematic |
+| Narrowest pulse while a stretch starts and is released | at least 1.1 ns | 1.23 ns | 1.20 ns, schematic only; fails with the drawn mux | 1.24 ns | schematic |
 | Failed checks of the logic bench | 0 | 0 | | | model |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL |
 | Calibration failure flagged | 1 | 1 | | | model |
 | Setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 4.23 ns | | | stock flow, routed |
 | Hold slack of the routed logic | at least 0 ns | 0.099 ns | | | stock flow, routed |
 | Route violations of the logic | 0 | 0 | | | stock flow, routed |
-| Lost or extra edges at W = 4.25, 4.5 and 4.75 (project row) | 0 | 0 | 0 | 0 | schematic, word bench |
+| Lost or extra edges at W = 4.25, 4.5 and 4.75 (project row) | 0 | 0 | 0, schematic only; fails with the drawn mux | 0 | schematic, word bench |
 | Ring phase spacing (project row) | at most 8 ps | 0.008 ps | 0.006 ps | 0.013 ps | schematic |
 | Stretch copy resolution time (project row) | at least 1 ns | 0.82 ns | 0.72 ns | 0.92 ns | schematic, not met |
 | Edge placement error (project row) | at most 8 ps | 12.3 ps | 22.3 ps | 7.6 ps | schematic, not met at tt and ss |
 
-The selector's project rows on the stretch depth, the depth change, the first edge, the resolution, the edge placement and the fired-cell record, and the stretch latency at W = 6, stay unmet with their recorded attempts (see `signoff/pending` and `doc/failures/`). The drawn mux passes DRC and LVS (5866 µm²).
+With the drawn mux at ss the selector loses edges at W = 4 to 4.75, so the frequency row at W = 4, the narrowest pulse and the first stretched edge fail there, while W = 5.25 to 6 hold (see `doc/failures/phase_mux_extracted_timing.md`). The selector's project rows on the stretch depth, the depth change, the first edge, the resolution, the edge placement and the fired-cell record, and the stretch latency at W = 6, stay unmet with their recorded attempts (see `signoff/pending` and `doc/failures/`). The drawn mux passes DRC and LVS (5866 µm²).
 
 ### Random jitter
 

@@ -18,7 +18,7 @@ Every figure below is given at the sign-off corners.
 
 ## Specification
 
-The table holds every row that the sign-off run of f35781d judged, with the worst figure over its corners, words and samples, and the result that sign-off gave (49 met, 11 not met and 0 not measured). The source says whether a figure comes from the model, the schematic or an extracted layout. No row of this run comes from an extracted layout. A stretch row is printed and gates nothing. The reasons for the rows that are not met or not measured are listed at the end.
+The table holds every row that the sign-off run of f35781d judged, with the worst figure over its corners, words and samples, and the result that sign-off gave (49 met, 11 not met and 0 not measured). The source says whether a figure comes from the model, the schematic or an extracted layout. No row of this run comes from an extracted layout. With the drawn mux at ss the selector loses edges at W = 4 to 4.75, so the frequency row at W = 4, the narrowest pulse and the first stretched edge fail there, while W = 5.25 to 6 hold. A stretch row is printed and gates nothing. The reasons for the rows that are not met or not measured are listed at the end.
 
 | Row | Limit | Worst | Where | Source | Result |
 | --- | --- | --- | --- | --- | --- |
@@ -36,7 +36,7 @@ The table holds every row that the sign-off run of f35781d judged, with the wors
 | Closed-loop -3 dB bandwidth of the model, parameters from the block benches at the corner | 1 to 4 MHz | 1.4039 MHz | ff | model (schematic blocks) | met |
 | Closed-loop jitter peaking of the model, parameters from the block benches at the corner | at most 1.5 dB | 1.0417 dB | ff | model (schematic blocks) | met |
 | Integrated random jitter from 10 kHz to 25 MHz at the tile clock, W = 4, estimated from .noise and the impulse sensitivity function | at most 15 ps | 135.93 ps | tt | schematic | not met |
-| Total supply power at W = 4 in the locked loop on transistors, output buffer loaded | at most 24 mW | 6.2426 mW | tt | schematic | met |
+| Total supply power at W = 4 in the locked loop on transistors, output buffer loaded | at most 24 mW | 6.2426 mW (schematic), 7.01 mW with the drawn mux (lockx_tt of d79cf80) | tt | schematic | met |
 | Reference spur at the ring, from the pump bench's ripple and the ring's measured gain | at most -35 dBc | -63.103 dBc | ss | model (schematic blocks) | met (stretch) |
 | Jitter-power figure of merit, 10 log10((jitter/1 s)^2 (power/1 mW)), with the loop's power without selector and buffer | at most -210 dB | -193.38 dB | tt | schematic | not met (stretch) |
 | Worst adjacent phase-step error at the multiplexer output, no trim, mismatch samples on the extracted multiplexer | at most 8 ps | 18.42 ps | tt, sample 1 | schematic | not met |

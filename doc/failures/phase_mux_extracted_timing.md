@@ -61,7 +61,7 @@ At the typical and fast corners the extracted mux works. At W = 4.25 the word be
 
 ## The lock bench with the drawn mux
 
-The lock bench was run at tt and ff with the first drawing's extracted netlist in place of the mux schematic (`signoff sim` of the tree of d79cf80 with the mux's layout key added to a copy of the loop's configuration, runs lockx_tt and lockx_ff). The mux loads each phase line with 42 to 46 fF, against 16.2 fF for the schematic with its estimates. Every lock row was still met, and the figures moved little against the schematic figures of CI run 6 (f35781d). The power rose with the wiring load. The bench was not run at ss, where the selector loses edges with the extracted mux.
+The lock bench was run at tt and ff with the first drawing's extracted netlist in place of the mux schematic (`signoff sim` of the tree of d79cf80 with the mux's layout key added to a copy of the loop's configuration, runs lockx_tt and lockx_ff). The mux loads each phase line with 42 to 46 fF, against 16.2 fF for the schematic with its estimates. Every lock row was still met, and the figures moved little against the schematic figures of CI run 6 (f35781d). The power rose with the wiring load. At ss the selector loses edges at W = 4 to 4.75 with the extracted mux, so the frequency row at W = 4 fails there.
 
 | Figure | tt, schematic | tt, extracted mux | ff, schematic | ff, extracted mux |
 | --- | --- | --- | --- | --- |
