@@ -73,7 +73,7 @@ The loop power is that of every block on vdda, the PLL and the droop comparator,
 
 ### CI time
 
-Run 6, the clean-clone `.ci/run` of f35781d, took 65.2 minutes of wall time and 6.81 core-hours of CPU (24,245 s user, 282 s system) on 8 cores, over the 45 minutes that a run must end in and the 30 that the specification aims at. The lock bench at ff took 34.5 minutes, and the other benches wait for memory behind its whole-IP runs, so the selector bench took up to 40.1 minutes of wall time for at most 13.6 minutes of CPU. The run before it, of 26bc6a7 without the mux, noise and flow benches, took 62.0 minutes. Both stand in `signoff/pending` (`ci_time`, `selector_time`), and the bench times are in `doc/failures/ci_time.md`.
+Run 7, the clean-clone `.ci/run` of 3552fda with nothing else on the machine, took 54.4 minutes of wall time and 5.68 core-hours of CPU (20,154 s user, 278 s system) on 8 cores, over the 45 minutes that a run must end in and the 30 that the specification aims at. Its figures are those of run 6 in every row. The longest bench was the selector at ff, with 34.1 minutes of wall time for 12.6 minutes of CPU, because the other benches wait for memory behind the lock bench's whole-IP runs (the lock bench at ff took 30.0 minutes). Run 6, of f35781d with a helper's layout work beside it, took 65.2 minutes. Both times stand in `signoff/pending` (`ci_time`, `selector_time`), and the bench times are in `doc/failures/ci_time.md`.
 
 ### Main job
 

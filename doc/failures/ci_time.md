@@ -83,6 +83,23 @@ Run 6, the clean-clone `.ci/run` of f35781d, started at 23:47 UTC on 2026-12-22,
 
 The lock bench at ff ended 34.5 minutes into its configuration's run, 6 minutes sooner than in run 5, because its block runs no longer wait behind one another. With a bench on every core, though, more benches waited for memory behind the lock bench's whole-IP runs: the selector bench took 36.8 to 40.1 minutes of wall time for 7.3 to 13.6 minutes of CPU, over half of its 60-minute time-out, and the droop bench at tt 23.5 and 24.7 minutes, over half of its 40. The faults took the last 5.5 minutes. The run is over the 45 minutes that it must end in, and stands in `signoff/pending` as `ci_time`, with the selector's and the droop bench's wall times as `selector_time`.
 
+## Run 7, with nothing else on the machine
+
+Run 7, the clean-clone `.ci/run` of 3552fda (the circuits and benches of run 6, with changes to documents, the datasheet generator and the noise bench's raw reader), started at 10:02 UTC on 2026-12-23 with nothing else on the machine and an empty HOME. It ended `SIGNOFF OPEN` for both configurations, with the figures of run 6 in every row, after 54.4 minutes and 5.68 core-hours (20,154 s user and 278 s system). The specification check of `signoff/zamfly.toml` took 45.5 minutes and its faults 4.9 minutes.
+
+| Bench | tt | ss | ff |
+| --- | --- | --- | --- |
+| lock | 22.1 min, 34.2 min CPU | 21.0 min, 30.5 min CPU | 30.0 min, 45.6 min CPU |
+| selector | 31.8 min, 7.9 min CPU | 29.2 min, 6.5 min CPU | 34.1 min, 12.6 min CPU |
+| droop, W = 4 | 19.9 min, 9.9 min CPU | 8.2 min, 7.4 min CPU | 13.2 min, 12.7 min CPU |
+| droop, W = 6 | 20.3 min, 10.8 min CPU | 7.8 min, 8.8 min CPU | 12.7 min, 15.1 min CPU |
+| word, W = 4.25, 4.5 and 4.75 | 3.8, 2.8 and 4.0 min | 3.1, 2.2 and 3.3 min | 4.4, 3.1 and 4.3 min |
+| model | 2.1 min, 2.8 min CPU | 1.6 min, 2.5 min CPU | 4.9 min, 5.1 min CPU |
+| noise | 5.7 min, 8.0 min CPU | | |
+| flow | 6.4 min, 11.4 min CPU | | |
+
+Without work beside it the run is 10.8 minutes shorter than run 6, and still over the 45 minutes that it must end in. The selector bench again waited for memory behind the lock bench's whole-IP runs, with 29.2 to 34.1 minutes of wall time for 6.5 to 12.6 minutes of CPU, over half of its 60-minute time-out, and the droop bench at tt, W = 6, took 20.3 minutes, just over half of its 40.
+
 ## Step cap
 
 The lock bench ran once more at each corner with its loop runs capped at 25 ps in place of 20 ps (`make lock_cap`, from the working tree of 73a0e6a, whose lock bench gives the same figures as 460006c), and its figures are compared with those of runs 2 and 3 below. A figure has converged when it moves by less than a tenth of its distance to the nearest limit.
